@@ -1,0 +1,25 @@
+PYTHON ?= python3
+CORNER ?= tt
+BUILD := build
+
+.PHONY: all cosim test loop signoff clean
+
+all: cosim
+
+cosim: $(BUILD)/cosim/stave_ctrl.vvp
+
+$(BUILD)/cosim/stave_ctrl.vvp: rtl/stave_ctrl.sv benches/stave_ctrl_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ -s stave_ctrl_cosim rtl/stave_ctrl.sv benches/stave_ctrl_cosim.sv
+
+test: cosim
+	$(PYTHON) -m pytest -q tests
+
+loop: cosim
+	$(PYTHON) benches/loop.py --corner $(CORNER) --folder $(BUILD)/loop/$(CORNER)
+
+signoff: cosim
+	signoff run signoff/stave.toml
+
+clean:
+	rm -rf $(BUILD)

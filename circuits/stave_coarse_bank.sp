@@ -1,0 +1,48 @@
+.subckt stave_coarse_bank outp outn c0 c1 c2 c3 c4 c5 c6 vdda vss
+* fixed tank capacitance
+XC0 outp outn cap_cmim w=45.815u l=45.815u ; sets 1.2 GHz at code 64
+* binary bits
+* each capacitor is a little over its binary share to make up for the fixed load of its bias resistors
+* bit 0
+XC1 outp p0 cap_cmim w=6.49u l=6.49u ; 64 fF a side, 28.6 fF differential step
+XC2 outn n0 cap_cmim w=6.49u l=6.49u
+XM1 p0 c0 n0 vss sg13_lv_nmos w=4u l=0.13u ng=2 ; switch width doubles with the bit, so the off-state load scales too
+XR1 p0 vss vss rppd w=0.5u l=96u ; 50 kohm bottom-plate bias, loads the tank by under 2 percent
+XR2 n0 vss vss rppd w=0.5u l=96u
+* bit 1
+XC3 outp p1 cap_cmim w=6.39u l=12.78u
+XC4 outn n1 cap_cmim w=6.39u l=12.78u
+XM2 p1 c1 n1 vss sg13_lv_nmos w=8u l=0.13u ng=4
+XR3 p1 vss vss rppd w=0.5u l=96u
+XR4 n1 vss vss rppd w=0.5u l=96u
+* bit 2
+XC5 outp p2 cap_cmim w=12.69u l=12.69u
+XC6 outn n2 cap_cmim w=12.69u l=12.69u
+XM3 p2 c2 n2 vss sg13_lv_nmos w=16u l=0.13u ng=8
+XR5 p2 vss vss rppd w=0.5u l=96u
+XR6 n2 vss vss rppd w=0.5u l=96u
+* bit 3
+XC7 outp p3 cap_cmim w=12.65u l=25.3u
+XC8 outn n3 cap_cmim w=12.65u l=25.3u
+XM4 p3 c3 n3 vss sg13_lv_nmos w=32u l=0.13u ng=16
+XR7 p3 vss vss rppd w=0.5u l=96u
+XR8 n3 vss vss rppd w=0.5u l=96u
+* bit 4
+XC9 outp p4 cap_cmim w=25.26u l=25.26u
+XC10 outn n4 cap_cmim w=25.26u l=25.26u
+XM5 p4 c4 n4 vss sg13_lv_nmos w=64u l=0.13u ng=32
+XR9 p4 vss vss rppd w=0.5u l=96u
+XR10 n4 vss vss rppd w=0.5u l=96u
+* bit 5
+XC11 outp p5 cap_cmim w=25.25u l=50.49u
+XC12 outn n5 cap_cmim w=25.25u l=50.49u
+XM6 p5 c5 n5 vss sg13_lv_nmos w=128u l=0.13u ng=64
+XR11 p5 vss vss rppd w=0.5u l=96u
+XR12 n5 vss vss rppd w=0.5u l=96u
+* bit 6
+XC13 outp p6 cap_cmim w=50.49u l=50.49u
+XC14 outn n6 cap_cmim w=50.49u l=50.49u
+XM7 p6 c6 n6 vss sg13_lv_nmos w=256u l=0.13u ng=128
+XR13 p6 vss vss rppd w=0.5u l=96u
+XR14 n6 vss vss rppd w=0.5u l=96u
+.ends stave_coarse_bank
