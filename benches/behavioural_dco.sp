@@ -1,6 +1,5 @@
-* The oscillator's frequency is linear in the fine and coarse codes: 1.19988 GHz at coarse 64 and fine 64,
-* 67.3 kHz a fine code and 3 MHz a coarse code, the DCO bench's figures at tt. The settle bench rewrites
-* the three numbers from the DCO bench at its corner.
+* The oscillator's frequency is linear in the fine and coarse codes: 1.19984 GHz at coarse 64 and fine 64,
+* 68.4 kHz a fine code and 3 MHz a coarse code, the DCO bench's figures at tt. Another corner needs its own fit.
 * Included ahead of the circuits, this definition replaces the transistor assembly of the same name.
 
 .subckt stave_dco vdda vddd vss en c0 c1 c2 c3 c4 c5 c6
@@ -13,7 +12,7 @@
 + outp outn out
 
 * frequency in GHz from the fine and coarse codes
-btuning tuning vss v = 1.19988 + 67.3e-6*((v(f0)+v(f1)+v(f2)+v(f3)+v(f4)+v(f5)+v(f6)+v(f7)+v(f8)+v(f9)+v(f10)+v(f11)+
+btuning tuning vss v = 1.19984 + 68.4e-6*((v(f0)+v(f1)+v(f2)+v(f3)+v(f4)+v(f5)+v(f6)+v(f7)+v(f8)+v(f9)+v(f10)+v(f11)+
 + v(f12)+v(f13)+v(f14)+v(f15)+v(f16)+v(f17)+v(f18)+v(f19)+v(f20)+v(f21)+v(f22)+v(f23)+
 + v(f24)+v(f25)+v(f26)+v(f27)+v(f28)+v(f29)+v(f30)+v(f31)+v(f32)+v(f33)+v(f34)+v(f35)+
 + v(f36)+v(f37)+v(f38)+v(f39)+v(f40)+v(f41)+v(f42)+v(f43)+v(f44)+v(f45)+v(f46)+v(f47)+

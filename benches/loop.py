@@ -194,7 +194,17 @@ def main():
         raise MeasureError(f"the fine bank moved the frequency by {lsb:g} Hz a code, not upwards")
     preset = START_FINE + (TARGET_HZ - f_start) / lsb
     if not 4 <= preset <= 124:
-        raise MeasureError(f"the preset fine code would be {preset:.2f}: band {BAND} does not reach {TARGET_HZ:g} Hz")
+        # without the band search the loop cannot be preset here, which is a failure to lock, not a broken run
+        print(f"band {BAND} runs at {f_start / 1e9:.4f} GHz, so the preset fine code would be {preset:.1f}; no lock run",
+              file=sys.stderr)
+        print("locked = 0")
+        print(f"free_running_ghz = {measure.fmt(f_start / 1e9)}")
+        print(f"fine_lsb_khz = {measure.fmt(lsb / 1e3)}")
+        return 0
+    half = before.size // 2
+    drift = measure.frequency(before[half:]) - measure.frequency(before[:half])
+    if abs(drift) > 0.25 * lsb:
+        raise MeasureError(f"the free-running oscillator drifted by {drift:g} Hz within its window, {drift / lsb:.2f} codes")
     feedback = measure.crossings(time_axis, waves["v(xpll.fb40)"], vdd / 2)
     last = feedback[feedback < switch][-1]
     source = measure.crossings(time_axis, waves["v(ref_in)"], vdd / 2)
@@ -246,6 +256,8 @@ def main():
     print(f"free_running_ghz = {measure.fmt(f_start / 1e9)}")
     print(f"fine_lsb_khz = {measure.fmt(lsb / 1e3)}")
     print(f"preset_fine = {measure.fmt(preset)}")
+    print(f"norm = {measure.fmt(norm / 64)}")
+    print(f"free_running_drift_codes = {measure.fmt(drift / lsb)}")
     print(f"mos_count = {transistors}")
     print(f"cpu_minutes = {measure.fmt((free_cpu + lock_cpu) / 60)}")
     return 0

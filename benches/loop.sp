@@ -4,8 +4,10 @@ STAVE whole loop on transistors with the logic through d_cosim
 
 .include run.spice
 
-* supplies through 1 nH and 0.5 ohm, ramped up in 10 ns so that the dynamic dividers start from power-up without ringing the package
-vanalog analog_pad 0 pwl(0 0 10n {vdd})
+* supplies through 1 nH and 0.5 ohm
+* vdda starts at its operating point, because a ramp would leave the coarse bank's off plates high for
+* hundreds of ns; vddd ramps over 10 ns, so that the dynamic dividers start from power-up without ringing the package
+vanalog analog_pad 0 {vdd}
 ranalog analog_pad analog_wire 0.5
 lanalog analog_wire vdda 1n
 vdigital digital_pad 0 pwl(0 0 10n {vdd})

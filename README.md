@@ -71,7 +71,7 @@ over an hour, because the loop deck runs about 600 MOS for 2.2 µs on one thread
 | benches | ngspice decks, the d_cosim wrapper, the behavioural oscillator and dividers, and the Python that runs and measures the loop |
 | signoff | the configuration, the locked limits and the pending list |
 | tests | tests of the logic and of the measurement code, and the deliberate test bug that they apply |
-| doc | the design review, the design failures and the datasheet |
+| doc | the design review and the design failures |
 
 Icarus Verilog 13 from the machine's tools serves as the d_cosim simulator, because the
 ivlng library that ngspice ships was built against it.
