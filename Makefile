@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all cosim test loop signoff clean
+.PHONY: all cosim test loop plot signoff clean
 
 all: cosim
 
@@ -17,6 +17,10 @@ test: cosim
 
 loop: cosim
 	$(PYTHON) benches/loop.py --corner $(CORNER) --folder $(BUILD)/loop/$(CORNER)
+
+plot:
+	$(PYTHON) benches/plot_lock.py $(BUILD)/loop/$(CORNER)/lock doc/lock_transient.png \
+	  --title "whole loop on transistors, $(CORNER), from a phase error (schematic)"
 
 signoff: cosim
 	signoff run signoff/stave.toml

@@ -1,6 +1,9 @@
 * The oscillator's frequency is linear in the fine and coarse codes: 1.19984 GHz at coarse 64 and fine 64,
 * 68.4 kHz a fine code and 3 MHz a coarse code, the DCO bench's figures at tt. Another corner needs its own fit.
 * Included ahead of the circuits, this definition replaces the transistor assembly of the same name.
+* Its digital clock is global, so that the behavioural dividers count it without an adc_bridge, which
+* would move every edge by up to a time step.
+.global dco_clock
 
 .subckt stave_dco vdda vddd vss en c0 c1 c2 c3 c4 c5 c6
 + f0 f1 f2 f3 f4 f5 f6 f7 f8 f9 f10 f11 f12 f13 f14 f15 f16 f17 f18 f19 f20 f21 f22 f23 f24 f25 f26
@@ -24,10 +27,10 @@ btuning tuning vss v = 1.19984 + 68.4e-6*((v(f0)+v(f1)+v(f2)+v(f3)+v(f4)+v(f5)+v
 + v(f108)+v(f109)+v(f110)+v(f111)+v(f112)+v(f113)+v(f114)+v(f115)+v(f116)+v(f117)+v(f118)+v(f119)+
 + v(f120)+v(f121)+v(f122)+v(f123)+v(f124)+v(f125)+v(f126)+v(f127)
 + )/{vdd} - 64) - 3e-3*((v(c0)+2*v(c1)+4*v(c2)+8*v(c3)+16*v(c4)+32*v(c5)+64*v(c6))/{vdd} - 64)
-aoscillator tuning out_digital oscillator
+aoscillator tuning dco_clock oscillator
 .model oscillator d_osc(cntl_array=[0 2] freq_array=[0 2e9]
 + duty_cycle=0.5 init_phase=0 rise_delay=1p fall_delay=1p)
-abuffer [out_digital] [out] rail
+abuffer [dco_clock] [out] rail
 .model rail dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
 
 * tank nodes held at the centre tap

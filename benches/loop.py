@@ -117,7 +117,8 @@ def mos_count(paths):
             if not words or words[0].startswith("*"):
                 continue
             if words[0].lower() == ".subckt":
-                current = definitions.setdefault(words[1].lower(), [])
+                # ngspice keeps a subcircuit's first definition, and so does the count
+                current = [] if words[1].lower() in definitions else definitions.setdefault(words[1].lower(), [])
             elif words[0].lower() == ".ends":
                 current = None
             elif current is not None and words[0][0] in "xX":
@@ -170,7 +171,8 @@ def main():
         raise SystemExit(f"{vvp} is missing: run make cosim")
     flattened = folder / "flattened.spice"
     flattened.write_text("\n".join(joined_lines(path) for path in [*(ROOT / MODELS[name] for name in models), netlist,
-                                                                  *(ROOT / path for path in ASSEMBLIES)]))
+                                                                  *(ROOT / path for path in ASSEMBLIES),
+                                                                  Path(os.environ["PDK_ROOT"]) / KIT_CELLS]))
     transistors = mos_count([flattened])
 
     # free-running pass: fine code 64, then 72, loop frozen

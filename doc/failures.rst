@@ -113,3 +113,20 @@ The fine word stopped just below the upper rail
    With the integrator held, the word was the integrator plus the proportional term and sat
    3/1024 LSB under 127 + 1023/1024. The word is now the clamped sum of integrator, increment and
    proportional term.
+
+Loop bench
+----------
+
+Behavioural loop held a constant phase with a nonzero error
+   The first behavioural dividers took the oscillator's clock through an adc_bridge, which passes an
+   edge at the next analog time point. Their edges fell on a grid tied to the reference's
+   breakpoints, so the feedback lag sat at one value for tens of cycles while the error said
+   otherwise, and the loop did not lock. The behavioural dividers now count the behavioural
+   oscillator's digital clock through global nodes, and the loop locks with them.
+
+Preset fine code thrown off by a drifting oscillator
+   The free-running pass first ramped vdda with vddd. The common-mode step left the coarse bank's
+   off plates high for hundreds of ns, and the oscillator drifted by about 1 MHz through the
+   measuring windows, so the fine LSB came out negative. vdda now starts at its operating point,
+   and the bench fails a free-running pass whose two half windows differ by more than a quarter
+   of an LSB.

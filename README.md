@@ -29,22 +29,44 @@ row that they serve stands in `signoff/pending`.
 
 ## Results
 
-Figures come from schematic simulations in ngspice with the kit's models, trapezoidal
-integration and at most 16.7 ps a step. None is from an extracted layout or from the model yet.
+Every figure comes from a schematic simulation in ngspice with the kit's models, trapezoidal
+integration and at most 16.7 ps a step. None is from an extracted layout or from the model, which
+is not built yet. Random jitter and phase noise are not estimated yet.
 
-| Figure | Value | Limit | Run |
+| Figure | Value | Limit or target | Run |
 |---|---|---|---|
-| Whole loop locks from a 25 ps phase error | see below | must lock | loop bench, tt, schematic |
-| Power in lock, both supplies | see below | 16 mW or less | loop bench, tt, schematic |
-| Loop deck size | see below | 750 MOS | loop bench netlist |
-| Loop deck CPU time, one thread | see below | 30 minutes | loop bench, tt |
-| DCO frequency at coarse 64, fine 64 | 1.1999 GHz | 1.2 GHz target | DCO bench, tt, schematic |
-| DCO single-ended swing | 0.174 V | 0.45 V or less | DCO bench, tt, schematic |
-| DCO worst terminal-to-terminal peak | 1.371 V (tt), 1.462 V (fast) | 1.5 V target | DCO bench, schematic |
-| Fine LSB | 67.3 kHz (tt), 85.4 kHz (fast) | 90 kHz or less | DCO bench, schematic |
-| Coarse step at code 64 | 2.99 to 3.20 MHz | about 3 MHz | DCO bench, tt, schematic |
-| TDC step, mean of the inner stages | 12.75 ps | 20 ps or less | TDC bench, tt, schematic, no mismatch |
-| 600 MHz duty at the serializer load | 50.13% | 47 to 53% | divider bench, tt, schematic, no mismatch |
+| Whole loop locks from a phase error | locked = 1 | must lock | loop bench, tt |
+| Phase error at the start, from the final mean | 19.8 ps | 25 ps asked | loop bench, tt |
+| Feedback edge spread over the last 40 cycles | 5.1 ps | one TDC step (12.75 ps) | loop bench, tt |
+| Power in lock, both supplies | 4.40 mW | 16 mW or less | loop bench, tt |
+| Loop deck size | 638 MOS | 750 MOS | loop bench netlist |
+| Loop deck CPU time, one thread | 56.9 minutes | 30 minutes | loop bench, tt, both passes |
+| Oscillator at coarse 64, fine 64 | 1.19972 GHz | 1.2 GHz | loop bench's free-running pass, tt |
+| Fine LSB | 68.7 kHz (tt), 82.7 kHz (fast) | 90 kHz or less | loop bench's free-running pass at tt; DCO deck at fast |
+| Coarse step at code 64 | 2.99 to 3.20 MHz | about 3 MHz | DCO bench, tt, before the pull-downs were added |
+| DCO single-ended swing | 0.174 V (tt), 0.205 V (fast) | 0.45 V or less | DCO bench |
+| DCO worst terminal-to-terminal peak | 1.371 V (tt), 1.462 V (fast) | 1.5 V target | DCO bench |
+| TDC step, mean of the inner stages | 12.75 ps | 20 ps or less | TDC bench, tt, no mismatch |
+| 600 MHz duty at the serializer load | 50.13% | 47 to 53% | divider bench, tt, no mismatch |
+
+The loop locks at tt on every step of the way from behavioural blocks to transistors. The loop
+bench was run with the behavioural oscillator and dividers (272 MOS, 22 minutes, initial error
+15.6 ps, spread 3.5 ps), with the behavioural oscillator and the transistor dividers (340 MOS, 30
+minutes, initial error 29.0 ps, spread 4.0 ps), and with every block as transistors. Its lock
+transient at tt is below: the lag of the feedback edge behind the reference at the TDC's inputs,
+the TDC code and the integer part of the fine word, one point a reference cycle. It was made by
+benches/plot_lock.py (`make plot`) from the loop bench's tt run.
+
+![lock transient](doc/lock_transient.png)
+
+The deck is over its CPU budget by 27 minutes, 1.9 times. The kit's PSP model costs about 40 µs
+a device and time point on this machine, and the deck steps 638 MOS through 133,000 time points
+in its two passes (0.3 µs free-running and 1.9 µs locking). The fine bank's 256 varactors are
+40% of the devices. At slow and fast the bench stops after its free-running pass, because band 64
+runs at 1.152 GHz and 1.254 GHz there and the band search that would choose another band is not
+built. The phase error at the start was 19.8 ps, not 25 ps. The bench aimed the first moved reference
+edge 25 ps ahead of the TDC bench's lock point (6.75 ps of lag), but the feedback edge came 7.8 ps
+earlier than the free-running pass predicted, and the loop settled about a lag of 4.2 ps.
 
 ## Use
 
@@ -60,7 +82,7 @@ The tests of the logic, the measurement code and the benches' helpers run with:
     make test
 
 `signoff run signoff/stave.toml` runs every bench at the three corners, as CI does. It takes
-over an hour, because the loop deck runs about 600 MOS for 2.2 µs on one thread at each corner.
+about an hour, most of it the loop deck at tt.
 
 ## Layout of the sources
 
