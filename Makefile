@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all cosim test loop plot signoff clean
+.PHONY: all cosim test loop plot bench signoff clean
 
 all: cosim
 
@@ -17,6 +17,9 @@ test: cosim
 
 loop: cosim
 	$(PYTHON) benches/loop.py --corner $(CORNER) --folder $(BUILD)/loop/$(CORNER)
+
+bench:
+	$(PYTHON) benches/run_deck.py benches/$(BENCH).sp $(BUILD)/bench/$(BENCH)/$(CORNER) --corner $(CORNER)
 
 plot:
 	$(PYTHON) benches/plot_lock.py $(BUILD)/loop/$(CORNER)/lock doc/lock_transient.png \

@@ -1,11 +1,5 @@
 STAVE divider chain: /2, /3, /5 with both output buffers into the serializer loads
-.include header.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include /work/main/circuits/stave_div2.sp
-.include /work/main/circuits/stave_div3.sp
-.include /work/main/circuits/stave_div5.sp
-.include /work/main/circuits/stave_outbuf.sp
-.include /work/main/benches/serializer_load.sp
+.include $ROOT/benches/serializer_load.sp
 .param fin=1.2g
 .param tin={1/fin}
 .param trst=12n

@@ -1,7 +1,4 @@
 stave tdc bench: pfd, vernier lines and arbiters at one phase offset
-.include header.spice
-.include /work/main/circuits/stave_tdc.sp
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * offset is fb minus ref in ps; first is the offset of the first cycle; second scales the second fb edge (0 for a missing edge)
 .param offset=0
