@@ -101,8 +101,10 @@ def simulate(folder, environment):
     shutil.copy(ROOT / "benches/loop.sp", folder / "loop.sp")
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    (folder / "ngspice.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", done.stdout):
+    log = done.stdout + done.stderr
+    (folder / "ngspice.log").write_text(log)
+    # ngspice reports an aborted transient on stderr and still exits 0
+    if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", log):
         raise MeasureError(f"ngspice failed in {folder}; see ngspice.log")
     return measure.read_wrdata(folder / "waves.txt"), resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
 

@@ -81,6 +81,7 @@ The tests of the logic, the measurement code and the benches' helpers run with:
 
     make test
 
+A block's bench runs at one corner with `make bench BENCH=dco CORNER=tt` (also divider and tdc).
 `signoff run signoff/stave.toml` runs every bench at the three corners, as CI does. It takes
 about an hour, most of it the loop deck at tt.
 
