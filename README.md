@@ -42,10 +42,10 @@ is not built yet. Random jitter and phase noise are not estimated yet.
 | Loop deck size | 638 MOS | 750 MOS | loop bench netlist |
 | Loop deck CPU time, one thread | 56.9 minutes | 30 minutes | loop bench, tt, both passes |
 | Oscillator at coarse 64, fine 64 | 1.19972 GHz | 1.2 GHz | loop bench's free-running pass, tt |
-| Fine LSB | 68.7 kHz (tt), 82.7 kHz (fast) | 90 kHz or less | loop bench's free-running pass at tt; DCO deck at fast |
+| Fine LSB | 68.7 kHz (tt), 82.7 kHz (fast) | 90 kHz or less | loop bench's free-running pass at tt; DCO bench at fine codes 0 and 128, fast |
 | Coarse step at code 64 | 2.99 to 3.20 MHz | about 3 MHz | DCO bench, tt, before the pull-downs were added |
-| DCO single-ended swing | 0.174 V (tt), 0.205 V (fast) | 0.45 V or less | DCO bench |
-| DCO worst terminal-to-terminal peak | 1.371 V (tt), 1.462 V (fast) | 1.5 V target | DCO bench |
+| DCO single-ended swing | 0.175 V (tt), 0.152 V (slow), 0.206 V (fast) | 0.45 V or less | DCO bench |
+| DCO worst terminal-to-terminal peak | 1.372 V (tt), 1.289 V (slow), 1.463 V (fast) | 1.5 V target | DCO bench |
 | TDC step, mean of the inner stages | 12.75 ps | 20 ps or less | TDC bench, tt, no mismatch |
 | 600 MHz duty at the serializer load | 50.13% | 47 to 53% | divider bench, tt, no mismatch |
 
@@ -82,6 +82,8 @@ The tests of the logic, the measurement code and the benches' helpers run with:
     make test
 
 A block's bench runs at one corner with `make bench BENCH=dco CORNER=tt` (also divider and tdc).
+The DCO bench is in the signoff configuration too, but no row reads its figures yet, so `signoff
+run` leaves it out and says so.
 `signoff run signoff/stave.toml` runs every bench at the three corners, as CI does. It takes
 about an hour, most of it the loop deck at tt.
 
