@@ -40,7 +40,7 @@ is not built yet. Random jitter and phase noise are not estimated yet.
 | Feedback edge spread over the last 40 cycles | 5.1 ps | one TDC step (12.75 ps) | loop bench, tt |
 | Power in lock, both supplies | 4.40 mW | 16 mW or less | loop bench, tt |
 | Loop deck size | 638 MOS | 750 MOS | loop bench netlist |
-| Loop deck CPU time, one thread | 56.9 minutes | 30 minutes | loop bench, tt, both passes |
+| Loop deck CPU time, one thread | 59.2 minutes | 30 minutes | loop bench, tt, both passes, in the CI run of this commit's code (56.9 in an earlier run of the same deck) |
 | Oscillator at coarse 64, fine 64 | 1.19972 GHz | 1.2 GHz | loop bench's free-running pass, tt |
 | Fine LSB | 68.7 kHz (tt), 82.7 kHz (fast) | 90 kHz or less | loop bench's free-running pass at tt; DCO bench at fine codes 0 and 128, fast |
 | Coarse step at code 64 | 2.99 to 3.20 MHz | about 3 MHz | DCO bench, tt, before the pull-downs were added |
@@ -59,7 +59,7 @@ benches/plot_lock.py (`make plot`) from the loop bench's tt run.
 
 ![lock transient](doc/lock_transient.png)
 
-The deck is over its CPU budget by 27 minutes, 1.9 times. The kit's PSP model costs about 40 µs
+The deck is over its CPU budget by 29 minutes, about twice. The kit's PSP model costs about 40 µs
 a device and time point on this machine, and the deck steps 638 MOS through 133,000 time points
 in its two passes (0.3 µs free-running and 1.9 µs locking). The fine bank's 256 varactors are
 40% of the devices. At slow and fast the bench stops after its free-running pass, because band 64
