@@ -1,5 +1,6 @@
 module stave_ctrl (
     input  logic         clk,
+    input  logic         clk200,
     input  logic         rst_n,
     input  logic [7:0]   code,
     input  logic [3:0]   addr,
@@ -7,7 +8,7 @@ module stave_ctrl (
     input  logic         we,
     output logic [7:0]   rdata,
     output logic [6:0]   coarse,
-    output logic [127:0] fine,
+    output logic [21:0]  fine,
     output logic         fb_rst,
     output logic         lock
 );
@@ -217,19 +218,23 @@ module stave_ctrl (
 
   // first-order sigma-delta on the 10 fractional bits
   logic [10:0] sd_sum;
-  logic [7:0]  fine_code;
+  logic [7:0]  fine_sum;
+  logic [6:0]  fine_code;
   assign sd_sum    = {1'b0, sd_accumulator} + {1'b0, word[9:0]};
-  assign fine_code = {1'b0, word[16:10]} + {7'd0, sd_sum[10]};
+  assign fine_sum  = {1'b0, word[16:10]} + {7'd0, sd_sum[10]};
+  assign fine_code = fine_sum[7] ? 7'd127 : fine_sum[6:0];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       sd_accumulator <= 10'd0;
       fine_word      <= 17'd64 << 10;
-      fine           <= {64'd0, {64{1'b1}}};
+      fine           <= {7'd0, 15'h00ff};
     end else begin
       fine_word      <= word;
       sd_accumulator <= tracking || enter_track ? sd_sum[9:0] : 10'd0;
-      for (int i = 0; i < 128; i++) fine[i] <= i < fine_code;
+      // fine bank lines: segments of eight LSB in fine[14:0], single units in fine[21:15]
+      for (int i = 0; i < 15; i++) fine[i] <= i < fine_code[6:3];
+      for (int i = 0; i < 7; i++) fine[15+i] <= i < fine_code[2:0];
     end
   end
 

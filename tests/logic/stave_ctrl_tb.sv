@@ -5,6 +5,7 @@ module stave_ctrl_tb;
   localparam int WORD_MAX = 128 * 1024 - 1;
 
   logic         clk = 1'b0;
+  logic         clk200 = 1'b0;
   logic         clock_on = 1'b1;
   logic         rst_n = 1'b1;
   logic [7:0]   code = 8'h0f;
@@ -13,7 +14,7 @@ module stave_ctrl_tb;
   logic         we = 1'b0;
   logic [7:0]   rdata;
   logic [6:0]   coarse;
-  logic [127:0] fine;
+  logic [21:0]  fine;
   logic         fb_rst;
   logic         lock;
 
@@ -34,16 +35,18 @@ module stave_ctrl_tb;
     end
   endtask
 
-  function automatic int ones(input logic [127:0] value);
+  // fine code from the bank lines: eight LSB a segment in [14:0], one a unit in [21:15]
+  function automatic int ones(input logic [21:0] value);
     int n = 0;
-    for (int i = 0; i < 128; i++) n += value[i];
+    for (int i = 0; i < 15; i++) n += 8 * value[i];
+    for (int i = 15; i < 22; i++) n += value[i];
     return n;
   endfunction
 
-  // a thermometer has all its ones at the bottom
-  function automatic bit thermometer(input logic [127:0] value);
+  // both line groups are thermometers, all their ones at the bottom
+  function automatic bit thermometer(input logic [21:0] value);
     int n = ones(value);
-    return n == 128 ? value === {128{1'b1}} : value === (128'd1 << n) - 128'd1;
+    return value[14:0] === (15'd1 << (n / 8)) - 15'd1 && value[21:15] === (7'd1 << (n % 8)) - 7'd1;
   endfunction
 
   function automatic logic [7:0] code_of(input int count);
@@ -94,7 +97,7 @@ module stave_ctrl_tb;
     cycle(4);
   endtask
 
-  logic [144:0] outputs;
+  logic [38:0]  outputs;
   assign outputs = {rdata, coarse, fine, fb_rst, lock};
 
   // cases
@@ -157,10 +160,10 @@ module stave_ctrl_tb;
     low_ok = 0;
     for (int i = 0; i < 64; i++) begin
       cycle(8);
-      if (ones(fine) == 128 && fine === {128{1'b1}}) low_ok++;
+      if (ones(fine) == 127 && fine === {22{1'b1}}) low_ok++;
     end
-    // 127 + carry: the carry is 1 on 1023 of 1024 cycles, so all 128 units are on
-    check(low_ok >= 63, $sformatf("fine code 128 (all units on) on %0d of 64 cycles", low_ok));
+    // the sum with the carry reaches 128, which the bank cannot show, so the code stops at 127
+    check(low_ok == 64, $sformatf("fine code 127 (every line on) on %0d of 64 cycles", low_ok));
     check(dut.integrator == integrator, "integrator does not move while the word is held");
     cycle(0);
     word = dut.fine_word;
@@ -168,7 +171,7 @@ module stave_ctrl_tb;
     preset(7'd64, 7'd1, 8'd0, 8'd64, 0);
     repeat (400) cycle(0);
     integrator = dut.integrator;
-    check(dut.fine_word == 0 && fine === 128'd0, "count 0 holds the word and fine code at 0");
+    check(dut.fine_word == 0 && fine === 22'd0, "count 0 holds the word and fine code at 0");
     repeat (64) cycle(0);
     check(dut.integrator == integrator, "integrator does not move while the word is held at 0");
     cycle(8);
