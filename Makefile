@@ -2,9 +2,12 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all cosim test loop plot bench signoff clean
+.PHONY: all requirements cosim test loop plot bench signoff clean
 
 all: cosim
+
+requirements:
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
 
 cosim: $(BUILD)/cosim/stave_ctrl.vvp
 
@@ -12,10 +15,10 @@ $(BUILD)/cosim/stave_ctrl.vvp: rtl/stave_ctrl.sv benches/stave_ctrl_cosim.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ -s stave_ctrl_cosim rtl/stave_ctrl.sv benches/stave_ctrl_cosim.sv
 
-test: cosim
+test: requirements cosim
 	$(PYTHON) -m pytest -q tests
 
-loop: cosim
+loop: requirements cosim
 	$(PYTHON) benches/loop.py --corner $(CORNER) --folder $(BUILD)/loop/$(CORNER)
 
 bench:
@@ -26,7 +29,10 @@ plot:
 	  --title "whole loop on transistors, $(CORNER), from a phase error (schematic)"
 
 signoff: cosim
-	signoff run signoff/stave.toml
+	for configuration in signoff/*.toml; do \
+	  case "$$configuration" in *.limits.toml) continue ;; esac; \
+	  signoff run "$$configuration" || exit 1; \
+	done
 
 clean:
 	rm -rf $(BUILD)

@@ -1,39 +1,120 @@
-import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
-BENCH = ROOT / "tests" / "logic" / "stave_ctrl_tb.sv"
-FAULT = ROOT / "tests" / "faults" / "swapped_error_sign.patch"
+sys.path.insert(0, str(ROOT / "benches"))
+import logic  # noqa: E402
+
+FAULTS = ROOT / "tests" / "faults"
+NOMINAL = ROOT / "tests" / "cases" / "logic_nominal.txt"
 
 
-def run_bench(rtl, folder):
-    # a missing simulator is a failure, not a skip
-    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp are required"
-    program = folder / "stave_ctrl_tb.vvp"
-    sources = [str(BENCH)] + sorted(str(path) for path in rtl.glob("*.sv"))
-    subprocess.run(["iverilog", "-g2012", "-o", str(program)] + sources, check=True, cwd=folder)
-    result = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True, cwd=folder)
-    output = result.stdout
-    figures = dict(re.findall(r"^(cases|failures) = (\d+)$", output, re.MULTILINE))
-    assert "cases" in figures and "failures" in figures, output
-    return int(figures["cases"]), int(figures["failures"]), output
+def patched_rtl(folder, fault):
+    """A copy of rtl/ with the deliberate test bug applied, as signoff applies it to a copy."""
+    assert shutil.which("patch"), "patch is required"
+    text = (FAULTS / fault).read_text()
+    assert text.splitlines()[0].startswith("Deliberate test bug")
+    shutil.copytree(ROOT / "rtl", folder / "rtl")
+    subprocess.run(["patch", "-p1", "-i", str(FAULTS / fault)], check=True, cwd=folder, capture_output=True)
+    assert (folder / "rtl" / "stave_ctrl.sv").read_text() != (ROOT / "rtl" / "stave_ctrl.sv").read_text()
+    return folder / "rtl"
 
 
 def test_logic_bench_passes(tmp_path):
-    cases, failures, output = run_bench(ROOT / "rtl", tmp_path)
-    assert cases >= 6, output
-    assert failures == 0, output
-    assert "FAIL" not in output
+    totals, outputs = logic.run(tmp_path)
+    assert totals["cases"] >= 29, outputs
+    assert totals["failures"] == 0, outputs
+    assert totals["unknown_outputs"] == 0, outputs["reset"]
+    assert not any(line.startswith("FAIL") for output in outputs.values() for line in output.splitlines())
 
 
 def test_swapped_error_sign_fails(tmp_path):
-    assert shutil.which("patch"), "patch is required"
-    assert FAULT.read_text().splitlines()[0].startswith("Deliberate test bug")
-    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
-    subprocess.run(["patch", "-p1", "-i", str(FAULT)], check=True, cwd=tmp_path, capture_output=True)
-    assert (tmp_path / "rtl" / "stave_ctrl.sv").read_text() != (ROOT / "rtl" / "stave_ctrl.sv").read_text()
-    cases, failures, output = run_bench(tmp_path / "rtl", tmp_path)
-    assert cases >= 6, output
-    assert failures > 0, output
+    rtl = patched_rtl(tmp_path, "swapped_error_sign.patch")
+    found, output = logic.run_bench("direct", tmp_path / "direct", rtl)
+    assert found["cases"] >= 9, output
+    assert found["failures"] > 0, output
+    assert "FAIL count 8 gives e = -9" in output
+
+
+def test_band_search_slip_fails(tmp_path):
+    rtl = patched_rtl(tmp_path, "band_search_slip.patch")
+    found, output = logic.run_bench("loop", tmp_path / "loop", rtl)
+    assert found["cases"] >= 20, output
+    assert found["failures"] > 0, output
+    assert "FAIL the search's own band 70 wins the tie" in output
+    assert "FAIL NO_BAND and HALT" in output
+
+
+def test_figures_are_read_once_each():
+    assert logic.figures("cases = 20\nfailures = 0\n", ("cases", "failures")) == {"cases": 20, "failures": 0}
+    with pytest.raises(logic.LogicBenchError):
+        logic.figures("cases = 20\n", ("cases", "failures"))
+    with pytest.raises(logic.LogicBenchError):
+        logic.figures("cases = 20\ncases = 21\nfailures = 0\n", ("cases", "failures"))
+    with pytest.raises(logic.LogicBenchError):
+        logic.figures("cases = twenty\nfailures = 0\n", ("cases", "failures"))
+
+
+@pytest.fixture(scope="module")
+def model(tmp_path_factory):
+    assert shutil.which("iverilog") and shutil.which("vvp"), "iverilog and vvp are required"
+    folder = tmp_path_factory.mktemp("model")
+    program = folder / "model.vvp"
+    files = [ROOT / "rtl" / "stave_ctrl.sv", *sorted((ROOT / "model").glob("*.sv"))]
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), "-s", "stave_pll_model", *map(str, files)],
+                   check=True, capture_output=True)
+    return folder, program
+
+
+def simulate(model, parameters, stimulus, writes=None):
+    folder, program = model
+    (folder / "parameters.txt").write_text(parameters)
+    (folder / "stimulus.txt").write_text(stimulus)
+    arguments = ["vvp", "-n", str(program), "+parameters=parameters.txt", "+stimulus=stimulus.txt", "+log=model.log"]
+    if writes is not None:
+        (folder / "writes.hex").write_text(writes)
+        arguments.append("+writes=writes.hex")
+    (folder / "model.log").unlink(missing_ok=True)
+    return subprocess.run(arguments, capture_output=True, text=True, cwd=folder)
+
+
+def test_model_writes_one_line_a_cycle(model):
+    done = simulate(model, NOMINAL.read_text(), "cycles 120\nstart_phase_s 2e-9\n", "0003 4 10\n0004 c 40\n")
+    assert done.returncode == 0, done.stdout
+    lines = (model[0] / "model.log").read_text().splitlines()
+    assert lines[0].split() == ["cycle", "reference_s", "feedback_s", "count", "integrator_lsb", "fine_code", "coarse",
+                                "state", "lock", "lock_gain", "dco_hz"]
+    rows = [line.split() for line in lines[1:]]
+    assert [int(row[0]) for row in rows] == list(range(1, 121))
+    # the fine bank sits at mid-scale in START, band 64 runs near 1.199 GHz
+    assert all(abs(float(row[10]) - 1.1991e9) < 1e6 for row in rows[5:])
+    assert [row[7] for row in rows[2:80]] == ["1"] * 78
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("tdc_threshold_s[3]", "# tdc_threshold_s[3]"), "tdc_threshold_s[3] is missing"),
+    (lambda text: text.replace("clk200_delay_s 200e-12", "clk200_delay_s 200e-12x"), "not a name and a number"),
+    (lambda text: text + "fine_lsb_hz 70e3\n", "unknown name"),
+    (lambda text: text + "tdc_noise_s 2e-12\n", "given twice"),
+    (lambda text: text.replace("unit_weight[6] 0.007874015748", "unit_weight[6] 0.5"), "sum to"),
+])
+def test_model_refuses_a_bad_parameter_file(model, change, message):
+    done = simulate(model, change(NOMINAL.read_text()), "cycles 10\n")
+    assert done.returncode != 0
+    assert message in done.stdout
+
+
+@pytest.mark.parametrize("stimulus, writes, message", [
+    ("cycles 10\nbogus 1\n", None, "unknown name"),
+    ("start_phase_s 1e-9\n", None, "cycles must be at least 1"),
+    ("cycles 10\n", "0002 4 10\n", "in reset until rising edge 3"),
+    ("cycles 10\n", "0005 4 10\n0004 4 11\n", "cycles must rise"),
+])
+def test_model_refuses_a_bad_stimulus(model, stimulus, writes, message):
+    done = simulate(model, NOMINAL.read_text(), stimulus, writes)
+    assert done.returncode != 0
+    assert message in done.stdout

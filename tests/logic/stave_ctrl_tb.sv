@@ -85,7 +85,7 @@ module stave_ctrl_tb;
     rst_n = 1'b1;
   endtask
 
-  // reset, write the preset registers and spend the cycle that enters TRACK
+  // reset, write the preset registers while START runs, and spend the cycle that enters TRACK
   task automatic preset(input logic [6:0] band, input logic [6:0] high, input logic [7:0] low,
                         input logic [7:0] norm, input bit freeze);
     reset();
@@ -142,11 +142,11 @@ module stave_ctrl_tb;
     check(dut.fine_word == 100 * 1024 + 256, $sformatf("word = FINE_HI.FINE_LO = 100.25 (%0d)", dut.fine_word));
     check(ones(fine) == 100 && thermometer(fine), $sformatf("fine code 100 on entry (%0d)", ones(fine)));
     cycle(4);
-    // one correction at NORM 0.5: 248 x 32 x 2^-16 plus 234 x 32 x 2^-22 LSB
-    expected = ((100 * 1024 + 256) * 4096 + 248 * 32 * 64 + 234 * 32) / 4096;
+    // one correction at NORM 0.5: 207 x 32 x 2^-16 plus 195 x 32 x 2^-22 LSB
+    expected = ((100 * 1024 + 256) * 4096 + 207 * 32 * 64 + 195 * 32) / 4096;
     check(dut.fine_word == expected, $sformatf("count 4 at NORM 0.5 gives word %0d (%0d)", expected, dut.fine_word));
     read(4'd10, status);
-    check(status[2:0] == 3'd1, $sformatf("STATUS shows TRACK (%h)", status));
+    check(status[2:0] == 3'd5, $sformatf("STATUS shows TRACK (%h)", status));
   endtask
 
   task automatic case_rails();
@@ -167,7 +167,7 @@ module stave_ctrl_tb;
     check(dut.integrator == integrator, "integrator does not move while the word is held");
     cycle(0);
     word = dut.fine_word;
-    check(word < 125 * 1024, $sformatf("count 0 leaves the upper rail at once (%0d)", word));
+    check(word < 126 * 1024, $sformatf("count 0 leaves the upper rail at once (%0d)", word));
     preset(7'd64, 7'd1, 8'd0, 8'd64, 0);
     repeat (400) cycle(0);
     integrator = dut.integrator;
@@ -175,7 +175,7 @@ module stave_ctrl_tb;
     repeat (64) cycle(0);
     check(dut.integrator == integrator, "integrator does not move while the word is held at 0");
     cycle(8);
-    check(dut.fine_word > 3 * 1024, $sformatf("count 8 leaves the lower rail at once (%0d)", dut.fine_word));
+    check(dut.fine_word > 2 * 1024, $sformatf("count 8 leaves the lower rail at once (%0d)", dut.fine_word));
   endtask
 
   task automatic case_lock();
@@ -192,11 +192,23 @@ module stave_ctrl_tb;
     end
     check(first == 10, $sformatf("lock after LOCK_COUNT = 10 cycles at 3/4 (%0d)", first));
     cycle(5);
-    check(!lock, "a count of 5 clears lock");
+    check(lock, "a single count of 5 keeps lock");
+    cycle(3);
+    cycle(2);
+    check(lock, "so does a single count of 2");
+    cycle(4);
+    repeat (7) cycle(5);
+    check(lock, "seven counts of 5 in a row keep lock");
+    cycle(2);
+    check(!lock, "the eighth count outside 3 and 4 clears it");
     for (int i = 1; i <= 9; i++) cycle(4);
-    check(!lock, "lock count restarts after the 5");
+    check(!lock, "lock count restarts after them");
     cycle(3);
     check(lock, "lock again after LOCK_COUNT cycles");
+    cycle(6);
+    check(!lock, "a single count of 6 clears lock");
+    for (int i = 1; i <= 10; i++) cycle(i % 2 ? 3 : 4);
+    check(lock, "and lock returns after LOCK_COUNT cycles");
     write(4'd0, 8'h00);
     cycle(4);
     check(!lock && fb_rst, "leaving TRACK clears lock and raises fb_rst");
@@ -259,15 +271,18 @@ module stave_ctrl_tb;
     $display("case 7: registers");
     cases++;
     reset();
-    expected = '{8'h01, 8'd8, 8'd248, 8'd234, 8'd64, 8'd8, 8'd64, 8'd64, 8'd0, 8'd64};
+    expected = '{8'h21, 8'd8, 8'd207, 8'd195, 8'd64, 8'd8, 8'd64, 8'd64, 8'd0, 8'd64};
     for (int a = 0; a < 10; a++) begin
       read(a[3:0], value);
       check(value == expected[a], $sformatf("register %0d resets to %0d (%0d)", a, expected[a], value));
     end
+    read(4'd12, value);
+    check(value == 8'd20, $sformatf("LOCK_GAIN resets to 20 (%0d)", value));
     expected = '{8'h07, 8'd5, 8'd11, 8'd22, 8'd33, 8'd44, 8'd55, 8'd66, 8'd77, 8'd88};
     for (int a = 1; a < 10; a++) write(a[3:0], expected[a]);
-    write(4'd0, 8'h06);
-    expected[0] = 8'h06;
+    write(4'd12, 8'd99);
+    write(4'd0, 8'h26);
+    expected[0] = 8'h26;
     for (int a = 0; a < 10; a++) begin
       read(a[3:0], value);
       check(value == expected[a], $sformatf("register %0d reads back %0d (%0d)", a, expected[a], value));
@@ -276,6 +291,8 @@ module stave_ctrl_tb;
     read(4'd11, value);
     read(4'd11, value);
     check(value == 8'd6, $sformatf("CODE reads the last count (%0d)", value));
+    read(4'd12, value);
+    check(value == 8'd99, $sformatf("LOCK_GAIN reads back 99 (%0d)", value));
     read(4'd10, value);
     check(value[2:0] == 3'd0, "enable off stays in RESET");
   endtask
@@ -295,6 +312,44 @@ module stave_ctrl_tb;
     check(dut.fine_word > 90 * 1024, "released loop moves from the loaded word");
   endtask
 
+
+  // proportional step of one half step at NORM 1.0 is 207 x 64 x 2^-16 LSB, here in 2^-22 LSB
+  task automatic case_lock_gain();
+    int unscaled;
+    logic [7:0] value;
+    $display("case 9: lock gain");
+    cases++;
+    unscaled = 207 * 64 * 64;
+    preset(7'd64, 7'd64, 8'd0, 8'd64, 0);
+    write(4'd4, 8'd10);
+    write(4'd12, 8'd32);
+    cycle(4);
+    check(!lock && dut.proportional == unscaled, $sformatf("unscaled before lock (%0d)", dut.proportional));
+    for (int i = 0; i < 10; i++) cycle(i % 2 ? 3 : 4);
+    code = code_of(4);
+    #1;
+    check(lock && dut.proportional == unscaled / 2 && dut.dither == 0,
+          $sformatf("half once locked at LOCK_GAIN 0.5, no dither without adaptation (%0d)", dut.proportional));
+    code = code_of(5);
+    #1;
+    check(dut.proportional == 3 * unscaled,
+          $sformatf("unscaled at the first code outside 3 and 4 (%0d)", dut.proportional));
+    cycle(5);
+    code = code_of(4);
+    #1;
+    check(lock && dut.proportional == unscaled / 2, "scaled again at the next code 4 while the flag holds");
+    repeat (8) cycle(5);
+    check(!lock, "eight codes of 5 drop the lock flag");
+    write(4'd0, 8'h31);
+    for (int i = 0; i < 12; i++) cycle(i % 2 ? 3 : 4);
+    check(lock && dut.dither != 0, $sformatf("adaptation dithers the word in lock (%0d)", dut.dither));
+    cycle(5);
+    check(lock && dut.dither == 0, "and stops at the first code outside 3 and 4, the flag still up");
+    write(4'd0, 8'h00);
+    cycle(4);
+    check(dut.lock_gain == 32'd32 << 16, "leaving TRACK restores the lock gain to LOCK_GAIN");
+  endtask
+
   initial begin
     #0.5;
     rst_n = 1'b0;
@@ -307,6 +362,7 @@ module stave_ctrl_tb;
     case_sigma_delta();
     case_registers();
     case_freeze();
+    case_lock_gain();
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
     $finish;
