@@ -1,8 +1,8 @@
 .subckt stave_bias vdda vss en vbn
 * constant-gm cell
-XM1 vbn vbn vss vss sg13_lv_nmos w=6u l=0.5u ng=3 ; reference diode, the tail mirror copies it
-XM2 pgate vbn source vss sg13_lv_nmos w=24u l=0.5u ng=12 ; four times XM1
-XR1 source vss vss rppd w=2u l=6.4u ; sets gm, so 150 uA
+XM1 vbn vbn vss vss sg13_lv_nmos w=24u l=0.5u ng=12 ; wide reference diode, so the tail's saturation voltage is 0.2 V and it stays saturated under the complementary pair at slow
+XM2 pgate vbn source vss sg13_lv_nmos w=96u l=0.5u ng=48 ; four times XM1
+XR1 source vss vss rppd w=2u l=4u ; sets gm, so 160 uA at tt
 XM3 pgate pgate vdda vdda sg13_lv_pmos w=24u l=0.5u ng=8 ; pmos mirror diode
 XM4 vbn pgate vdda vdda sg13_lv_pmos w=24u l=0.5u ng=8 ; matched to XM3
 * start-up

@@ -4,7 +4,8 @@
 * bias and core
 Xbias vdda vss en vbn stave_bias
 Xcore outp outn vbn vdda vss stave_dco_core
-Xcoil outp outn vdda stave_coil
+* the complementary pair sets the common mode, so the centre tap is left open
+Xcoil outp outn tap stave_coil
 * banks
 Xcoarse outp outn c0 c1 c2 c3 c4 c5 c6 vdda vss stave_coarse_bank
 Xfine outp outn s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 s12 s13 s14

@@ -1,0 +1,561 @@
+"""Every coarse band of the oscillator at fine codes 0 and 127, and the weight of each fine line, at one corner."""
+
+import argparse
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import corner as corners  # noqa: E402
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAVES = ["stave_bias", "stave_coil", "stave_dco_core", "stave_coarse_bank", "stave_fine_bank", "stave_dco_buffer",
+          "stave_div2"]
+ASSEMBLY = ROOT / "circuits/stave_dco.sp"
+
+BANDS = 128
+SEGMENTS = 15
+UNITS = 7
+TOP = 127
+TARGET_HZ = 1.2e9
+STEP_LIMIT = 1 / (50 * TARGET_HZ)
+AC_START = 0.7e9
+AC_STOP = 2.0e9
+AC_POINTS = 261
+CARRIES = (0, 31, 32, 63, 64, 95, 96, 127)
+# the pull-up of a sg13g2_buf_4 at tt: a weaker driver lets the varactors' even-harmonic current ripple
+# the fine lines and shortens a segment's step (7.66 units behind 1 kohm)
+LINE_RESISTANCE = 460
+EDGE = 50e-12
+START = 16e-9
+WINDOW = 10e-9
+SETTLE = 4e-9
+PEAK_FROM = 10e-9
+# the tank's common mode rises by about 75 mV as the oscillation grows, and the off bits' plates take
+# 50 ns to settle back through their 25 kohm bias, moving the frequency by about 100 kHz, so the
+# weights run waits for most of that before its first level
+WEIGHTS_START = 60e-9
+WEIGHTS_WINDOW = 8e-9
+WEIGHTS_SETTLE = 3e-9
+DEVICES = {"sg13_lv_nmos": ("d", "g", "s", "b"), "sg13_lv_pmos": ("d", "g", "s", "b"), "cap_cmim": ("plus", "minus"),
+           "rppd": ("1", "2", "bn")}
+
+# the fine lines in the order that the weights run turns them on: units first, so that after the
+# seventh unit each segment adds eight codes and the last level is code 127
+LINES = [f"u{j}" for j in range(UNITS)] + [f"s{i}" for i in range(SEGMENTS)]
+
+
+# measurements
+
+def resonance(frequency, susceptance, magnitude):
+    """The tank's resonance: where the susceptance of the whole tank crosses zero upwards, by linear
+    interpolation, taking the crossing of largest impedance magnitude if there are several."""
+    frequency, susceptance, magnitude = (np.asarray(item, float) for item in (frequency, susceptance, magnitude))
+    if not (frequency.shape == susceptance.shape == magnitude.shape) or frequency.size < 3:
+        raise MeasureError("frequency, susceptance and magnitude must be arrays of the same length, at least three")
+    if not (np.all(np.isfinite(susceptance)) and np.all(np.isfinite(magnitude))):
+        raise MeasureError("the admittance holds a value that is not finite")
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasureError("the frequencies are not increasing")
+    index = np.nonzero((susceptance[:-1] < 0) & (susceptance[1:] >= 0))[0]
+    if index.size == 0:
+        raise MeasureError(f"no resonance between {frequency[0]:g} and {frequency[-1]:g} Hz")
+    share = -susceptance[index] / (susceptance[index + 1] - susceptance[index])
+    found = frequency[index] + share * (frequency[index + 1] - frequency[index])
+    heights = magnitude[index] + share * (magnitude[index + 1] - magnitude[index])
+    return float(found[np.argmax(heights)])
+
+
+def window_frequencies(edges, windows):
+    """Frequency in each (start, stop) window from the rising edges inside it."""
+    edges = np.asarray(edges, float)
+    result = []
+    for start, stop in windows:
+        inside = edges[(edges >= start) & (edges <= stop)]
+        if inside.size < 3:
+            raise MeasureError(f"{inside.size} edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns, "
+                               "so the oscillator did not run")
+        result.append(measure.frequency(inside))
+    return np.array(result)
+
+
+def tank_conductance(frequency, total_conductance, core_conductance, at):
+    """The conductance across the tank of everything but the core, at a frequency."""
+    return float(np.interp(at, frequency, total_conductance) - np.interp(at, frequency, core_conductance))
+
+
+def loop_gain(frequency, total_conductance, core_conductance, at):
+    """The core's small-signal loop gain at a frequency: the core's negative conductance over the
+    conductance of everything else across the tank."""
+    tank = tank_conductance(frequency, total_conductance, core_conductance, at)
+    if not tank > 0:
+        raise MeasureError(f"the tank's own conductance is {tank:g} S, not positive")
+    return -float(np.interp(at, frequency, core_conductance)) / tank
+
+
+def correction_terms(ac_hz, conductance):
+    """The terms of the correction's fit: a cubic in the resonance, and the tank's conductance, which
+    sets the amplitude at a given frequency and differs between the two sides of a carry."""
+    scale = np.asarray(ac_hz, float) / TARGET_HZ
+    return np.column_stack([scale ** 3, scale ** 2, scale, np.ones_like(scale), np.asarray(conductance, float) * 100])
+
+
+def corrected_bands(ac_hz, conductance, codes, transient_hz):
+    """Band frequencies from the AC resonances, scaled by the ratio of transient to AC frequency. The
+    tank's large-signal capacitance follows its amplitude, so the ratio is fitted by least squares
+    through the codes that the transients ran, as a cubic in the resonance plus a term in the tank's
+    conductance. Returns the corrected frequencies, the ratio for every band, and the transient
+    frequency less the corrected one at each transient code."""
+    ac_hz, conductance = np.asarray(ac_hz, float), np.asarray(conductance, float)
+    codes, transient_hz = np.asarray(codes, int), np.asarray(transient_hz, float)
+    if ac_hz.shape != (BANDS,) or conductance.shape != (BANDS,):
+        raise MeasureError(f"the AC run must give {BANDS} resonances and conductances")
+    terms = correction_terms(ac_hz, conductance)
+    if codes.shape != transient_hz.shape or len(set(codes.tolist())) != codes.size or codes.size <= terms.shape[1]:
+        raise MeasureError(f"the transients need more than {terms.shape[1]} distinct codes, each with its frequency")
+    if codes.min() != 0 or codes.max() != BANDS - 1:
+        raise MeasureError("the transients must include both end bands")
+    if not (np.all(ac_hz > 0) and np.all(transient_hz > 0) and np.all(np.isfinite(conductance))):
+        raise MeasureError("band frequencies must be positive and conductances finite")
+    fit = np.linalg.lstsq(terms[codes], transient_hz / ac_hz[codes], rcond=None)[0]
+    ratios = terms @ fit
+    corrected = ac_hz * ratios
+    return corrected, ratios, transient_hz - corrected[codes]
+
+
+def least_overlap(low_hz, high_hz):
+    """The least overlap of adjacent bands as a share of their coarse step, in percent.
+
+    For bands k and k+1 the overlap is f(k+1, fine 127) - f(k, fine 0) and the step is
+    f(k, fine 0) - f(k+1, fine 0). A pair whose step is not positive is out of order: it leaves no gap,
+    so it is counted and left out of the least. Returns (percent, k, pairs out of order)."""
+    low, high = np.asarray(low_hz, float), np.asarray(high_hz, float)
+    if low.shape != high.shape or low.size < 2:
+        raise MeasureError("band frequencies must be two arrays of the same length, at least two bands")
+    if not (np.all(np.isfinite(low)) and np.all(np.isfinite(high))):
+        raise MeasureError("a band frequency is not finite")
+    step = low[:-1] - low[1:]
+    overlap = high[1:] - low[:-1]
+    ordered = step > 0
+    if not np.any(ordered):
+        raise MeasureError("no pair of adjacent bands steps down in frequency")
+    share = np.full(step.shape, np.inf)
+    share[ordered] = overlap[ordered] / step[ordered] * 100
+    band = int(np.argmin(share))
+    return float(share[band]), band, int(np.count_nonzero(~ordered))
+
+
+def line_weights(up_hz, down_hz):
+    """Weights of the fine lines from the weights run: up_hz[i] with the first i lines of LINES high, for
+    i = 0 to 22, then down_hz[k] with the first 22 - k high as they go low again in reverse order
+    (down_hz[0] is the top level itself). Each line's step is the mean of its rise and its fall, which
+    cancels a drift that is linear in time and the slow settling that each switching leaves behind.
+    Each line's weight is its step over the whole span, so the weights sum to 1, and they stay positive
+    when the bank is reversed, whose span is then negative. Returns (segment weights, unit weights,
+    span in Hz)."""
+    up_hz, down_hz = np.asarray(up_hz, float), np.asarray(down_hz, float)
+    if up_hz.shape != (len(LINES) + 1,) or down_hz.shape != up_hz.shape:
+        raise MeasureError(f"the weights run needs {len(LINES) + 1} levels up and as many down")
+    if not (np.all(np.isfinite(up_hz)) and np.all(np.isfinite(down_hz))):
+        raise MeasureError("a level frequency is not finite")
+    rising = np.diff(up_hz)
+    falling = -np.diff(down_hz)[::-1]
+    steps = (rising + falling) / 2
+    span = float(np.sum(steps))
+    if span == 0:
+        raise MeasureError("the fine bank does not move the frequency")
+    steps = steps / span
+    return steps[UNITS:], steps[:UNITS], span
+
+
+def swing(waves, names, windows):
+    """The largest single-ended swing, peak above the mean, of the named nodes within any window."""
+    time = waves["time"]
+    worst = 0.0
+    for start, stop in windows:
+        inside = (time >= start) & (time <= stop)
+        if np.count_nonzero(inside) < 3:
+            raise MeasureError(f"no waveform between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+        for name in names:
+            value = waves[name][inside]
+            worst = max(worst, float(np.max(value) - np.mean(value)))
+    return worst
+
+
+def device_peak(waves, devices, start):
+    """The worst terminal-to-terminal voltage of any device from start on. devices holds
+    (instance, {terminal: vector name}), with "0" for ground. Returns (volts, instance, terminals)."""
+    time = waves["time"]
+    after = time >= start
+    if np.count_nonzero(after) < 2:
+        raise MeasureError(f"the run ends before {start * 1e9:.1f} ns")
+    worst = (-1.0, "", "")
+    for instance, terminals in devices:
+        names = list(terminals.items())
+        for i, (first, one) in enumerate(names):
+            for second, other in names[i + 1:]:
+                if one == other:
+                    continue
+                for net in (one, other):
+                    if net != "0" and net not in waves:
+                        raise MeasureError(f"no waveform for {net}, a terminal of {instance}")
+                a = waves[one][after] if one != "0" else 0.0
+                b = waves[other][after] if other != "0" else 0.0
+                value = float(np.max(np.abs(a - b)))
+                if value > worst[0]:
+                    worst = (value, instance, f"{first}-{second}")
+    if worst[0] < 0:
+        raise MeasureError("no device terminals to measure")
+    return worst
+
+
+# netlist
+
+def subcircuits(text):
+    """Subcircuit definitions of a SPICE text: name -> (ports, [(instance, nets, model)])."""
+    text = re.sub(r"\n\+", " ", text)
+    found, current = {}, None
+    for line in text.split("\n"):
+        line = line.split(";", 1)[0].strip()
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            # ngspice keeps a subcircuit's first definition
+            name = words[1].lower()
+            current = None
+            if name not in found:
+                current = found[name] = ([word.lower() for word in words[2:] if "=" not in word], [])
+        elif keyword == ".ends":
+            current = None
+        elif current and keyword.startswith("x"):
+            plain = [word.lower() for word in words if "=" not in word]
+            current[1].append((plain[0], plain[1:-1], plain[-1]))
+    return found
+
+
+def flatten(definitions, model, instance, nets):
+    """Every kit device under an instance of a subcircuit, as (path, {terminal: vector name}).
+    nets maps the subcircuit's ports to the vector names of the nets that they meet."""
+    if model not in definitions:
+        raise MeasureError(f"no subcircuit {model}")
+    ports, children = definitions[model]
+    if len(ports) != len(nets):
+        raise MeasureError(f"{instance} gives {model} {len(nets)} nets for {len(ports)} ports")
+    local = dict(zip(ports, nets))
+    found = []
+    for name, connections, child in children:
+        mapped = [local.get(net, "0" if net == "0" else f"{instance}.{net}") for net in connections]
+        if child in DEVICES:
+            if len(mapped) != len(DEVICES[child]):
+                raise MeasureError(f"{instance}.{name} gives {child} {len(mapped)} nets")
+            found.append((f"{instance}.{name}", dict(zip(DEVICES[child], mapped))))
+        else:
+            found += flatten(definitions, child, f"{instance}.{name}", mapped)
+    return found
+
+
+# decks
+
+def supply_voltage(header, environment):
+    if environment.get("SIGNOFF_VDD"):
+        return float(environment["SIGNOFF_VDD"])
+    found = re.search(r"(?mi)^\.param\s+vdd\s*=\s*([-+0-9.eE]+)", Path(header).read_text())
+    if not found:
+        raise MeasureError(f"no supply voltage in SIGNOFF_VDD or in {header}")
+    return float(found.group(1))
+
+
+def common_lines(title, header, netlist, vdd, coarse, divider=True):
+    lines = [title, f'.include "{header}"', f'.include "{netlist}"', f'.include "{ASSEMBLY}"', ".option method=trap",
+             "",
+             "* supplies through the package, 1 nH and 0.5 ohm each",
+             f"vanalog analog_pad 0 {vdd}", "ranalog analog_pad analog_wire 0.5", "lanalog analog_wire vdda 1n",
+             f"vdigital digital_pad 0 {vdd}", "rdigital digital_pad digital_wire 0.5", "ldigital digital_wire vddd 1n",
+             f"ven en 0 {vdd}", "", "* coarse code, binary, through a sg13g2_buf_4 driver"]
+    for bit in range(7):
+        level = vdd if (coarse >> bit) & 1 else 0
+        lines += [f"vc{bit} c{bit}_source 0 {level}", f"rc{bit} c{bit}_source c{bit} {LINE_RESISTANCE:g}"]
+    lines += ["", "* the oscillator with the /2 and its wire as the buffer's load",
+              "xdco vdda vddd 0 en c0 c1 c2 c3 c4 c5 c6 " + " ".join(f"s{i}" for i in range(SEGMENTS)) + " "
+              + " ".join(f"u{j}" for j in range(UNITS)) + " outp outn out stave_dco", "cwire out 0 10f"]
+    if divider:
+        lines += ["xdivider out q600 q600_b vddd 0 stave_div2", "cthree q600 0 5f", ""]
+    else:
+        # the /2's charge-held nodes have no DC solution, and the gmin search for one would cost each
+        # operating point half a second, so the small-signal deck loads the buffer with the /2's clock gates
+        lines += ["cdivider out 0 6f", ""]
+    return lines
+
+
+def ac_deck(header, netlist, vdd, names):
+    """Every band at fine codes 0 and 127 in one run: the tank's differential admittance with a 1 A
+    current across it, and the core's own admittance from a copy of the core and its bias held at the
+    tank's operating point."""
+    lines = common_lines("STAVE oscillator bands, small-signal resonance", header, netlist, vdd, 0, divider=False)
+    lines += ["* fine lines, all at one level through a sg13g2_buf_4 driver", "vfine fine_source 0 0"]
+    lines += [f"rf{line} fine_source {line} {LINE_RESISTANCE:g}" for line in LINES]
+    lines += ["", "* differential test current", "itest outn outp dc 0 ac 1", "",
+              "* the core alone at the tank's operating point, on a supply of its own",
+              "vcopy copy_supply 0 1", "xcopybias copy_supply 0 copy_supply copy_vbn stave_bias",
+              "xcopycore copy_outp copy_outn copy_vbn copy_supply 0 stave_dco_core",
+              "vholdp copy_outp 0 dc 1 ac 0.5", "vholdn copy_outn 0 dc 1 ac -0.5", "",
+              ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
+    for coarse, fine, name in names:
+        for bit in range(7):
+            lines.append(f"alter vc{bit} dc = {vdd if (coarse >> bit) & 1 else 0}")
+        lines += [f"alter vfine dc = {vdd if fine else 0}", "op", "let held_p = v(outp)", "let held_n = v(outn)",
+                  "let held_supply = v(vdda)", "alter vholdp dc = $&held_p", "alter vholdn dc = $&held_n",
+                  "alter vcopy dc = $&held_supply",
+                  f"ac lin {AC_POINTS} {AC_START:g} {AC_STOP:g}",
+                  "let admittance = 1/(v(outp) - v(outn))", "let core = -i(vholdp)",
+                  "let total_conductance = real(admittance)", "let susceptance = imag(admittance)",
+                  "let magnitude = abs(v(outp) - v(outn))", "let core_conductance = real(core)",
+                  f"wrdata {name} total_conductance susceptance magnitude core_conductance", "destroy all"]
+    lines += ["rusage time", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def transient_deck(title, header, netlist, vdd, coarse, switching, stop, nets):
+    """A transient at one coarse code from a current kick; switching maps a fine line to the times at
+    which it rises and falls in turn (a line not in it stays low)."""
+    lines = common_lines(title, header, netlist, vdd, coarse)
+    lines.append("* fine lines, switching at their times through a sg13g2_buf_4 driver")
+    for line in LINES:
+        points = [(0.0, 0)]
+        for index, at in enumerate(switching.get(line, [])):
+            rising = index % 2 == 0
+            points += [(at, 0 if rising else vdd), (at + EDGE, vdd if rising else 0)]
+        lines.append(f"v{line} {line}_source 0 pwl(" + " ".join(f"{at:.6g} {level:g}" for at, level in points) + ")")
+        lines.append(f"r{line} {line}_source {line} {LINE_RESISTANCE:g}")
+    lines += ["", "* a brief current kick starts the tank", "ikick 0 outp pulse(0 0.5m 0.2n 50p 50p 100p)",
+              f".tran {STEP_LIMIT:.4g} {stop:.6g} 0 {STEP_LIMIT:.4g}",
+              ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run",
+              "wrdata waves.txt " + " ".join(f"v({net})" for net in nets), "rusage time", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_ngspice(folder, deck, text, environment):
+    """Write and run a deck in its folder; returns the CPU seconds that ngspice took."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / deck).write_text(text)
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{Path(deck).stem}.log").write_text(log)
+    # ngspice reports an aborted analysis on stderr and still exits 0
+    if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small"
+                                         r"|no such vector|doesn't exist|can't find", log):
+        raise MeasureError(f"ngspice failed on {deck} in {folder}; see its log")
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+
+
+def read_ac(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no AC output {path}")
+    lines = path.read_text().split("\n")
+    names = lines[0].split()
+    wanted = ["frequency", "total_conductance", "susceptance", "magnitude", "core_conductance"]
+    if names != wanted:
+        raise MeasureError(f"{path.name} has columns {names}, not {wanted}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number} is not numbers") from None
+        if len(row) != len(wanted):
+            raise MeasureError(f"{path.name} line {number} has {len(row)} columns")
+        rows.append(row)
+    if len(rows) != AC_POINTS:
+        raise MeasureError(f"{path.name} holds {len(rows)} frequencies, not {AC_POINTS}")
+    return dict(zip(wanted, np.array(rows).T))
+
+
+# characterisation
+
+def characterise(folder, header, netlist, environment, weights=True):
+    """Characterise the oscillator at the corner of the given model header.
+
+    folder: a run folder of its own. header, netlist: the corner's model header and the leaf cells
+    ($SIGNOFF_HEADER and $SIGNOFF_NETLIST). environment: the environment for ngspice, with PDK_ROOT and
+    the ngspice start-up folder.
+
+    Every band's resonance comes from an AC run at fine codes 0 and 127. Transients at coarse codes
+    0, 31, 32, 63, 64, 95, 96 and 127 (trapezoidal integration at 50 steps a 1.2 GHz cycle, as the loop
+    decks use) give the ratio of the running frequency to the resonance, which is fitted (a cubic in the
+    resonance and a term in the tank's conductance) and applied to every band. A last transient at the
+    band nearest 1.2 GHz turns the fine lines on one by one (the units, then the segments) and off again
+    in reverse order, and gives each line's weight. With weights=False that run is left out (it is
+    about 60% of the CPU time), and so are the keys that it gives.
+
+    Returns a dict, also written to folder/oscillator.json:
+      band_low_hz, band_high_hz: 128 frequencies each, at fine code 0 and 127, after the correction.
+        For a bank that runs the wrong way, band_high_hz lies below band_low_hz.
+      segment_weight (15), unit_weight (7): each line's step as a share of the span at the weights
+        band; they sum to 1, and the band's frequency is band_low_hz + span x (weights of the lines high).
+      ac_low_hz, ac_high_hz: the resonances before the correction.
+      correction: the transient codes and, at fine 0 and 127, the transient frequencies, the fitted
+        ratios and the residuals (transient less corrected frequency).
+      weights_band, weights_level_hz (45 levels, up to code 127 and down again), weights_swing_v,
+        fine_lsb_hz: the weights run; fine_lsb_hz is the span over 127, negative for a reversed bank.
+      swing_v: the largest single-ended swing (peak above the mean) in any measuring window.
+      peak_v, peak_device, peak_terminals: the worst terminal-to-terminal voltage of any device in the
+        oscillator over every transient, after the first 10 ns.
+      startup_gain: the core's small-signal loop gain at coarse 127, fine 0.
+      cpu_seconds: ngspice's CPU time for all runs on one thread."""
+    folder, header, netlist = Path(folder).resolve(), Path(header).resolve(), Path(netlist).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    vdd = supply_voltage(header, environment)
+    cpu = 0.0
+
+    definitions = subcircuits(Path(netlist).read_text() + "\n" + ASSEMBLY.read_text())
+    ports = ["vdda", "vddd", "0", "en", *(f"c{bit}" for bit in range(7)), *(f"s{i}" for i in range(SEGMENTS)),
+             *(f"u{j}" for j in range(UNITS)), "outp", "outn", "out"]
+    devices = flatten(definitions, "stave_dco", "xdco", ports)
+    nets = sorted({net for _, terminals in devices for net in terminals.values() if net != "0"})
+    devices = [(instance, {terminal: net if net == "0" else f"v({net})" for terminal, net in terminals.items()})
+               for instance, terminals in devices]
+
+    # small-signal resonance of every band
+    names = [(coarse, fine, f"ac_{coarse}_{fine}.txt") for coarse in range(BANDS) for fine in (0, TOP)]
+    cpu += run_ngspice(folder / "ac", "bands.sp", ac_deck(header, netlist, vdd, names), environment)
+    ac = {(coarse, fine): read_ac(folder / "ac" / name) for coarse, fine, name in names}
+    ac_hz, conductance = {}, {}
+    for fine in (0, TOP):
+        runs = [ac[coarse, fine] for coarse in range(BANDS)]
+        ac_hz[fine] = np.array([resonance(run["frequency"], run["susceptance"], run["magnitude"]) for run in runs])
+        conductance[fine] = np.array([tank_conductance(run["frequency"], run["total_conductance"],
+                                                       run["core_conductance"], at)
+                                      for run, at in zip(runs, ac_hz[fine])])
+    start = ac[BANDS - 1, 0]
+    startup = loop_gain(start["frequency"], start["total_conductance"], start["core_conductance"], ac_hz[0][-1])
+
+    # running frequency at the carries, fine 0 then 127
+    windows = [(START, START + WINDOW), (START + 2 * WINDOW + SETTLE, START + 3 * WINDOW + SETTLE)]
+    switch_at = START + WINDOW + SETTLE / 2
+    running = {0: [], TOP: []}
+    worst_swing, peak = 0.0, (-1.0, "", "")
+    for coarse in CARRIES:
+        run = folder / f"coarse_{coarse}"
+        text = transient_deck(f"STAVE oscillator at coarse {coarse}, fine 0 then 127", header, netlist, vdd, coarse,
+                              {line: [switch_at] for line in LINES}, windows[-1][1], nets)
+        cpu += run_ngspice(run, "oscillator.sp", text, environment)
+        waves = measure.read_wrdata(run / "waves.txt")
+        edges = measure.crossings(waves["time"], waves["v(outp)"] - waves["v(outn)"], 0.0)
+        low, high = window_frequencies(edges, windows)
+        running[0].append(low)
+        running[TOP].append(high)
+        worst_swing = max(worst_swing, swing(waves, ["v(outp)", "v(outn)"], windows))
+        peak = max(peak, device_peak(waves, devices, PEAK_FROM))
+    low_hz, low_ratio, low_residual = corrected_bands(ac_hz[0], conductance[0], CARRIES, running[0])
+    high_hz, high_ratio, high_residual = corrected_bands(ac_hz[TOP], conductance[TOP], CARRIES, running[TOP])
+
+    result = {"band_low_hz": low_hz.tolist(), "band_high_hz": high_hz.tolist(),
+              "ac_low_hz": ac_hz[0].tolist(), "ac_high_hz": ac_hz[TOP].tolist(),
+              "correction": {"codes": list(CARRIES), "low_hz": running[0], "high_hz": running[TOP],
+                             "low_ratio": low_ratio[list(CARRIES)].tolist(),
+                             "high_ratio": high_ratio[list(CARRIES)].tolist(),
+                             "low_residual_hz": low_residual.tolist(), "high_residual_hz": high_residual.tolist()},
+              "startup_gain": startup}
+    if weights:
+        # fine lines one by one at the band nearest 1.2 GHz, up and down again
+        run_time, band_swing, band_peak = weights_run(folder / "weights", header, netlist, environment, vdd, nets,
+                                                      devices, low_hz, high_hz, result)
+        cpu += run_time
+        worst_swing = max(worst_swing, band_swing)
+        peak = max(peak, band_peak)
+    result.update({"swing_v": worst_swing, "peak_v": peak[0], "peak_device": peak[1], "peak_terminals": peak[2],
+                   "cpu_seconds": cpu})
+    (folder / "oscillator.json").write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+def weights_run(folder, header, netlist, environment, vdd, nets, devices, low_hz, high_hz, result):
+    """The weights run at the band nearest 1.2 GHz. Adds its keys to result and returns its CPU
+    seconds, its swing and its worst device peak."""
+    band = int(np.argmin(np.abs((low_hz + high_hz) / 2 - TARGET_HZ)))
+    levels = [(WEIGHTS_START, WEIGHTS_START + WEIGHTS_WINDOW)]
+    switching = {line: [] for line in LINES}
+    for line in LINES + LINES[::-1]:
+        at = levels[-1][1]
+        switching[line].append(at)
+        levels.append((at + WEIGHTS_SETTLE, at + WEIGHTS_SETTLE + WEIGHTS_WINDOW))
+    text = transient_deck(f"STAVE oscillator fine lines one by one at coarse {band}, up and down", header, netlist,
+                          vdd, band, switching, levels[-1][1], nets)
+    cpu = run_ngspice(folder, "oscillator.sp", text, environment)
+    waves = measure.read_wrdata(Path(folder) / "waves.txt")
+    edges = measure.crossings(waves["time"], waves["v(outp)"] - waves["v(outn)"], 0.0)
+    level_hz = window_frequencies(edges, levels)
+    top = len(LINES)
+    segment_weight, unit_weight, span = line_weights(level_hz[:top + 1], level_hz[top:])
+    band_swing = swing(waves, ["v(outp)", "v(outn)"], levels)
+    result.update({"segment_weight": segment_weight.tolist(), "unit_weight": unit_weight.tolist(),
+                   "weights_band": band, "weights_level_hz": level_hz.tolist(), "weights_swing_v": band_swing,
+                   "fine_lsb_hz": span / TOP})
+    return cpu, band_swing, device_peak(waves, devices, PEAK_FROM)
+
+
+def standalone(corner, folder):
+    """Model header, cell netlist and ngspice environment for a run outside signoff."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(corners.header(corner))
+    netlist = folder / "cells.spice"
+    netlist.write_text("".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in LEAVES))
+    corners.spiceinit(folder)
+    return header, netlist, dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
+    arguments = parser.parse_args()
+    if not arguments.folder:
+        raise SystemExit("give --folder or run under signoff")
+    folder = Path(arguments.folder).resolve()
+    if os.environ.get("SIGNOFF_HEADER"):
+        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        environment = dict(os.environ)
+    else:
+        header, netlist, environment = standalone(arguments.corner, folder)
+    result = characterise(folder, header, netlist, environment)
+    low, high = np.array(result["band_low_hz"]), np.array(result["band_high_hz"])
+    overlap, band, disordered = least_overlap(low, high)
+    ratios = np.array(result["correction"]["low_ratio"] + result["correction"]["high_ratio"])
+    residuals = np.abs(result["correction"]["low_residual_hz"] + result["correction"]["high_residual_hz"])
+    print("oscillator bands from AC resonances corrected by transients (schematic)", file=sys.stderr)
+    print(f"worst device peak on {result['peak_device']} ({result['peak_terminals']})", file=sys.stderr)
+    figures = {"f_low_ghz": min(low.min(), high.min()) / 1e9, "f_high_ghz": max(low.max(), high.max()) / 1e9,
+               "overlap_pct": overlap, "overlap_band": band, "bands_out_of_order": disordered,
+               "swing_v": result["swing_v"], "peak_v": result["peak_v"], "startup_gain": result["startup_gain"],
+               "fine_lsb_khz": result["fine_lsb_hz"] / 1e3, "weights_band": result["weights_band"],
+               "correction_min_pct": (ratios.min() - 1) * 100, "correction_max_pct": (ratios.max() - 1) * 100,
+               "correction_residual_khz": residuals.max() / 1e3,
+               "cpu_minutes": result["cpu_seconds"] / 60}
+    for name, value in figures.items():
+        print(f"{name} = {measure.fmt(value if isinstance(value, int) else float(value))}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
