@@ -46,7 +46,7 @@ WEIGHTS_START = 60e-9
 WEIGHTS_WINDOW = 8e-9
 WEIGHTS_SETTLE = 3e-9
 DEVICES = {"sg13_lv_nmos": ("d", "g", "s", "b"), "sg13_lv_pmos": ("d", "g", "s", "b"), "cap_cmim": ("plus", "minus"),
-           "rppd": ("1", "2", "bn")}
+           "rppd": ("1", "2", "bn"), "rhigh": ("1", "2", "bn")}
 
 # the fine lines in the order that the weights run turns them on: units first, so that after the
 # seventh unit each segment adds eight codes and the last level is code 127
@@ -338,6 +338,10 @@ def transient_deck(title, header, netlist, vdd, coarse, switching, stop, nets):
         lines.append(f"v{line} {line}_source 0 pwl(" + " ".join(f"{at:.6g} {level:g}" for at, level in points) + ")")
         lines.append(f"r{line} {line}_source {line} {LINE_RESISTANCE:g}")
     lines += ["", "* a brief current kick starts the tank", "ikick 0 outp pulse(0 0.5m 0.2n 50p 50p 100p)",
+              "* the bias's filter bypass starts on, as it is in the first microseconds after en rises, because the",
+              "* tail's drain steps up as the tank starts and through its overlap capacitance would leave the",
+              "* filtered gate 0.3 to 0.5 mV high for the filter's 24 us",
+              f".ic v(xdco.xbias.release)={vdd}",
               f".tran {STEP_LIMIT:.4g} {stop:.6g} 0 {STEP_LIMIT:.4g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run",
               "wrdata waves.txt " + " ".join(f"v({net})" for net in nets), "rusage time", ".endc", ".end"]
@@ -355,7 +359,7 @@ def run_ngspice(folder, deck, text, environment):
     (folder / f"{Path(deck).stem}.log").write_text(log)
     # ngspice reports an aborted analysis on stderr and still exits 0
     if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small"
-                                         r"|no such vector|doesn't exist|can't find", log):
+                                         r"|no such vector|doesn't exist|can't find|on non-existent node", log):
         raise MeasureError(f"ngspice failed on {deck} in {folder}; see its log")
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
 

@@ -18,7 +18,8 @@ xdco vdda vddd vss en c0 c1 c2 c3 c4 c5 c6
 
 * dividers
 xdiv2 dco_out q600 q600_b vddd vss stave_div2
-xdiv3 q600 q200 vddd vss stave_div3
+* the /3 takes q600_b, so its state-dependent input load stays off the clk600 path
+xdiv3 q600_b q200 vddd vss stave_div3
 xdiv5 q200 fb_rst fb40 vddd vss stave_div5
 
 * serializer clocks

@@ -326,6 +326,7 @@ XC1 mid vss cap_cmim w=5u
 .subckt outer p n vss
 Xone p n vss inner
 XR1 p 0 vss rppd w=0.5u l=10u
+XR2 n p vss rhigh w=0.5u l=184u
 .ends
 """
 
@@ -336,6 +337,7 @@ def test_flatten_names_every_device_by_its_vectors():
     assert devices["xtop.xone.xm1"] == {"d": "outp", "g": "outn", "s": "xtop.xone.mid", "b": "0"}
     assert devices["xtop.xone.xc1"] == {"plus": "xtop.xone.mid", "minus": "0"}
     assert devices["xtop.xr1"] == {"1": "outp", "2": "0", "bn": "0"}
+    assert devices["xtop.xr2"] == {"1": "outn", "2": "outp", "bn": "0"}
 
 
 def test_flatten_fails_on_a_wrong_port_count_or_model():
