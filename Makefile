@@ -2,7 +2,7 @@ PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
 
-.PHONY: all requirements cosim test loop plot bench signoff clean
+.PHONY: all requirements cosim test loop plot plot-noise bench signoff clean
 
 all: cosim
 
@@ -27,6 +27,11 @@ bench:
 plot:
 	$(PYTHON) benches/plot_lock.py $(BUILD)/loop/$(CORNER)/lock doc/lock_transient.png \
 	  --title "whole loop on transistors, $(CORNER), from a phase error (schematic)"
+
+# the slow corner's TDC step and band, from the model bench at slow
+plot-noise: requirements
+	$(PYTHON) model/budget.py --corner slow --folder $(BUILD)/budget/slow --tdc-step-ps 13.4 --coarse 63
+	$(PYTHON) model/plot_noise.py $(BUILD)/budget/slow/budget.json doc/phase_noise.png
 
 signoff: cosim
 	for configuration in signoff/*.toml; do \

@@ -26,6 +26,7 @@ SEGMENTS = 15
 UNITS = 7
 TOP = 127
 TARGET_HZ = 1.2e9
+STARTUP_GAIN_MIN = 3.0
 STEP_LIMIT = 1 / (50 * TARGET_HZ)
 AC_START = 0.7e9
 AC_STOP = 2.0e9
@@ -554,6 +555,10 @@ def main():
                "cpu_minutes": result["cpu_seconds"] / 60}
     for name, value in figures.items():
         print(f"{name} = {measure.fmt(value if isinstance(value, int) else float(value))}")
+    # no row reads the start-up gain, so the bench itself holds it to the plan's margin
+    if not result["startup_gain"] >= STARTUP_GAIN_MIN:
+        raise MeasureError(f"the core's start-up gain is {result['startup_gain']:.2f} in the highest-capacitance "
+                           f"band, under the plan's {STARTUP_GAIN_MIN:g}")
     return 0
 
 

@@ -1,4 +1,4 @@
-"""The whole loop on transistors: a free-running pass for the preset fine code, then the run from a phase error to lock."""
+"""The whole loop on transistors: free-running passes for the preset fine code, then the run from a phase error to lock."""
 
 import argparse
 import os
@@ -14,6 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import corner as corners  # noqa: E402
 import measure  # noqa: E402
+import tdc_sweep  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -22,91 +23,282 @@ LEAVES = ["stave_bias", "stave_coil", "stave_dco_core", "stave_coarse_bank", "st
 ASSEMBLIES = ["circuits/stave_dco.sp", "circuits/stave_pll.sp", "benches/serializer_load.sp"]
 MODELS = {"dco": "benches/behavioural_dco.sp", "dividers": "benches/behavioural_dividers.sp"}
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+MOS_LIMIT = 430
 
 REFERENCE_HZ = 40e6
+PERIOD = 1 / REFERENCE_HZ
 TARGET_HZ = 30 * REFERENCE_HZ
 STEP_LIMIT = 1 / (50 * TARGET_HZ)
 EDGE = 50e-12
-BAND = 64
-START_FINE = 64
-PROBE_FINE = 72
+REFERENCE_START = 15e-9
+
+# registers
+CTRL = 0
+LOCK_COUNT = 4
+BAND = 6
+FINE_HI = 7
+FINE_LO = 8
+NORM = 9
+LOCK_GAIN = 12
+LOCK_COUNT_VALUE = 16
+LOCK_GAIN_VALUE = 64
+NORM_UNITY = 64
+
+# the logic's nominal gains hold for this TDC step and fine LSB, so NORM scales from them
+NOMINAL_STEP = 10e-12
 NOMINAL_LSB = 70e3
-LOCK_COUNT = 40
-SWITCH_CYCLE = 7
-FREE_CYCLES = 12
-LOCK_CYCLES = 70
-PHASE_ERROR = 25e-12
-HELD_CYCLES = 40
 
-# the TDC's lock point and step at tt from its own bench, with the loop's method and step limit;
-# the run reports the phase error it really started from
-TDC_ZERO = 6.75e-12
-TDC_STEP = 12.75e-12
+# clk edges of the run, counted from the one that vddd's ramp makes: the preset takes the fine
+# code at SWITCH_EDGE, and the loop acts from the edge after RUN_EDGE. The reference edges move
+# from the one that RUN_EDGE samples, a cycle before the loop acts, because the detector's front end
+# pairs that first moved edge with a feedback edge of the free-running phase.
+SWITCH_EDGE = 5
+RUN_EDGE = 6
+# The /5 starts in any state at power-up, so the first feedback edge falls anywhere in the first 25 ns.
+# A pass runs to 130 ns so that every divider phase gives three feedback edges after 45 ns, and it
+# measures the last three.
+FREE_STOP = 130e-9
+FREE_SETTLE = 45e-9
+FREE_EDGES = 3
+PROBE_SPAN = 8
+PROBE_GAP = 3
+# a pass whose first and last whole reference cycles differ by more than this many fine codes is
+# still settling, and its frequency would set the preset that far off
+DRIFT_LIMIT = 1.0
+HELD_CYCLES = 24
+# The feedback edge starts 25 ps early. The deck runs until the model under the same settings is
+# judged locked, and LOCK_MARGIN cycles more, at most LOCK_CYCLES_CAP cycles after the release, which
+# the CPU budget sets. The start 25 ps late is the settle bench's: the integrator's overshoot then
+# bleeds off at an error of one half step for about 80 cycles, 3.3 us and 51 CPU minutes a corner here.
+PHASE_ERROR = -25e-12
+MODEL_CYCLES = 200
+LOCK_MARGIN = 15
+LOCK_CYCLES_CAP = 80
+SHIFT_RANGE = (-10e-9, 15e-9)
 
 
-def ctrl(enable=False, preset=False, freeze=False):
+def ctrl(enable=False, freeze=False, preset=False):
     return int(enable) | int(freeze) << 3 | int(preset) << 4
 
 
-def register_writes(fine, norm, unfreeze):
-    """(cycle, address, data) for the logic's register loader, one write a cycle from cycle 3.
-    BAND and the start fine word are the reset values. Both passes share every write that moves
-    the oscillator before the switch; NORM acts only once the loop runs."""
+def split_fine(fine):
+    """FINE_HI and FINE_LO for a fine word, rounded to 1/256 LSB."""
     integer = int(np.floor(fine))
     fraction = int(round((fine - integer) * 256))
     if fraction == 256:
         integer, fraction = integer + 1, 0
-    writes = [(3, 4, LOCK_COUNT), (4, 0, ctrl(enable=True, preset=True, freeze=True)), (5, 9, norm),
-              (SWITCH_CYCLE - 1, 8, fraction), (SWITCH_CYCLE, 7, integer)]
-    if unfreeze:
-        writes.append((SWITCH_CYCLE + 1, 0, ctrl(enable=True, preset=True)))
-    return writes
+    if not 0 <= integer <= 127:
+        raise MeasureError(f"the fine word {fine:g} is outside the bank")
+    return integer, fraction
+
+
+def preset_writes(band, fine, norm, frozen=True):
+    """The preset, written at time zero by the register loader: lock count, lock gain with adaptation
+    off, band, fine word and NORM, then CTRL with preset on and auto relock off."""
+    integer, fraction = split_fine(fine)
+    return [(0, LOCK_COUNT, LOCK_COUNT_VALUE), (0, LOCK_GAIN, LOCK_GAIN_VALUE), (0, BAND, band), (0, FINE_HI, integer),
+            (0, FINE_LO, fraction), (0, NORM, norm), (0, CTRL, ctrl(enable=True, freeze=frozen, preset=True))]
+
+
+def switch_writes(fine):
+    """The preset fine word taken at SWITCH_EDGE, and the loop released at RUN_EDGE."""
+    integer, fraction = split_fine(fine)
+    return [(SWITCH_EDGE - 1, FINE_LO, fraction), (SWITCH_EDGE, FINE_HI, integer),
+            (RUN_EDGE, CTRL, ctrl(enable=True, preset=True))]
 
 
 def write_register_file(folder, writes):
+    cycles = [cycle for cycle, _, _ in writes]
+    later = [cycle for cycle in cycles if cycle]
+    if cycles != sorted(cycles) or len(later) != len(set(later)) or any(cycle == 1 for cycle in later):
+        raise MeasureError("register writes must be at cycle 0, or one a cycle from cycle 2, in order")
     lines = [f"{cycle:04x} {address:x} {data:02x}" for cycle, address, data in writes]
     (folder / "writes.hex").write_text("\n".join(lines) + "\n")
 
 
+def norm_register(step, lsb):
+    norm = int(round(64 * step / NOMINAL_STEP * NOMINAL_LSB / lsb))
+    if not 16 <= norm <= 255:
+        raise MeasureError(f"the normalisation factor {norm / 64:.2f} is out of the register's useful range")
+    return norm
+
+
 def reference_edges(count, shift_from=None, shift=0.0):
-    """Rising-edge times of the reference; edges from shift_from on move by shift."""
-    rising = np.arange(count) * (1 / REFERENCE_HZ) + 5e-9
+    """Rising-edge times of the reference source; edges from shift_from on move by shift."""
+    rising = np.arange(count) * PERIOD + REFERENCE_START
     if shift_from is not None:
         rising[shift_from:] += shift
     return rising
 
 
+def clk_edge_time(edge, rising):
+    """Nominal time of a clk rising edge: edge 1 comes with vddd's ramp, edge k >= 2 with the
+    falling edge of reference edge k - 2."""
+    return rising[edge - 2] + PERIOD / 2
+
+
 def reference_source(rising, vdd):
     points = [(0.0, 0.0)]
     for start in rising:
-        for at, level in ((start, 0.0), (start + EDGE, vdd), (start + 0.5 / REFERENCE_HZ, vdd),
-                          (start + 0.5 / REFERENCE_HZ + EDGE, 0.0)):
+        for at, level in ((start, 0.0), (start + EDGE, vdd), (start + PERIOD / 2, vdd),
+                          (start + PERIOD / 2 + EDGE, 0.0)):
             points.append((at, level))
     text = " ".join(f"{at:.15g} {level:g}" for at, level in points)
     return f"vreference reference_source 0 pwl({text})"
 
 
-def run_file(folder, header, netlist, vdd, rising, stop, vvp, models):
-    pdk = Path(os.environ["PDK_ROOT"])
-    lines = [f'.include "{header}"', *(f'.include "{ROOT / MODELS[name]}"' for name in models),
-             f'.include "{netlist}"', f'.include "{pdk / KIT_CELLS}"',
-             *(f'.include "{ROOT / path}"' for path in ASSEMBLIES),
-             reference_source(rising, vdd),
-             f'.model logic d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p',
-             f".tran {STEP_LIMIT:.4g} {stop:.6g} 0 {STEP_LIMIT:.4g}"]
-    (folder / "run.spice").write_text("\n".join(lines) + "\n")
+class Deck:
+    """The whole transistor deck at one corner: models, cells and the logic's Icarus build."""
+
+    sources = [ROOT / "rtl/stave_ctrl.sv", ROOT / "benches/stave_ctrl_cosim.sv"]
+
+    def __init__(self, folder, corner, models=()):
+        self.folder = Path(folder).resolve()
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.models = list(models)
+        if unknown := [name for name in self.models if name not in MODELS]:
+            raise MeasureError(f"no behavioural model for {unknown}")
+        self.vdd = float(os.environ.get("SIGNOFF_VDD") or corners.corner(corner)["vdd"])
+        self.environment = dict(os.environ)
+        if os.environ.get("SIGNOFF_HEADER"):
+            self.header, self.netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
+        else:
+            self.header = self.folder / "header.spice"
+            self.header.write_text(corners.header(corner))
+            self.netlist = self.folder / "cells.spice"
+            self.netlist.write_text("".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in LEAVES))
+            corners.spiceinit(self.folder)
+            self.environment["SPICE_USERINIT_DIR"] = str(self.folder)
+            self.environment["PDK"] = "ihp-sg13g2"
+        self.vvp = self.folder / "stave_ctrl.vvp"
+        started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        built = subprocess.run(["iverilog", "-g2012", "-o", str(self.vvp), "-s", "stave_ctrl_cosim",
+                                *map(str, self.sources)], capture_output=True, text=True)
+        if built.returncode != 0:
+            raise MeasureError(f"the logic did not build for d_cosim:\n{built.stderr}")
+        self.cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+
+    def mos_count(self):
+        flattened = self.folder / "flattened.spice"
+        paths = [*(ROOT / MODELS[name] for name in self.models), self.netlist, *(ROOT / path for path in ASSEMBLIES),
+                 Path(os.environ["PDK_ROOT"]) / KIT_CELLS]
+        flattened.write_text("\n".join(joined_lines(path) for path in paths))
+        return mos_count([flattened])
+
+    def run(self, name, writes, rising, stop):
+        """Simulate one pass in its own folder; returns its waves and the logic's log."""
+        folder = self.folder / name
+        folder.mkdir(exist_ok=True)
+        write_register_file(folder, writes)
+        pdk = Path(os.environ["PDK_ROOT"])
+        lines = [f'.include "{self.header}"', *(f'.include "{ROOT / MODELS[model]}"' for model in self.models),
+                 f'.include "{self.netlist}"', f'.include "{pdk / KIT_CELLS}"',
+                 *(f'.include "{ROOT / path}"' for path in ASSEMBLIES),
+                 reference_source(rising, self.vdd),
+                 f'.model logic d_cosim simulation="ivlng" sim_args=["{self.vvp}"] delay=10p',
+                 f".tran {STEP_LIMIT:.4g} {stop:.6g} 0 {STEP_LIMIT:.4g}"]
+        (folder / "run.spice").write_text("\n".join(lines) + "\n")
+        shutil.copy(ROOT / "benches/loop.sp", folder / "loop.sp")
+        started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+        done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, env=self.environment, capture_output=True,
+                              text=True)
+        self.cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+        log = done.stdout + done.stderr
+        (folder / "ngspice.log").write_text(log)
+        # ngspice reports an aborted transient on stderr and still exits 0
+        if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small",
+                                             log):
+            raise MeasureError(f"ngspice failed in {folder}; see ngspice.log")
+        waves = measure.read_wrdata(folder / "waves.txt")
+        if waves["time"][-1] < stop - STEP_LIMIT:
+            raise MeasureError(f"the pass in {folder} stopped at {waves['time'][-1]:g} s, not {stop:g} s")
+        logic = measure.read_table(folder / "logic.log", LOG_COLUMNS)
+        return Pass(folder, waves, logic, self.vdd, rising)
 
 
-def simulate(folder, environment):
-    shutil.copy(ROOT / "benches/loop.sp", folder / "loop.sp")
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", "loop.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    # ngspice reports an aborted transient on stderr and still exits 0
-    if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", log):
-        raise MeasureError(f"ngspice failed in {folder}; see ngspice.log")
-    return measure.read_wrdata(folder / "waves.txt"), resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+LOG_COLUMNS = ["cycle", "time_s", "count", "integrator_lsb", "word_lsb", "fine_code", "state", "lock", "lock_gain"]
+
+
+class Pass:
+    """Edge times of one pass: the reference source and its edge at the TDC, feedback, clk and the oscillator."""
+
+    def __init__(self, folder, waves, logic, vdd, rising):
+        self.folder, self.waves, self.logic, self.vdd, self.rising = folder, waves, logic, vdd, rising
+        time = waves["time"]
+        self.time = time
+        self.reference = measure.crossings(time, waves["v(xpll.ref)"], vdd / 2)
+        self.feedback = measure.crossings(time, waves["v(xpll.fb40)"], vdd / 2)
+        self.clock = measure.crossings(time, waves["v(clk)"], vdd / 2)
+        self.oscillator = measure.crossings(time, waves["v(xpll.dco_out)"], vdd / 2)
+
+    def clk_edge(self, edge):
+        """The time of clk edge number edge as the logic counted it, the first being vddd's ramp."""
+        if not 1 <= edge <= self.clock.size or self.clock[0] > REFERENCE_START:
+            raise MeasureError(f"the run has no clk edge {edge}, or no edge with vddd's ramp")
+        logged = self.logic["time_s"][self.logic["cycle"] == edge]
+        if logged.size and abs(logged[0] - self.clock[edge - 1]) > 0.1e-9:
+            raise MeasureError(f"clk edge {edge} is at {self.clock[edge - 1]:g} s, the logic logged {logged[0]:g} s")
+        return float(self.clock[edge - 1])
+
+    def reference_delay(self, edges):
+        """From the reference source's edge to the reference's edge at the TDC, over the given source edges."""
+        delays = []
+        for start in edges:
+            later = self.reference[(self.reference > start) & (self.reference < start + PERIOD / 4)]
+            if later.size != 1:
+                raise MeasureError(f"no single reference edge at the TDC after the source edge at {start:g} s")
+            delays.append(later[0] - start)
+        return float(np.mean(delays))
+
+    def detector_supply(self, start):
+        """The level of the TDC's filtered supply branch just before its conversions from start on."""
+        edges = self.reference[self.reference > start]
+        return tdc_sweep.branch_level(self.time, self.waves["v(xpll.vdd_filtered)"], edges)
+
+    def launches(self, edges):
+        """The oscillator edge that each given feedback edge follows. Successive feedback edges must
+        follow oscillator edges 30 cycles apart."""
+        index = np.searchsorted(self.oscillator, edges) - 1
+        if np.any(index < 0) or np.any(np.diff(index) != 30):
+            raise MeasureError(f"the feedback edges in {self.folder} follow oscillator edges {index.tolist()}, "
+                               "not 30 apart")
+        return self.oscillator[index]
+
+    def frequency(self, start, stop):
+        edges = self.oscillator[(self.oscillator > start) & (self.oscillator < stop)]
+        half = edges.size // 2
+        return measure.frequency(edges), measure.frequency(edges[half:]) - measure.frequency(edges[:half])
+
+    def cycles(self, first_source_edge, frequency=True):
+        """One row a reference cycle from the given source edge on: the reference edge at the TDC, the
+        feedback lag behind it, the count and the logic's words from the clk edge that sampled it, and
+        with frequency the oscillator frequency averaged from that clk edge to the next, as the model
+        logs it, which drops the last row. Rows stop where the run ends."""
+        rows = {name: [] for name in ["reference_s", "lag_s", "clock_s", *LOG_COLUMNS[2:]]}
+        for start in self.rising[first_source_edge:]:
+            edge = self.reference[(self.reference > start) & (self.reference < start + PERIOD / 4)]
+            clock = self.clock[(self.clock > start) & (self.clock < start + PERIOD)]
+            line = np.nonzero((self.logic["time_s"] > start) & (self.logic["time_s"] < start + PERIOD))[0]
+            if edge.size != 1 or clock.size != 1 or line.size != 1:
+                break
+            lags = self.feedback - edge[0]
+            nearest = lags[np.argmin(np.abs(lags))] if lags.size else np.nan
+            rows["reference_s"].append(edge[0])
+            rows["lag_s"].append(nearest if abs(nearest) < PERIOD / 2 else np.nan)
+            rows["clock_s"].append(clock[0])
+            for name in LOG_COLUMNS[2:]:
+                rows[name].append(self.logic[name][line[0]])
+        table = {name: np.array(values) for name, values in rows.items()}
+        if table["clock_s"].size < 3:
+            raise MeasureError("the run holds fewer than three whole reference cycles")
+        if not frequency:
+            return table
+        for name in LOG_COLUMNS[2:]:
+            table[name] = table[name][:-1]
+        table["dco_hz"] = measure.cycle_frequency(self.oscillator, table["clock_s"])
+        for name in ("reference_s", "lag_s", "clock_s"):
+            table[name] = table[name][:-1]
+        return table
 
 
 def mos_count(paths):
@@ -125,6 +317,7 @@ def mos_count(paths):
                 current = None
             elif current is not None and words[0][0] in "xX":
                 current.append([word.lower() for word in words])
+
     # continuation lines hold ports, so the model is the last word that names a definition or a device
     def count(name):
         total = 0
@@ -142,129 +335,337 @@ def joined_lines(path):
     return re.sub(r"\n\+", " ", text)
 
 
+# characterisation at the corner
+
+def characterise(deck):
+    """Every block at the deck's corner through the model's fit: the oscillator's bands, the TDC's
+    thresholds and the fixed delays, with the model's parameters. Returns the parameters, whose
+    "detector" and "oscillator" entries hold the TDC's and the oscillator's own results."""
+    sys.path.insert(0, str(ROOT / "model"))
+    import fit
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    parameters = fit.characterise(deck.folder / "characterise", deck.header, deck.netlist, deck.environment)
+    deck.cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    return parameters
+
+
+def oscillator_estimate(parameters):
+    """The band for 1.2 GHz, the fine code expected there and the band's mean fine LSB, from the
+    oscillator's characterisation in the model's parameters."""
+    low, high = parameters["band_low_hz"], parameters["band_high_hz"]
+    band, fine = choose_band(low, high)
+    return band, fine, (high[band] - low[band]) / 127
+
+
+def choose_band(low, high, target=TARGET_HZ):
+    """The band whose fine range holds the target nearest its middle, and the fine code there."""
+    low, high = np.asarray(low, float), np.asarray(high, float)
+    if low.shape != high.shape or low.size == 0:
+        raise MeasureError("the band table is empty or uneven")
+    span = high - low
+    if np.any(span == 0):
+        raise MeasureError("a band has no fine span")
+    code = 127 * (target - low) / span
+    inside = np.nonzero((code >= 0) & (code <= 127))[0]
+    if inside.size == 0:
+        raise MeasureError(f"no band reaches {target / 1e9:g} GHz")
+    best = inside[np.argmin(np.abs(code[inside] - 63.5))]
+    return int(best), float(code[best])
+
+
+# free-running passes and the preset
+
+def free_passes(deck, band, fine, lsb_estimate):
+    """Two short passes, frozen from time zero: the first at the code that the oscillator's
+    characterisation expects, the second at the code that the first pass and the characterisation's
+    fine LSB point to, at least PROBE_GAP codes away, so that the preset lies within about a code of
+    the second pass and the slope between them serves for the rest. The frequency of each comes from
+    its feedback edges, whole reference cycles apart, because the detector's and the logic's activity
+    move the oscillator within each cycle. The run repeats the second pass up to its switch."""
+    rising = reference_edges(int(FREE_STOP / PERIOD) + 2)
+    passes, frequencies, drifts, codes = [], [], [], []
+
+    def free_pass(name, code):
+        free = deck.run(name, preset_writes(band, code, NORM_UNITY), rising, FREE_STOP)
+        edges = free.feedback[free.feedback > FREE_SETTLE][-FREE_EDGES:]
+        if edges.size < FREE_EDGES:
+            raise MeasureError(f"the pass {name} gave {edges.size} feedback edges after {FREE_SETTLE:g} s")
+        # The dividers' delay still settles with the filtered branch after power-up, by 3 ps between the
+        # first two cycles, so the periods are taken between the oscillator edges that launch them.
+        periods = np.diff(free.launches(edges))
+        passes.append(free)
+        codes.append(code)
+        frequencies.append(30 / periods.mean())
+        drifts.append(30 / periods[-1] - 30 / periods[0])
+
+    free_pass("free_a", int(np.clip(round(fine), 0, 127)))
+    if not lsb_estimate > 0:
+        raise MeasureError(f"the oscillator's characterisation gives a fine LSB of {lsb_estimate:g} Hz")
+    second = codes[0] + round((TARGET_HZ - frequencies[0]) / lsb_estimate)
+    if abs(second - codes[0]) < PROBE_GAP:
+        second = codes[0] + (PROBE_GAP if second >= codes[0] else -PROBE_GAP)
+    free_pass("free_b", int(np.clip(second, 0, 127)))
+    if codes[1] == codes[0]:
+        raise MeasureError(f"both passes fell on fine code {codes[0]}, at the end of the bank")
+    lsb = (frequencies[1] - frequencies[0]) / (codes[1] - codes[0])
+    if not lsb > 0:
+        raise MeasureError(f"the fine bank moved the frequency by {lsb:g} Hz a code, not upwards")
+    drift = max(abs(drift) for drift in drifts) / lsb
+    if drift > DRIFT_LIMIT:
+        raise MeasureError(f"the free-running oscillator drifted by {drift:.2f} fine codes within a pass, "
+                           f"so the pass sets no preset")
+    preset = codes[1] + (TARGET_HZ - frequencies[1]) / lsb
+    return {"pass": passes[1], "codes": tuple(codes), "frequencies": frequencies, "lsb": lsb, "preset": preset,
+            "drift": drift, "rising": rising, "start": (codes[1], frequencies[1]),
+            "writes": preset_writes(band, codes[1], NORM_UNITY)}
+
+
+def aim(free, lag):
+    """The first moved source edge, the one that clk edge RUN_EDGE samples, and the shift of the
+    reference's source edges from it on that puts the given feedback lag at the TDC's inputs, from
+    the first pass's feedback edges and the preset frequency that the switch at SWITCH_EDGE brings."""
+    run = free["pass"]
+    code, f_start = free["start"]
+    f_preset = f_start + free["lsb"] * (free["preset"] - code)
+    switch = run.clk_edge(SWITCH_EDGE)
+    last = run.feedback[run.feedback < switch][-1]
+    following = switch + (last + 30 / f_start - switch) * f_start / f_preset
+    delay = run.reference_delay(free["rising"][1:SWITCH_EDGE - 1])
+    first = RUN_EDGE - 2
+    feedback = following + 30 / f_preset * np.arange(4)
+    shifts = feedback - lag - delay - free["rising"][first]
+    inside = shifts[(shifts >= SHIFT_RANGE[0]) & (shifts < SHIFT_RANGE[1])]
+    if inside.size == 0:
+        raise MeasureError("no feedback edge falls where the reference can be moved to")
+    return first, float(inside[0])
+
+
+def same_prefix(free, run, until):
+    """The run repeats the first free pass up to the switch, which the aim relies on."""
+    early = free.feedback[free.feedback < until]
+    later = run.feedback[run.feedback < until]
+    if early.size != later.size or early.size == 0 or np.max(np.abs(early - later)) > 0.2e-12:
+        raise MeasureError("the run does not repeat the free-running pass before the switch")
+
+
+def run_from_preset(deck, name, free, norm, rising, stop=None):
+    """The run repeats the first pass's writes, with the loop's NORM in the preset, which does not
+    move the oscillator while the loop is frozen, then takes the preset fine word and runs."""
+    writes = [(cycle, address, norm if (cycle, address) == (0, NORM) else data)
+              for cycle, address, data in free["writes"]] + switch_writes(free["preset"])
+    run = deck.run(name, writes, rising, stop or rising[-1] + 0.6 * PERIOD)
+    same_prefix(free["pass"], run, free["pass"].clk_edge(SWITCH_EDGE))
+    return run
+
+
+def power(run, start, stop):
+    waves = run.waves
+    supply = np.full_like(run.time, run.vdd)
+    pairs = [(supply, -waves["i(vanalog)"]), (supply, -waves["i(vdigital)"])]
+    return measure.average_power(run.time, pairs, start, stop)
+
+
+def model_response(folder, parameters, band, codes, norm, lag, cycles, settle=0, ppm=0.0):
+    """The model run under the deck's settings: the band and NORM preset with the loop frozen at the
+    fine word where the model's own oscillator runs at 1.2 GHz, found as the deck finds its own, from
+    the frequencies at the two probe codes; the reference moved to the given feedback lag at the
+    edge that the release samples, so that the loop acts from the next; and with ppm a reference
+    frequency step settle cycles after that. Returns the model's per-cycle log from the cycle before
+    the moved edge on, so that index 0 matches the deck's table, and the model's preset."""
+    sys.path.insert(0, str(ROOT / "model"))
+    import run as model
+    program = model.build(folder / "model")
+
+    def writes(fine):
+        frozen = model.preset_writes(band, fine, norm)
+        entered = frozen[-1][0]
+        frozen[-1] = (entered, CTRL, ctrl(enable=True, freeze=True, preset=True))
+        release = entered + RUN_EDGE - SWITCH_EDGE + 2
+        return frozen + [(release, CTRL, ctrl(enable=True, preset=True))], entered, release
+
+    # the model's own free-running frequencies at the deck's probe codes
+    frequencies = []
+    for code in codes:
+        sequence, entered, release = writes(code)
+        probe = model.simulate(folder / "model" / f"free_{code}", parameters, sequence[:-1], {"cycles": release + 2},
+                               program=program)
+        frequencies.append(float(np.mean(probe["dco_hz"][entered + 1:release + 1])))
+    slope = (frequencies[1] - frequencies[0]) / (codes[1] - codes[0])
+    if not slope > 0:
+        raise MeasureError(f"the model's fine bank moves its frequency by {slope:g} Hz a code, not upwards")
+    preset = codes[0] + (TARGET_HZ - frequencies[0]) / slope
+    if not 1 <= preset <= 126:
+        raise MeasureError(f"the model's band {band} cannot reach 1.2 GHz: its preset would be {preset:.1f}")
+
+    sequence, entered, release = writes(preset)
+    # log line n holds the conversion of reference edge n - 1 in the model's numbering of its steps;
+    # the model logs no feedback edge that comes more than its time-out after the reference, so the
+    # probes move the reference by whole nanoseconds until the moved line shows one
+    moved = release - 1
+    for trial in (0.0, 5e-9, 10e-9, 15e-9, 20e-9, -5e-9, -10e-9, -15e-9, -20e-9):
+        probe = model.simulate(folder / "model" / "probe", parameters, sequence,
+                               {"cycles": release + 2, "phase_step_s": trial, "phase_step_cycle": moved},
+                               program=program)
+        unmoved = probe["feedback_s"][release - 1] - probe["reference_s"][release - 1] + trial
+        if np.isfinite(unmoved):
+            break
+    else:
+        raise MeasureError("the model's frozen run shows no feedback edge near the reference")
+    stimulus = {"cycles": release + cycles, "phase_step_s": unmoved - lag, "phase_step_cycle": moved}
+    if ppm:
+        stimulus.update(frequency_step_ppm=ppm, frequency_step_cycle=moved + 1 + settle)
+    log = model.simulate(folder / "model" / "run", parameters, sequence, stimulus, program=program)
+    if abs(log["reference_s"][release - 1] - log["reference_s"][release - 2] - PERIOD) < 1e-15:
+        raise MeasureError("the model's reference did not move at the line that its release samples")
+    started = log["feedback_s"][release] - log["reference_s"][release]
+    if not abs(started - lag) <= 1e-12:
+        raise MeasureError(f"the model started from a lag of {started * 1e12:.2f} ps, not {lag * 1e12:.2f} ps")
+    table = {name: values[release - 2:] for name, values in log.items()}
+    table["lag_s"] = table["feedback_s"] - table["reference_s"]
+    return table, preset
+
+
+def first_locked(table, step):
+    """The number of cycles after the release at which a run is first judged locked, from its
+    per-cycle table whose index 2 is the first cycle that the loop acts on; None if never."""
+    counts, lags, flags = table["count"][2:], table["lag_s"][2:], table["lock"][2:]
+    for end in range(HELD_CYCLES, counts.size + 1):
+        if measure.lock_judgement(flags[end - 1] > 0.5, counts[:end], lags[:end], step, HELD_CYCLES)["locked"]:
+            return end
+    return None
+
+
+def loop_run(deck, parameters, error, name="lock"):
+    """Free-running passes, the model under the same settings for the run's length, then the run
+    from the preset with the given phase error at the first conversion that the loop acts on.
+    Returns the run's per-cycle table and what led to it."""
+    tdc = parameters["detector"]
+    band, fine, lsb = oscillator_estimate(parameters)
+    free = free_passes(deck, band, fine, lsb)
+    found = {"band": band, "expected_fine": fine, "free": free, "tdc": tdc}
+    if not 1 <= free["preset"] <= 126:
+        found["reason"] = (f"band {band} runs at {free['frequencies'][1] / 1e9:.5f} GHz at fine code "
+                           f"{free['codes'][1]}, so the preset fine code would be {free['preset']:.1f}")
+        return found
+    found["norm"] = norm_register(tdc["mean_step_s"], free["lsb"])
+
+    # run length from the model
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    try:
+        model, _ = model_response(deck.folder / "length", parameters, band, free["codes"], found["norm"],
+                                  tdc["lock_point_s"] + error, MODEL_CYCLES)
+    finally:
+        deck.cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    found["model_locked"] = first_locked(model, tdc["mean_step_s"])
+    cycles = LOCK_CYCLES_CAP if found["model_locked"] is None else found["model_locked"] + LOCK_MARGIN
+    found["cycles"] = min(cycles, LOCK_CYCLES_CAP)
+    if cycles > LOCK_CYCLES_CAP:
+        print(f"the model locks {found['model_locked']} cycles after the release; the run stops at the cap of "
+              f"{LOCK_CYCLES_CAP} cycles", file=sys.stderr)
+
+    first, shift = aim(free, tdc["lock_point_s"] + error)
+    rising = reference_edges(first + found["cycles"] + 3, first, shift)
+    run = run_from_preset(deck, name, free, found["norm"], rising)
+    found.update(run=run, table=run.cycles(first - 1), first=first)
+    return found
+
+
+def report(found, figures):
+    free = found["free"]
+    tdc = found["tdc"]
+    print(f"band = {found['band']}")
+    print(f"free_running_code = {free['start'][0]}")
+    print(f"free_running_ghz = {measure.fmt(free['start'][1] / 1e9)}")
+    print(f"fine_lsb_khz = {measure.fmt(free['lsb'] / 1e3)}")
+    if "drift" in free:
+        print(f"free_running_drift_codes = {measure.fmt(free['drift'])}")
+    print(f"preset_fine = {measure.fmt(free['preset'])}")
+    if "norm" in found:
+        print(f"norm = {measure.fmt(found['norm'] / 64)}")
+    print(f"tdc_lock_point_ps = {measure.fmt(tdc['lock_point_s'] * 1e12)}")
+    print(f"tdc_step_ps = {measure.fmt(tdc['mean_step_s'] * 1e12)}")
+    print(f"tdc_hysteresis_ps = {measure.fmt(tdc['hysteresis_s'] * 1e12)}")
+    for name, value in figures.items():
+        print(f"{name} = {measure.fmt(value)}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--models", default="", help="blocks to replace by their behavioural models: dco, dividers")
     arguments = parser.parse_args()
-    models = [name for name in arguments.models.split(",") if name]
-    if unknown := [name for name in models if name not in MODELS]:
-        raise SystemExit(f"no behavioural model for {unknown}")
     if not arguments.folder:
         raise SystemExit("give --folder or run under signoff")
-    folder = Path(arguments.folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    vdd = float(os.environ.get("SIGNOFF_VDD") or corners.corner(arguments.corner)["vdd"])
-
-    environment = dict(os.environ)
-    if os.environ.get("SIGNOFF_HEADER"):
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    else:
-        header = folder / "header.spice"
-        header.write_text(corners.header(arguments.corner))
-        netlist = folder / "cells.spice"
-        netlist.write_text("".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in LEAVES))
-        corners.spiceinit(folder)
-        environment["SPICE_USERINIT_DIR"] = str(folder)
-        environment["PDK"] = "ihp-sg13g2"
-    vvp = ROOT / "build/cosim/stave_ctrl.vvp"
-    if not vvp.is_file():
-        raise SystemExit(f"{vvp} is missing: run make cosim")
-    flattened = folder / "flattened.spice"
-    flattened.write_text("\n".join(joined_lines(path) for path in [*(ROOT / MODELS[name] for name in models), netlist,
-                                                                  *(ROOT / path for path in ASSEMBLIES),
-                                                                  Path(os.environ["PDK_ROOT"]) / KIT_CELLS]))
-    transistors = mos_count([flattened])
-
-    # free-running pass: fine code 64, then 72, loop frozen
-    free = folder / "free"
-    free.mkdir(exist_ok=True)
-    write_register_file(free, register_writes(PROBE_FINE, 64, unfreeze=False))
-    rising = reference_edges(FREE_CYCLES + 1)
-    run_file(free, header, netlist, vdd, rising, rising[-1], vvp, models)
-    waves, free_cpu = simulate(free, environment)
-    time_axis = waves["time"]
-    switch = measure.crossings(time_axis, waves["v(f64)"], vdd / 2)
-    if switch.size != 1:
-        raise MeasureError(f"the fine code switched {switch.size} times in the free-running pass, not once")
-    switch = switch[0]
-    dco = measure.crossings(time_axis, waves["v(xpll.dco_out)"], vdd / 2)
-    before = dco[(dco > 60e-9) & (dco < switch - 2e-9)]
-    after = dco[dco > switch + 10e-9]
-    f_start, f_probe = measure.frequency(before), measure.frequency(after)
-    lsb = (f_probe - f_start) / (PROBE_FINE - START_FINE)
-    if not lsb > 0:
-        raise MeasureError(f"the fine bank moved the frequency by {lsb:g} Hz a code, not upwards")
-    preset = START_FINE + (TARGET_HZ - f_start) / lsb
-    if not 4 <= preset <= 124:
-        # without the band search the loop cannot be preset here, which is a failure to lock, not a broken run
-        print(f"band {BAND} runs at {f_start / 1e9:.4f} GHz, so the preset fine code would be {preset:.1f}; no lock run",
-              file=sys.stderr)
-        print("locked = 0")
-        print(f"free_running_ghz = {measure.fmt(f_start / 1e9)}")
-        print(f"fine_lsb_khz = {measure.fmt(lsb / 1e3)}")
+    deck = Deck(arguments.folder, arguments.corner, [name for name in arguments.models.split(",") if name])
+    transistors = deck.mos_count()
+    if transistors > MOS_LIMIT:
+        raise MeasureError(f"the deck holds {transistors} MOS, over its {MOS_LIMIT}")
+    parameters = characterise(deck)
+    found = loop_run(deck, parameters, PHASE_ERROR)
+    if "run" not in found:
+        # out of the fine bank's reach is a failure to lock, not a broken run
+        print(found["reason"], file=sys.stderr)
+        report(found, {"locked": 0, "mos_count": transistors, "cpu_minutes": deck.cpu / 60})
         return 0
-    half = before.size // 2
-    drift = measure.frequency(before[half:]) - measure.frequency(before[:half])
-    if abs(drift) > 0.25 * lsb:
-        raise MeasureError(f"the free-running oscillator drifted by {drift:g} Hz within its window, {drift / lsb:.2f} codes")
-    feedback = measure.crossings(time_axis, waves["v(xpll.fb40)"], vdd / 2)
-    last = feedback[feedback < switch][-1]
-    source = measure.crossings(time_axis, waves["v(ref_in)"], vdd / 2)
-    buffered = measure.crossings(time_axis, waves["v(xpll.ref)"], vdd / 2)
-    buffer_delay = float(np.mean(measure.pair_edges(source, buffered, 1 / REFERENCE_HZ)))
-
-    # the feedback edges after the switch, at the preset frequency
-    f_preset = f_start + lsb * (preset - START_FINE)
-    next_edge = switch + (last + 30 / f_start - switch) * f_start / f_preset
-    first_shifted = int(np.searchsorted(rising, switch + 2e-9))
-    wanted = next_edge + 30 / f_preset * np.arange(LOCK_CYCLES + FREE_CYCLES)
-    # the shift keeps at least 2.5 ns of low reference before the moved edge
-    shifts = wanted - TDC_ZERO - PHASE_ERROR - buffer_delay - rising[first_shifted]
-    shift = shifts[(shifts >= -10e-9) & (shifts < 15e-9)][0]
-
-    # the run from a phase error to lock
-    run = folder / "lock"
-    run.mkdir(exist_ok=True)
-    norm = int(round(64 * TDC_STEP / 12e-12 * NOMINAL_LSB / lsb))
-    if not 16 <= norm <= 255:
-        raise MeasureError(f"the normalisation factor {norm / 64:.2f} is out of the register's useful range")
-    write_register_file(run, register_writes(preset, norm, unfreeze=True))
-    rising = reference_edges(first_shifted + LOCK_CYCLES + 1, first_shifted, shift)
-    run_file(run, header, netlist, vdd, rising, rising[-1] + 0.6 / REFERENCE_HZ, vvp, models)
-    waves, lock_cpu = simulate(run, environment)
-    time_axis = waves["time"]
-    reference = measure.crossings(time_axis, waves["v(xpll.ref)"], vdd / 2)
-    feedback = measure.crossings(time_axis, waves["v(xpll.fb40)"], vdd / 2)
-    clock = measure.crossings(time_axis, waves["v(clk)"], vdd / 2)
-    tracked = reference[reference > rising[first_shifted] - 1e-9]
-    offsets = measure.pair_edges(tracked, feedback, 1 / REFERENCE_HZ)
-    instants = clock[clock > tracked[0]]
-    counts = measure.thermometer_counts(time_axis, [waves[f"v(q{i})"] for i in range(8)], instants, vdd / 2)
-    flag = measure.sample(time_axis, waves["v(lock)"], [time_axis[-1]])[0] > vdd / 2
-    judged = measure.lock_judgement(flag, counts, offsets, TDC_STEP, HELD_CYCLES)
-    held_from = tracked[-HELD_CYCLES]
-    power = measure.average_power(time_axis, [(waves["v(vdda)"] * 0 + vdd, -waves["i(vanalog)"]),
-                                              (waves["v(vddd)"] * 0 + vdd, -waves["i(vdigital)"])],
-                                  held_from, tracked[-1])
-    np.savetxt(run / "cycles.txt", np.column_stack([tracked[:len(offsets)], offsets, counts[:len(offsets)]]),
-               header="reference_edge_s feedback_minus_reference_s code")
-
-    print(f"locked = {judged['locked']}")
-    print(f"power_mw = {measure.fmt(power * 1e3)}")
-    print(f"lock_flag = {judged['flag']}")
-    print(f"codes_held = {judged['codes_held']}")
-    print(f"edge_spread_ps = {measure.fmt(judged['spread'] * 1e12)}")
-    print(f"initial_error_ps = {measure.fmt((offsets[0] - np.mean(offsets[-HELD_CYCLES:])) * 1e12)}")
-    print(f"free_running_ghz = {measure.fmt(f_start / 1e9)}")
-    print(f"fine_lsb_khz = {measure.fmt(lsb / 1e3)}")
-    print(f"preset_fine = {measure.fmt(preset)}")
-    print(f"norm = {measure.fmt(norm / 64)}")
-    print(f"free_running_drift_codes = {measure.fmt(drift / lsb)}")
+    report(found, judge(deck, found))
+    print(f"start_error_ps = {measure.fmt(PHASE_ERROR * 1e12)}")
+    if found["model_locked"] is None:
+        print(f"the model is not judged locked within {MODEL_CYCLES} cycles", file=sys.stderr)
+    else:
+        print(f"model_locked_cycles = {found['model_locked']}")
+    print(f"run_cycles = {found['cycles']}")
+    print("codes after the release: " + "".join(str(int(count)) for count in found["table"]["count"][2:]),
+          file=sys.stderr)
     print(f"mos_count = {transistors}")
-    print(f"cpu_minutes = {measure.fmt((free_cpu + lock_cpu) / 60)}")
+    # the transistor figures stand before the comparison, which fails the bench on its own if it cannot run
+    try:
+        for name, value in compare(deck, found, parameters).items():
+            print(f"{name} = {measure.fmt(value)}")
+    finally:
+        print(f"cpu_minutes = {measure.fmt(deck.cpu / 60)}")
     return 0
+
+
+def judge(deck, found):
+    """The lock judgement and power in the held window."""
+    table, tdc, run = found["table"], found["tdc"], found["run"]
+    if table["lag_s"].size < HELD_CYCLES + 2:
+        raise MeasureError(f"the run gave {table['lag_s'].size} cycles, fewer than the judgement needs")
+    judged = measure.lock_judgement(table["lock"][-1] > 0.5, table["count"], table["lag_s"], tdc["mean_step_s"],
+                                    HELD_CYCLES)
+    locked_at = first_locked(table, tdc["mean_step_s"])
+    held = table["reference_s"][-HELD_CYCLES:]
+    final = float(np.mean(table["lag_s"][-HELD_CYCLES:]))
+    np.savetxt(run.folder / "cycles.txt",
+               np.column_stack([table[name] for name in TABLE_COLUMNS]), header=" ".join(TABLE_COLUMNS))
+    return {"locked": judged["locked"], "power_mw": power(run, held[0], held[-1]) * 1e3,
+            "lock_flag": judged["flag"], "codes_held": judged["codes_held"], "code_changes": judged["changes"],
+            "edge_spread_ps": judged["spread"] * 1e12, "drift_ps": judged["drift"] * 1e12,
+            "initial_error_ps": (table["lag_s"][2] - final) * 1e12,
+            "codes_low": int(table["count"][-HELD_CYCLES:].min()),
+            "codes_high": int(table["count"][-HELD_CYCLES:].max()),
+            **({} if locked_at is None else {"locked_cycles": locked_at})}
+
+
+def compare(deck, found, parameters):
+    """The model under the same settings against the run, on the phase step's response."""
+    import agreement
+    table, tdc = found["table"], found["tdc"]
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    try:
+        model, preset = model_response(deck.folder, parameters, found["band"], found["free"]["codes"], found["norm"],
+                                       table["lag_s"][2], table["lag_s"].size - 1)
+    finally:
+        deck.cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    compared = agreement.compare(table, model, tdc["mean_step_s"], 1, found["free"]["lsb"])
+    figures = {"model_preset_fine": preset, "phase_step_pct": compared["largest_pct"]}
+    figures.update({f"phase_step_{key}_pct": value for key, value in compared["differences_pct"].items()})
+    return figures
+
+
+TABLE_COLUMNS = ["reference_s", "lag_s", "clock_s", "count", "integrator_lsb", "word_lsb", "fine_code", "lock",
+                 "lock_gain", "dco_hz"]
 
 
 if __name__ == "__main__":

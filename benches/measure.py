@@ -1,4 +1,4 @@
-"""Measurements on simulated waveforms: edge times, frequency, lock and power."""
+"""Measurements on simulated waveforms and logs: edge times, frequency, lock and power."""
 
 import math
 from pathlib import Path
@@ -93,19 +93,71 @@ def pair_edges(reference, feedback, period):
     return np.array(differences)
 
 
-def lock_judgement(flag, counts, offsets, step, cycles=40):
-    """Lock as the project defines it: the lock flag high, and over the last cycles the code at 3 or 4
-    and the reference-to-feedback time within one TDC step of its mean."""
+def lock_judgement(flag, counts, offsets, step, cycles=24, drift=1.5e-12, changes=4):
+    """Lock as the project defines it: the logic's lock flag high and, over the last cycles, every code
+    at 3 or 4 with the code changing between them at least the given number of times (the limit
+    cycle has begun, not one turn of a slow drift), the reference-to-feedback edge time within one
+    TDC step of its mean, and the means of the window's two halves no further apart than the drift
+    limit."""
     counts, offsets = np.asarray(counts), np.asarray(offsets, float)
+    if cycles < 2 or cycles % 2:
+        raise MeasureError(f"the lock window must be an even number of cycles, not {cycles}")
     if counts.size < cycles or offsets.size < cycles:
         raise MeasureError(f"lock needs {cycles} cycles of codes and edge times, got {counts.size} and {offsets.size}")
     if not step > 0:
         raise MeasureError("the TDC step must be positive")
+    if not np.all(np.isfinite(offsets[-cycles:])):
+        raise MeasureError("an edge time in the lock window is not finite")
     counts, offsets = counts[-cycles:], offsets[-cycles:]
     codes_held = bool(np.all((counts == 3) | (counts == 4)))
+    both_codes = bool(np.any(counts == 3) and np.any(counts == 4))
+    turns = int(np.count_nonzero(np.diff(counts) != 0)) if codes_held else 0
     spread = float(np.max(np.abs(offsets - offsets.mean())))
-    return {"locked": int(bool(flag) and codes_held and spread <= step), "flag": int(bool(flag)),
-            "codes_held": int(codes_held), "spread": spread}
+    half = cycles // 2
+    halves = float(offsets[half:].mean() - offsets[:half].mean())
+    locked = bool(flag) and codes_held and turns >= changes and spread <= step and abs(halves) <= drift
+    return {"locked": int(locked), "flag": int(bool(flag)), "codes_held": int(codes_held),
+            "both_codes": int(both_codes), "changes": turns, "spread": spread, "drift": halves}
+
+
+def read_table(path, columns):
+    """Columns of a whitespace-separated table with a header line, such as the logic's log."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no table {path}")
+    lines = [line for line in path.read_text().split("\n") if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path.name} is empty")
+    names = lines[0].split()
+    if missing := [name for name in columns if name not in names]:
+        raise MeasureError(f"{path.name} has no column {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        words = line.split()
+        if len(words) != len(names):
+            raise MeasureError(f"{path.name} line {number} has {len(words)} columns, the header {len(names)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path.name} line {number} is not numbers: {line[:60]!r}") from None
+    if not rows:
+        raise MeasureError(f"{path.name} holds no rows")
+    data = np.array(rows)
+    return {name: data[:, names.index(name)] for name in columns}
+
+
+def cycle_frequency(edges, boundaries):
+    """Frequency averaged over each interval between consecutive boundaries, from the edge train's
+    phase interpolated linearly between edges."""
+    edges, boundaries = np.asarray(edges, float), np.asarray(boundaries, float)
+    if edges.size < 2 or boundaries.size < 2:
+        raise MeasureError("a cycle frequency needs two edges and two boundaries")
+    if np.any(np.diff(edges) <= 0) or np.any(np.diff(boundaries) <= 0):
+        raise MeasureError("edge or boundary times are not increasing")
+    if boundaries[0] < edges[0] or boundaries[-1] > edges[-1]:
+        raise MeasureError("a boundary lies outside the edge train")
+    phase = np.interp(boundaries, edges, np.arange(edges.size, dtype=float))
+    return np.diff(phase) / np.diff(boundaries)
 
 
 def average_power(time, pairs, start, stop):

@@ -59,6 +59,9 @@ ALLOCATION_PS = 0.9
 # the ground returns that supply.sp knows: none (an ideal node), one package that the logic shares
 # with the IP, or a package for each, joined on the board
 GROUNDS = {"ideal": 0, "shared": 1, "separate": 2}
+# the kit's passive devices in stave_pll, and the nets that reach its ports
+KIT_DEVICES = ("rppd", "cap_cmim")
+PORT_SUPPLIES = ("vdda", "vddd", "vss")
 
 
 def logic_cells(folder, environment):
@@ -162,13 +165,85 @@ def assembly_lines():
     return [line.split(";")[0].split() for line in body.split("\n") if line.strip()[:1] in ("x", "X")]
 
 
+def cell_name(words):
+    """The subcircuit that an instance line names, ahead of its parameters."""
+    names = [word for word in words[1:] if "=" not in word]
+    if len(names) < 2:
+        raise MeasureError(f"no nodes and cell in the instance {' '.join(words)!r}")
+    return names[-1]
+
+
 def decoupling_lines():
     """The IP's decoupling capacitors from stave_pll, which the assemblies below it do not hold."""
     lines = [" ".join(words) for words in assembly_lines()
-             if len(words) >= 4 and "cap_cmim" in words and {words[1], words[2]} <= {"vdda", "vddd", "vss"}]
+             if len(words) >= 4 and "cap_cmim" in words and {words[1], words[2]} <= set(PORT_SUPPLIES)]
     if not lines:
         raise MeasureError("stave_pll holds no decoupling capacitor between its supplies")
     return lines
+
+
+def branch_lines(design=None):
+    """stave_pll's kit resistors and capacitors on its internal supply nets, the filtered branch of vddd."""
+    lines = [" ".join(words) for words in (design or assembly_lines())
+             if cell_name(words) in KIT_DEVICES and not set(words[1:3]) <= set(PORT_SUPPLIES)]
+    if not lines:
+        raise MeasureError("stave_pll holds no filtered branch of its supplies")
+    return lines
+
+
+def supply_nets(design):
+    """The nets of stave_pll that supply its blocks: its supply ports and the nets that its kit passives make."""
+    nets = set(PORT_SUPPLIES)
+    for words in design:
+        if cell_name(words) in KIT_DEVICES:
+            nets.update(word for word in words[1:] if "=" not in word and word != cell_name(words))
+    return nets
+
+
+def deck_instances(text):
+    """The instance lines of a deck as lists of words, continuations joined and comments dropped."""
+    text = re.sub(r"\n\+", " ", text)
+    return [line.split(";")[0].split() for line in text.split("\n") if line.strip()[:1] in ("x", "X")]
+
+
+def wiring_mismatches(design, bench):
+    """How the bench's instances differ from stave_pll's in their supplies, one text a difference.
+
+    Every instance of stave_pll must appear in the bench under its own name. A block must have
+    stave_pll's supply net at each port where stave_pll has one, and a kit resistor or capacitor
+    must be the same line. Ports that carry signals are the bench's own business.
+    """
+    nets = supply_nets(design)
+    found = {words[0].lower(): words for words in bench}
+    mismatches = []
+    for words in design:
+        name, cell = words[0].lower(), cell_name(words)
+        other = found.get(name)
+        if other is None:
+            mismatches.append(f"{name} ({cell}) is missing")
+        elif cell_name(other) != cell:
+            mismatches.append(f"{name} is {cell_name(other)}, not {cell}")
+        elif cell in KIT_DEVICES:
+            if [word.lower() for word in other] != [word.lower() for word in words]:
+                mismatches.append(f"{name} is {' '.join(other)!r}, not {' '.join(words)!r}")
+        else:
+            for port, net in enumerate(words[1:-1], 1):
+                if net in nets and (port >= len(other) - 1 or other[port] != net):
+                    mismatches.append(f"{name} has {other[port] if port < len(other) - 1 else 'nothing'} "
+                                      f"at port {port}, not {net}")
+    return mismatches
+
+
+def branch_levels(time, supply, branch, ground, start, stop):
+    """Mean drop (V) from supply to the branch, and the branch's peak to peak (V) against ground, from start to stop."""
+    time = np.asarray(time, float)
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"no samples of the branch from {start:g} s to {stop:g} s")
+    supply, branch, ground = (np.asarray(values, float)[inside] for values in (supply, branch, ground))
+    if not (np.all(np.isfinite(supply)) and np.all(np.isfinite(branch)) and np.all(np.isfinite(ground))):
+        raise MeasureError("the branch's voltages are not finite")
+    return float(np.mean(supply - branch)), float(np.ptp(branch - ground))
 
 
 def divider_clock():
@@ -285,6 +360,9 @@ def read_run(folder, activity, vdd, conversions):
     if activity:
         result["codes"] = measure.thermometer_counts(time, [waves[f"v(q{i})"] - ground for i in range(8)],
                                                      conversions + 10e-9, vdd / 2)
+        # the last reference cycle, where the branch has settled from the supply's rise
+        result["branch_drop"], result["branch_ripple"] = branch_levels(
+            time, waves["v(vddd)"], waves["v(vdd_filtered)"], ground, WINDOW[1] - 1 / REFERENCE_HZ, WINDOW[1])
     return result
 
 
@@ -307,11 +385,11 @@ def characterise(folder, header, netlist, environment, coarse=None, fine=noise.F
     Two transients at 200 steps a cycle follow, about 5 CPU minutes together at tt. The logic run
     has the oscillator, the DCO buffer, the /2, the 600 MHz output buffer, its wire and the serializer
     load on vddd, and a capacitor for the /3's clock input. The total run adds the IP's own activity
-    on vddd: the /3 clocked as stave_pll clocks it, the /5, the 200 MHz output buffer driving the word
-    logic's clock pins (on the logic's supply), the reference buffer and clock inverter, and the
-    detector converting a reference and a feedback edge lag apart once a reference cycle. clk600's
-    edges are read where it crosses the middle of its rails at the load, over two reference cycles
-    after one for the packages to settle.
+    on the filtered branch: the /3 clocked as stave_pll clocks it, the /5, the 200 MHz output buffer
+    driving the word logic's clock pins (on the logic's supply), the reference buffer and clock
+    inverter, and the detector converting a reference and a feedback edge lag apart once a
+    reference cycle. clk600's edges are read where it crosses the middle of its rails at the load,
+    over two reference cycles after one for the packages to settle.
 
     Returns a dict: dj_ps (peak to peak of the part of the clk600 edge times that repeats each
     reference cycle in the total run, over rising and falling edges, each set with its own mean
@@ -323,8 +401,12 @@ def characterise(folder, header, netlist, environment, coarse=None, fine=noise.F
     spur_rad, logic_spur_rad and activity_spur_rad (the 40 MHz phase modulation of the DCO
     buffer's output in the total run, the logic run and their difference), spur_tank_rad,
     logic_spur_tank_rad and activity_spur_tank_rad (the same at the tank), buffer_s_per_v (the DCO
-    buffer's delay per volt of vddd in the total run), detector_codes, ground, driver_supply, coarse and
-    cpu_minutes.
+    buffer's delay per volt of vddd in the total run), branch_drop_mv and branch_ripple_mv (the
+    filtered branch's mean drop below vddd and its peak to peak over the total run's last reference
+    cycle), detector_codes, ground, driver_supply, coarse and cpu_minutes.
+
+    Both runs hold stave_pll's filtered branch of vddd, and the blocks that stave_pll puts on it run
+    from it in the total run. The total run's netlist is checked against stave_pll's supplies first.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -353,6 +435,7 @@ def characterise(folder, header, netlist, environment, coarse=None, fine=noise.F
     common = [*noise.includes(header, netlist, environment, ("circuits/stave_dco.sp", "benches/serializer_load.sp")),
               f".param ground={GROUNDS[ground]}",
               *bank_lines(coarse, fine, driver_supply, driver_ground, ("vdd_logic", "vss_logic")), *decoupling_lines(),
+              *branch_lines(),
               f"xlogic_cells vdd_logic vss_logic sg13g2_decap_8 m={cells}",
               logic_current(bursts, flop_charge, gate_charge)]
     if logic_decoupling > 0:
@@ -362,14 +445,19 @@ def characterise(folder, header, netlist, environment, coarse=None, fine=noise.F
         common.append(f"xextra vddd vss cap_cmim w=75u l=75u m={max(1, int(round(extra_decoupling / DECOUPLING_UNIT)))}")
     probes = ["v(outp)", "v(outn)", "v(dco_out)", "v(clk600)", "v(vddd)", "v(vdda)", "v(vdd_logic)", "v(vss)",
               "v(vss_logic)"]
+    activity_lines = [f"xdiv3 {divider_clock()} q200 vdd_filtered vss stave_div3", reference_source(rising, vdd),
+                      reference_source(rising + lag, vdd, "feedback_source")]
+    deck = (ROOT / "benches/supply.sp").read_text()
+    mismatches = wiring_mismatches(assembly_lines(), deck_instances("\n".join([deck, *common, *activity_lines])))
+    if mismatches:
+        raise MeasureError("the supply bench is not wired as stave_pll: " + "; ".join(mismatches))
     runs = {}
     for name, activity in (("logic", 0), ("total", 1)):
         lines = [*common, f".param activity={activity}"]
         saved = probes
         if activity:
-            lines += [f"xdiv3 {divider_clock()} q200 vddd vss stave_div3", reference_source(rising, vdd),
-                      reference_source(rising + lag, vdd, "feedback_source")]
-            saved = probes + ["v(ref)", "v(fb)"] + [f"v(q{i})" for i in range(8)]
+            lines += activity_lines
+            saved = probes + ["v(vdd_filtered)", "v(ref)", "v(fb)"] + [f"v(q{i})" for i in range(8)]
         else:
             # the /3's clock input, about 7 fF of gate
             lines.append(f"cdivider {divider_clock()} vss 7f")
@@ -415,7 +503,8 @@ def characterise(folder, header, netlist, environment, coarse=None, fine=noise.F
             "spur_rad": tone("total", "buffered"), "logic_spur_rad": tone("logic", "buffered"),
             "activity_spur_rad": activity_tone("buffered"), "spur_tank_rad": tone("total", "tank"),
             "logic_spur_tank_rad": tone("logic", "tank"), "activity_spur_tank_rad": activity_tone("tank"),
-            "buffer_s_per_v": total["sensitivity"], "detector_codes": [int(code) for code in total["codes"]],
+            "buffer_s_per_v": total["sensitivity"], "branch_drop_mv": total["branch_drop"] * 1e3,
+            "branch_ripple_mv": total["branch_ripple"] * 1e3, "detector_codes": [int(code) for code in total["codes"]],
             "ground": ground, "driver_supply": driver_supply, "coarse": int(coarse), "cpu_minutes": cpu / 60}
 
 
@@ -447,7 +536,7 @@ def main():
           "(schematic, logic as a current source)", file=sys.stderr)
     for name in ("dj_ps", "logic_ps", "activity_ps", "residual_ps", "charge_pc", "flops", "gates", "logic_decoupling_pf",
                  "droop_mv", "logic_droop_mv", "bounce_mv", "spur_rad", "logic_spur_rad", "activity_spur_rad",
-                 "spur_tank_rad", "buffer_s_per_v", "coarse", "cpu_minutes"):
+                 "spur_tank_rad", "buffer_s_per_v", "branch_drop_mv", "branch_ripple_mv", "coarse", "cpu_minutes"):
         print(f"{name} = {measure.fmt(float(result[name]))}")
     print(f"detector codes {result['detector_codes']}", file=sys.stderr)
     if result["dj_ps"] > ALLOCATION_PS:

@@ -1,7 +1,8 @@
 STAVE clk600 edge displacement from reference-periodic supply current, the logic on a supply of its own
 * run.spice, written by benches/supply.py, holds the model header, the cells, the parameters activity and
-* ground, the oscillator with its bank-line drivers, the /3 or its clock input's load, the decoupling,
-* the sources of the reference, the feedback and the logic's current, the .tran line and the control lines
+* ground, the oscillator with its bank-line drivers, the /3 or its clock input's load, the decoupling and
+* the filtered branch of vddd from stave_pll, the sources of the reference, the feedback and the logic's
+* current, the .tran line and the control lines
 
 .include run.spice
 
@@ -39,19 +40,19 @@ lground_logic logic_ground_wire 0 1n
 
 * clock path: /2, 600 MHz buffer, 300 um of Metal3 (60 fF, about 55 ohm), 8 serializer clock pins
 xdiv2 dco_out q600 q600_b vddd vss stave_div2
-xbuf600 q600 w600 vddd vss stave_outbuf
+xout600 q600 w600 vddd vss stave_outbuf
 cw600a w600 vss 30f
 rw600 w600 clk600 55
 cw600b clk600 vss 30f
 xload600 clk600 vddd vss stave_serializer_load m=8
 
 .if (activity == 1)
-* /5 out of reset, behind the /3 that run.spice clocks as stave_pll does
-xdiv5 q200 vss fb40 vddd vss stave_div5
-xfeedback_load fb40_b fb40 vddd vss sg13g2_inv_1
+* /5 out of reset, behind the /3 that run.spice clocks as stave_pll does, both on the filtered branch
+xdiv5 q200 vss fb40 vdd_filtered vss stave_div5
+xfeedback_load fb40_b fb40 vdd_filtered vss sg13g2_inv_1
 
 * 200 MHz to the word logic with the same wire, 16 clock pins, which draw from the logic's supply
-xbuf200 q200 w200 vddd vss stave_outbuf
+xout200 q200 w200 vdd_filtered vss stave_outbuf
 cw200a w200 vss 30f
 rw200 w200 clk200 55
 cw200b clk200 vss 30f
@@ -59,17 +60,18 @@ xload200 clk200 vdd_logic vss_logic stave_serializer_load m=16
 
 * reference through 50 ohm into the IP's buffer, which also feeds the logic's clock inverter
 rreference reference_source ref_in 50
-xrefbuf ref ref_in vddd vss sg13g2_buf_2
-xclock clk ref vddd vss sg13g2_inv_1
+xrefbuf ref ref_in vdd_filtered vss sg13g2_buf_2
+xclock clk ref vdd_filtered vss sg13g2_inv_1
 cclock clk vss 10f
 
 * The open-loop /5 falls at an arbitrary phase of the reference, so the detector's feedback edge comes
 * from a source at its lock point through a kit buffer, and the /5 drives an inverter of the same load.
+* The buffer sits on the branch, because in stave_pll the /5 charges the detector's input from it.
 rfeedback feedback_source feedback_in 50
-xfeedback fb feedback_in vddd vss sg13g2_buf_2
+xfeedback fb feedback_in vdd_filtered vss sg13g2_buf_2
 
 * detector, its codes into the logic's inputs (about 5 fF each)
-xtdc ref fb q0 q1 q2 q3 q4 q5 q6 q7 vddd vss stave_tdc
+xtdc ref fb q0 q1 q2 q3 q4 q5 q6 q7 vdd_filtered vss stave_tdc
 cq0 q0 vss 5f
 cq1 q1 vss 5f
 cq2 q2 vss 5f

@@ -13,8 +13,8 @@ XM8 d clk mid vss sg13_lv_nmos w=0.85u l=0.13u ng=1 ; falling output, trimmed fo
 XM9 mid y vss vss sg13_lv_nmos w=0.85u l=0.13u ng=1 ; falling output, trimmed with its partner
 * the latch output is its own complement one period later, so it feeds back as data
 * output drivers
-XM10 q d vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ; drives the /3 clock and the output buffer
-XM11 q d vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; drives the /3 clock and the output buffer
-XM12 q_b q vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; complement, lightly loaded
-XM13 q_b q vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; complement, lightly loaded
+XM10 q d vddd vddd sg13_lv_pmos w=2u l=0.13u ng=1 ; drives the clk600 output buffer
+XM11 q d vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ; drives the clk600 output buffer
+XM12 q_b q vddd vddd sg13_lv_pmos w=1.2u l=0.13u ng=1 ; complement, clocks the /3 so its load stays off q
+XM13 q_b q vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ; complement, clocks the /3
 .ends

@@ -32,5 +32,5 @@ xout200 q200 clk200 vdd_filtered vss stave_outbuf
 xfilter vddd vdd_filtered vss rppd w=5u l=1.9u ; 100 ohm, about 10 mV of drop at the branch's 0.1 mA
 xfilter_decap vdd_filtered vss cap_cmim w=163u l=163u ; 40 pF, corner near 40 MHz
 * digital decoupling, beside the oscillator's own 50 pF
-xdecap_digital vddd vss cap_cmim w=75u l=75u m=18 ; 150 pF keeps the detector's and dividers' edges off the buffer's supply
+xdecap_digital vddd vss cap_cmim w=75u l=75u m=18 ; 150 pF holds vddd against the DCO buffer's, the /2's and the clk600 buffer's edges
 .ends

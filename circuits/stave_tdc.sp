@@ -1,8 +1,8 @@
 .subckt stave_tdc ref fb q0 q1 q2 q3 q4 q5 q6 q7 vddd vss
 * fb input buffer, also the fixed offset placing zero on the 3/4 boundary
-XM_fbin_n fb_in_b fb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 $ light load on fb40
-XM_fbin_p fb_in_b fb vddd vddd sg13_lv_pmos w=0.8u l=0.13u ng=1 $ twice the nmos for equal edges
-XM_fbout_n fb_in fb_in_b vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ with the first sets the offset, trimmed at tt
+XM_fbin_n fb_in_b fb vss vss sg13_lv_nmos w=0.2u l=0.14u ng=1 $ light load on fb40, length trimmed at tt for the offset
+XM_fbin_p fb_in_b fb vddd vddd sg13_lv_pmos w=0.4u l=0.14u ng=1 $ twice the nmos for equal edges
+XM_fbout_n fb_in fb_in_b vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ drives the down side of the pfd
 XM_fbout_p fb_in fb_in_b vddd vddd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ twice the nmos
 * pfd up side
 XM_up_arm_p arm_up ref vddd vddd sg13_lv_pmos w=0.22u l=0.13u ng=1 $ rearms while the clock is low
@@ -10,8 +10,8 @@ XM_up_arm_n arm_up reset vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ beats the re
 XM_up_set_n1 up_b ref up_stack vss sg13_lv_nmos w=1u l=0.13u ng=1 $ fast set at the clock edge
 XM_up_set_n2 up_stack arm_up vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ series arm device
 XM_up_clear_p up_b arm_up vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ clears the state when disarmed
-XM_up_out_n up up_b vss vss sg13_lv_nmos w=0.45u l=0.13u ng=1 $ drives the slow line head and the timeout
-XM_up_out_p up up_b vddd vddd sg13_lv_pmos w=0.90u l=0.13u ng=1 $ twice the nmos
+XM_up_out_n up up_b vss vss sg13_lv_nmos w=0.9u l=0.13u ng=1 $ drives the wide slow line head and the timeout
+XM_up_out_p up up_b vddd vddd sg13_lv_pmos w=1.8u l=0.13u ng=1 $ twice the nmos
 XM_up_keep_n up_b up vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 $ weak keeper, overpowered by set and clear
 XM_up_keep_p up_b up vddd vddd sg13_lv_pmos w=0.15u l=0.5u ng=1 $ weak keeper
 * pfd down side
@@ -47,44 +47,43 @@ XM_start_p1 fast0 down_b vddd vddd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ drives the
 XM_start_p2 fast0 late_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ timeout path, speed uncritical
 * slow line, ref side
 * arbiter k reads stage k+1, one slow stage of fixed delay in the reference path
-XM_slow1a_n slow1_b up vss vss sg13_lv_nmos w=0.3u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow1a_p slow1_b up vddd vddd sg13_lv_pmos w=0.6u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow1b_n slow1 slow1_b vss vss sg13_lv_nmos w=0.3u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow1b_p slow1 slow1_b vddd vddd sg13_lv_pmos w=0.6u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow2a_n slow2_b slow1 vss vss sg13_lv_nmos w=0.3u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow2a_p slow2_b slow1 vddd vddd sg13_lv_pmos w=0.6u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow2b_n slow2 slow2_b vss vss sg13_lv_nmos w=0.3u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow2b_p slow2 slow2_b vddd vddd sg13_lv_pmos w=0.6u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow3a_n slow3_b slow2 vss vss sg13_lv_nmos w=0.3u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow3a_p slow3_b slow2 vddd vddd sg13_lv_pmos w=0.6u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow3b_n slow3 slow3_b vss vss sg13_lv_nmos w=0.3u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow3b_p slow3 slow3_b vddd vddd sg13_lv_pmos w=0.6u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow4a_n slow4_b slow3 vss vss sg13_lv_nmos w=0.3u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow4a_p slow4_b slow3 vddd vddd sg13_lv_pmos w=0.6u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow4b_n slow4 slow4_b vss vss sg13_lv_nmos w=0.3u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow4b_p slow4 slow4_b vddd vddd sg13_lv_pmos w=0.6u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow5a_n slow5_b slow4 vss vss sg13_lv_nmos w=0.3u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow5a_p slow5_b slow4 vddd vddd sg13_lv_pmos w=0.6u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow5b_n slow5 slow5_b vss vss sg13_lv_nmos w=0.3u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow5b_p slow5 slow5_b vddd vddd sg13_lv_pmos w=0.6u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow6a_n slow6_b slow5 vss vss sg13_lv_nmos w=0.3u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow6a_p slow6_b slow5 vddd vddd sg13_lv_pmos w=0.6u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow6b_n slow6 slow6_b vss vss sg13_lv_nmos w=0.3u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow6b_p slow6 slow6_b vddd vddd sg13_lv_pmos w=0.6u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow7a_n slow7_b slow6 vss vss sg13_lv_nmos w=0.3u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow7a_p slow7_b slow6 vddd vddd sg13_lv_pmos w=0.6u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow7b_n slow7 slow7_b vss vss sg13_lv_nmos w=0.3u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow7b_p slow7 slow7_b vddd vddd sg13_lv_pmos w=0.6u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow8a_n slow8_b slow7 vss vss sg13_lv_nmos w=0.3u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow8a_p slow8_b slow7 vddd vddd sg13_lv_pmos w=0.6u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow8b_n slow8 slow8_b vss vss sg13_lv_nmos w=0.3u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow8b_p slow8 slow8_b vddd vddd sg13_lv_pmos w=0.6u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow9a_n slow9_b slow8 vss vss sg13_lv_nmos w=0.3u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow9a_p slow9_b slow8 vddd vddd sg13_lv_pmos w=0.6u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow9b_n slow9 slow9_b vss vss sg13_lv_nmos w=0.3u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow9b_p slow9 slow9_b vddd vddd sg13_lv_pmos w=0.6u l=0.14u ng=1 $ l 0.14u against the fast line gives the 12 ps step
-XM_slow10a_n slow10_b slow9 vss vss sg13_lv_nmos w=0.3u l=0.14u ng=1 $ complement for the last arbiter and its tap load
-XM_slow10a_p slow10_b slow9 vddd vddd sg13_lv_pmos w=0.6u l=0.14u ng=1 $ complement for the last arbiter
+* the stages are wide because an arbiter input loads its tap more once its clock has come, and a small share keeps the step the same at every lag
+XM_slow1a_n slow1_b up vss vss sg13_lv_nmos w=0.7u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow1a_p slow1_b up vddd vddd sg13_lv_pmos w=1.4u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow1b_n slow1 slow1_b vss vss sg13_lv_nmos w=0.7u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow1b_p slow1 slow1_b vddd vddd sg13_lv_pmos w=1.4u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow2a_n slow2_b slow1 vss vss sg13_lv_nmos w=0.7u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow2a_p slow2_b slow1 vddd vddd sg13_lv_pmos w=1.4u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow2b_n slow2 slow2_b vss vss sg13_lv_nmos w=0.7u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow2b_p slow2 slow2_b vddd vddd sg13_lv_pmos w=1.4u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow3a_n slow3_b slow2 vss vss sg13_lv_nmos w=0.7u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow3a_p slow3_b slow2 vddd vddd sg13_lv_pmos w=1.4u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow3b_n slow3 slow3_b vss vss sg13_lv_nmos w=0.7u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow3b_p slow3 slow3_b vddd vddd sg13_lv_pmos w=1.4u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow4a_n slow4_b slow3 vss vss sg13_lv_nmos w=0.7u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow4a_p slow4_b slow3 vddd vddd sg13_lv_pmos w=1.4u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow4b_n slow4 slow4_b vss vss sg13_lv_nmos w=0.7u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow4b_p slow4 slow4_b vddd vddd sg13_lv_pmos w=1.4u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow5a_n slow5_b slow4 vss vss sg13_lv_nmos w=0.7u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow5a_p slow5_b slow4 vddd vddd sg13_lv_pmos w=1.4u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow5b_n slow5 slow5_b vss vss sg13_lv_nmos w=0.7u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow5b_p slow5 slow5_b vddd vddd sg13_lv_pmos w=1.4u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow6a_n slow6_b slow5 vss vss sg13_lv_nmos w=0.7u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow6a_p slow6_b slow5 vddd vddd sg13_lv_pmos w=1.4u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow6b_n slow6 slow6_b vss vss sg13_lv_nmos w=0.7u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow6b_p slow6 slow6_b vddd vddd sg13_lv_pmos w=1.4u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow7a_n slow7_b slow6 vss vss sg13_lv_nmos w=0.7u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow7a_p slow7_b slow6 vddd vddd sg13_lv_pmos w=1.4u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow7b_n slow7 slow7_b vss vss sg13_lv_nmos w=0.7u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow7b_p slow7 slow7_b vddd vddd sg13_lv_pmos w=1.4u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow8a_n slow8_b slow7 vss vss sg13_lv_nmos w=0.7u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow8a_p slow8_b slow7 vddd vddd sg13_lv_pmos w=1.4u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow8b_n slow8 slow8_b vss vss sg13_lv_nmos w=0.7u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow8b_p slow8 slow8_b vddd vddd sg13_lv_pmos w=1.4u l=0.16u ng=1 $ l 0.16u against the fast line gives the 10 ps step
+XM_slow9a_n slow9_b slow8 vss vss sg13_lv_nmos w=0.7u l=0.16u ng=1 $ end stage, loads the last tap like every other
+XM_slow9a_p slow9_b slow8 vddd vddd sg13_lv_pmos w=1.4u l=0.16u ng=1 $ end stage
+XM_slow9b_n slow9 slow9_b vss vss sg13_lv_nmos w=0.7u l=0.16u ng=1 $ end stage
+XM_slow9b_p slow9 slow9_b vddd vddd sg13_lv_pmos w=1.4u l=0.16u ng=1 $ end stage
 * fast line, fb side
 XM_fast1a_n fast1_b fast0 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ wide for a short stage delay
 XM_fast1a_p fast1_b fast0 vddd vddd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ wide for a short stage delay
@@ -114,126 +113,140 @@ XM_fast7a_n fast7_b fast6 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ wide for a 
 XM_fast7a_p fast7_b fast6 vddd vddd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ wide for a short stage delay
 XM_fast7b_n fast7 fast7_b vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ wide for a short stage delay
 XM_fast7b_p fast7 fast7_b vddd vddd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ wide for a short stage delay
-* arbiters, strongarm clocked by the fast line
-* the complement input is taken one inverter after the data, so it is still high when the data arrives late
+XM_fast8a_n fast8_b fast7 vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 $ end load, so fast7 switches like every other tap
+XM_fast8a_p fast8_b fast7 vddd vddd sg13_lv_pmos w=1.6u l=0.13u ng=1 $ end load
+* arbiter reference at three quarters of the supply
+* a reference at half the supply leaves the reference side too weak to decide before a late data edge wins
+XR_vref_top vddd vref vss rppd w=0.5u l=19u $ about 10 kohm, 30 uA through both
+XR_vref_bottom vref vss vss rppd w=0.5u l=57u $ three times the upper one
+XC_vref vref vss cap_cmim w=14u l=14u $ 290 fF holds vref against the arbiters' kickback
+* arbiters, strongarm clocked by the fast line, slow tap against vref
 XM_arb0_tail arb0_tail fast0 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ tail, light load on the fast tap
-XM_arb0_in arb0_x slow1 arb0_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ input pair, same load on every slow tap
-XM_arb0_inb arb0_xb slow2_b arb0_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ input pair, same load on every slow tap
+XM_arb0_in arb0_x slow1 arb0_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ data input, same load on every slow tap
+XM_arb0_ref arb0_xb vref arb0_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ reference input, matched to the data input
 XM_arb0_cn arb0_late_b arb0_early_b arb0_x vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb0_cnb arb0_early_b arb0_late_b arb0_xb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb0_cp arb0_late_b arb0_early_b vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb0_cpb arb0_early_b arb0_late_b vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb0_pre arb0_late_b fast0 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ precharge
 XM_arb0_preb arb0_early_b fast0 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ precharge
-XM_arb0_set q0 arb0_late_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ sets the code bit
-XM_arb0_clr q0_b arb0_early_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ clears the code bit
-XM_arb0_hn q0 q0_b vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 $ hold latch, weak so the set device wins
-XM_arb0_hp q0 q0_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ hold latch
-XM_arb0_hnb q0_b q0 vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 $ hold latch, weak so the clear device wins
-XM_arb0_hpb q0_b q0 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ hold latch
+XM_arb0_equal arb0_x fast0 arb0_xb vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ equalises the inner nodes between conversions, so no decision leaves a charge behind
+XM_arb0_set q0 arb0_late_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ sets the code bit, small because its gate load on the regeneration node depends on the held bit
+XM_arb0_clr q0_b arb0_early_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ clears the code bit, small for the same reason
+XM_arb0_hn q0 q0_b vss vss sg13_lv_nmos w=0.15u l=0.6u ng=1 $ hold latch, weak so the set device wins at every corner
+XM_arb0_hp q0 q0_b vddd vddd sg13_lv_pmos w=0.15u l=0.2u ng=1 $ hold latch, as weak as the nmos so it trips near mid-supply
+XM_arb0_hnb q0_b q0 vss vss sg13_lv_nmos w=0.15u l=0.6u ng=1 $ hold latch, weak so the clear device wins at every corner
+XM_arb0_hpb q0_b q0 vddd vddd sg13_lv_pmos w=0.15u l=0.2u ng=1 $ hold latch, trips near mid-supply
 XM_arb1_tail arb1_tail fast1 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ tail, light load on the fast tap
-XM_arb1_in arb1_x slow2 arb1_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ input pair, same load on every slow tap
-XM_arb1_inb arb1_xb slow3_b arb1_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ input pair, same load on every slow tap
+XM_arb1_in arb1_x slow2 arb1_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ data input, same load on every slow tap
+XM_arb1_ref arb1_xb vref arb1_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ reference input, matched to the data input
 XM_arb1_cn arb1_late_b arb1_early_b arb1_x vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb1_cnb arb1_early_b arb1_late_b arb1_xb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb1_cp arb1_late_b arb1_early_b vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb1_cpb arb1_early_b arb1_late_b vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb1_pre arb1_late_b fast1 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ precharge
 XM_arb1_preb arb1_early_b fast1 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ precharge
-XM_arb1_set q1 arb1_late_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ sets the code bit
-XM_arb1_clr q1_b arb1_early_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ clears the code bit
-XM_arb1_hn q1 q1_b vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 $ hold latch, weak so the set device wins
-XM_arb1_hp q1 q1_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ hold latch
-XM_arb1_hnb q1_b q1 vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 $ hold latch, weak so the clear device wins
-XM_arb1_hpb q1_b q1 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ hold latch
+XM_arb1_equal arb1_x fast1 arb1_xb vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ equalises the inner nodes between conversions, so no decision leaves a charge behind
+XM_arb1_set q1 arb1_late_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ sets the code bit, small because its gate load on the regeneration node depends on the held bit
+XM_arb1_clr q1_b arb1_early_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ clears the code bit, small for the same reason
+XM_arb1_hn q1 q1_b vss vss sg13_lv_nmos w=0.15u l=0.6u ng=1 $ hold latch, weak so the set device wins at every corner
+XM_arb1_hp q1 q1_b vddd vddd sg13_lv_pmos w=0.15u l=0.2u ng=1 $ hold latch, as weak as the nmos so it trips near mid-supply
+XM_arb1_hnb q1_b q1 vss vss sg13_lv_nmos w=0.15u l=0.6u ng=1 $ hold latch, weak so the clear device wins at every corner
+XM_arb1_hpb q1_b q1 vddd vddd sg13_lv_pmos w=0.15u l=0.2u ng=1 $ hold latch, trips near mid-supply
 XM_arb2_tail arb2_tail fast2 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ tail, light load on the fast tap
-XM_arb2_in arb2_x slow3 arb2_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ input pair, same load on every slow tap
-XM_arb2_inb arb2_xb slow4_b arb2_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ input pair, same load on every slow tap
+XM_arb2_in arb2_x slow3 arb2_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ data input, same load on every slow tap
+XM_arb2_ref arb2_xb vref arb2_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ reference input, matched to the data input
 XM_arb2_cn arb2_late_b arb2_early_b arb2_x vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb2_cnb arb2_early_b arb2_late_b arb2_xb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb2_cp arb2_late_b arb2_early_b vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb2_cpb arb2_early_b arb2_late_b vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb2_pre arb2_late_b fast2 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ precharge
 XM_arb2_preb arb2_early_b fast2 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ precharge
-XM_arb2_set q2 arb2_late_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ sets the code bit
-XM_arb2_clr q2_b arb2_early_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ clears the code bit
-XM_arb2_hn q2 q2_b vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 $ hold latch, weak so the set device wins
-XM_arb2_hp q2 q2_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ hold latch
-XM_arb2_hnb q2_b q2 vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 $ hold latch, weak so the clear device wins
-XM_arb2_hpb q2_b q2 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ hold latch
+XM_arb2_equal arb2_x fast2 arb2_xb vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ equalises the inner nodes between conversions, so no decision leaves a charge behind
+XM_arb2_set q2 arb2_late_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ sets the code bit, small because its gate load on the regeneration node depends on the held bit
+XM_arb2_clr q2_b arb2_early_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ clears the code bit, small for the same reason
+XM_arb2_hn q2 q2_b vss vss sg13_lv_nmos w=0.15u l=0.6u ng=1 $ hold latch, weak so the set device wins at every corner
+XM_arb2_hp q2 q2_b vddd vddd sg13_lv_pmos w=0.15u l=0.2u ng=1 $ hold latch, as weak as the nmos so it trips near mid-supply
+XM_arb2_hnb q2_b q2 vss vss sg13_lv_nmos w=0.15u l=0.6u ng=1 $ hold latch, weak so the clear device wins at every corner
+XM_arb2_hpb q2_b q2 vddd vddd sg13_lv_pmos w=0.15u l=0.2u ng=1 $ hold latch, trips near mid-supply
 XM_arb3_tail arb3_tail fast3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ tail, light load on the fast tap
-XM_arb3_in arb3_x slow4 arb3_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ input pair, same load on every slow tap
-XM_arb3_inb arb3_xb slow5_b arb3_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ input pair, same load on every slow tap
+XM_arb3_in arb3_x slow4 arb3_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ data input, same load on every slow tap
+XM_arb3_ref arb3_xb vref arb3_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ reference input, matched to the data input
 XM_arb3_cn arb3_late_b arb3_early_b arb3_x vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb3_cnb arb3_early_b arb3_late_b arb3_xb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb3_cp arb3_late_b arb3_early_b vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb3_cpb arb3_early_b arb3_late_b vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb3_pre arb3_late_b fast3 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ precharge
 XM_arb3_preb arb3_early_b fast3 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ precharge
-XM_arb3_set q3 arb3_late_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ sets the code bit
-XM_arb3_clr q3_b arb3_early_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ clears the code bit
-XM_arb3_hn q3 q3_b vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 $ hold latch, weak so the set device wins
-XM_arb3_hp q3 q3_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ hold latch
-XM_arb3_hnb q3_b q3 vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 $ hold latch, weak so the clear device wins
-XM_arb3_hpb q3_b q3 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ hold latch
+XM_arb3_equal arb3_x fast3 arb3_xb vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ equalises the inner nodes between conversions, so no decision leaves a charge behind
+XM_arb3_set q3 arb3_late_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ sets the code bit, small because its gate load on the regeneration node depends on the held bit
+XM_arb3_clr q3_b arb3_early_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ clears the code bit, small for the same reason
+XM_arb3_hn q3 q3_b vss vss sg13_lv_nmos w=0.15u l=0.6u ng=1 $ hold latch, weak so the set device wins at every corner
+XM_arb3_hp q3 q3_b vddd vddd sg13_lv_pmos w=0.15u l=0.2u ng=1 $ hold latch, as weak as the nmos so it trips near mid-supply
+XM_arb3_hnb q3_b q3 vss vss sg13_lv_nmos w=0.15u l=0.6u ng=1 $ hold latch, weak so the clear device wins at every corner
+XM_arb3_hpb q3_b q3 vddd vddd sg13_lv_pmos w=0.15u l=0.2u ng=1 $ hold latch, trips near mid-supply
 XM_arb4_tail arb4_tail fast4 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ tail, light load on the fast tap
-XM_arb4_in arb4_x slow5 arb4_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ input pair, same load on every slow tap
-XM_arb4_inb arb4_xb slow6_b arb4_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ input pair, same load on every slow tap
+XM_arb4_in arb4_x slow5 arb4_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ data input, same load on every slow tap
+XM_arb4_ref arb4_xb vref arb4_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ reference input, matched to the data input
 XM_arb4_cn arb4_late_b arb4_early_b arb4_x vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb4_cnb arb4_early_b arb4_late_b arb4_xb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb4_cp arb4_late_b arb4_early_b vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb4_cpb arb4_early_b arb4_late_b vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb4_pre arb4_late_b fast4 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ precharge
 XM_arb4_preb arb4_early_b fast4 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ precharge
-XM_arb4_set q4 arb4_late_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ sets the code bit
-XM_arb4_clr q4_b arb4_early_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ clears the code bit
-XM_arb4_hn q4 q4_b vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 $ hold latch, weak so the set device wins
-XM_arb4_hp q4 q4_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ hold latch
-XM_arb4_hnb q4_b q4 vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 $ hold latch, weak so the clear device wins
-XM_arb4_hpb q4_b q4 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ hold latch
+XM_arb4_equal arb4_x fast4 arb4_xb vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ equalises the inner nodes between conversions, so no decision leaves a charge behind
+XM_arb4_set q4 arb4_late_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ sets the code bit, small because its gate load on the regeneration node depends on the held bit
+XM_arb4_clr q4_b arb4_early_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ clears the code bit, small for the same reason
+XM_arb4_hn q4 q4_b vss vss sg13_lv_nmos w=0.15u l=0.6u ng=1 $ hold latch, weak so the set device wins at every corner
+XM_arb4_hp q4 q4_b vddd vddd sg13_lv_pmos w=0.15u l=0.2u ng=1 $ hold latch, as weak as the nmos so it trips near mid-supply
+XM_arb4_hnb q4_b q4 vss vss sg13_lv_nmos w=0.15u l=0.6u ng=1 $ hold latch, weak so the clear device wins at every corner
+XM_arb4_hpb q4_b q4 vddd vddd sg13_lv_pmos w=0.15u l=0.2u ng=1 $ hold latch, trips near mid-supply
 XM_arb5_tail arb5_tail fast5 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ tail, light load on the fast tap
-XM_arb5_in arb5_x slow6 arb5_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ input pair, same load on every slow tap
-XM_arb5_inb arb5_xb slow7_b arb5_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ input pair, same load on every slow tap
+XM_arb5_in arb5_x slow6 arb5_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ data input, same load on every slow tap
+XM_arb5_ref arb5_xb vref arb5_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ reference input, matched to the data input
 XM_arb5_cn arb5_late_b arb5_early_b arb5_x vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb5_cnb arb5_early_b arb5_late_b arb5_xb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb5_cp arb5_late_b arb5_early_b vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb5_cpb arb5_early_b arb5_late_b vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb5_pre arb5_late_b fast5 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ precharge
 XM_arb5_preb arb5_early_b fast5 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ precharge
-XM_arb5_set q5 arb5_late_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ sets the code bit
-XM_arb5_clr q5_b arb5_early_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ clears the code bit
-XM_arb5_hn q5 q5_b vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 $ hold latch, weak so the set device wins
-XM_arb5_hp q5 q5_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ hold latch
-XM_arb5_hnb q5_b q5 vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 $ hold latch, weak so the clear device wins
-XM_arb5_hpb q5_b q5 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ hold latch
+XM_arb5_equal arb5_x fast5 arb5_xb vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ equalises the inner nodes between conversions, so no decision leaves a charge behind
+XM_arb5_set q5 arb5_late_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ sets the code bit, small because its gate load on the regeneration node depends on the held bit
+XM_arb5_clr q5_b arb5_early_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ clears the code bit, small for the same reason
+XM_arb5_hn q5 q5_b vss vss sg13_lv_nmos w=0.15u l=0.6u ng=1 $ hold latch, weak so the set device wins at every corner
+XM_arb5_hp q5 q5_b vddd vddd sg13_lv_pmos w=0.15u l=0.2u ng=1 $ hold latch, as weak as the nmos so it trips near mid-supply
+XM_arb5_hnb q5_b q5 vss vss sg13_lv_nmos w=0.15u l=0.6u ng=1 $ hold latch, weak so the clear device wins at every corner
+XM_arb5_hpb q5_b q5 vddd vddd sg13_lv_pmos w=0.15u l=0.2u ng=1 $ hold latch, trips near mid-supply
 XM_arb6_tail arb6_tail fast6 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ tail, light load on the fast tap
-XM_arb6_in arb6_x slow7 arb6_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ input pair, same load on every slow tap
-XM_arb6_inb arb6_xb slow8_b arb6_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ input pair, same load on every slow tap
+XM_arb6_in arb6_x slow7 arb6_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ data input, same load on every slow tap
+XM_arb6_ref arb6_xb vref arb6_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ reference input, matched to the data input
 XM_arb6_cn arb6_late_b arb6_early_b arb6_x vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb6_cnb arb6_early_b arb6_late_b arb6_xb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb6_cp arb6_late_b arb6_early_b vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb6_cpb arb6_early_b arb6_late_b vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb6_pre arb6_late_b fast6 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ precharge
 XM_arb6_preb arb6_early_b fast6 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ precharge
-XM_arb6_set q6 arb6_late_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ sets the code bit
-XM_arb6_clr q6_b arb6_early_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ clears the code bit
-XM_arb6_hn q6 q6_b vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 $ hold latch, weak so the set device wins
-XM_arb6_hp q6 q6_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ hold latch
-XM_arb6_hnb q6_b q6 vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 $ hold latch, weak so the clear device wins
-XM_arb6_hpb q6_b q6 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ hold latch
+XM_arb6_equal arb6_x fast6 arb6_xb vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ equalises the inner nodes between conversions, so no decision leaves a charge behind
+XM_arb6_set q6 arb6_late_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ sets the code bit, small because its gate load on the regeneration node depends on the held bit
+XM_arb6_clr q6_b arb6_early_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ clears the code bit, small for the same reason
+XM_arb6_hn q6 q6_b vss vss sg13_lv_nmos w=0.15u l=0.6u ng=1 $ hold latch, weak so the set device wins at every corner
+XM_arb6_hp q6 q6_b vddd vddd sg13_lv_pmos w=0.15u l=0.2u ng=1 $ hold latch, as weak as the nmos so it trips near mid-supply
+XM_arb6_hnb q6_b q6 vss vss sg13_lv_nmos w=0.15u l=0.6u ng=1 $ hold latch, weak so the clear device wins at every corner
+XM_arb6_hpb q6_b q6 vddd vddd sg13_lv_pmos w=0.15u l=0.2u ng=1 $ hold latch, trips near mid-supply
 XM_arb7_tail arb7_tail fast7 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ tail, light load on the fast tap
-XM_arb7_in arb7_x slow8 arb7_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ input pair, same load on every slow tap
-XM_arb7_inb arb7_xb slow9_b arb7_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ input pair, same load on every slow tap
+XM_arb7_in arb7_x slow8 arb7_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ data input, same load on every slow tap
+XM_arb7_ref arb7_xb vref arb7_tail vss sg13_lv_nmos w=0.6u l=0.13u ng=1 $ reference input, matched to the data input
 XM_arb7_cn arb7_late_b arb7_early_b arb7_x vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb7_cnb arb7_early_b arb7_late_b arb7_xb vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb7_cp arb7_late_b arb7_early_b vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb7_cpb arb7_early_b arb7_late_b vddd vddd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ regeneration
 XM_arb7_pre arb7_late_b fast7 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ precharge
 XM_arb7_preb arb7_early_b fast7 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ precharge
-XM_arb7_set q7 arb7_late_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ sets the code bit
-XM_arb7_clr q7_b arb7_early_b vddd vddd sg13_lv_pmos w=0.6u l=0.13u ng=1 $ clears the code bit
-XM_arb7_hn q7 q7_b vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 $ hold latch, weak so the set device wins
-XM_arb7_hp q7 q7_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ hold latch
-XM_arb7_hnb q7_b q7 vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 $ hold latch, weak so the clear device wins
-XM_arb7_hpb q7_b q7 vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ hold latch
+XM_arb7_equal arb7_x fast7 arb7_xb vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ equalises the inner nodes between conversions, so no decision leaves a charge behind
+XM_arb7_set q7 arb7_late_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ sets the code bit, small because its gate load on the regeneration node depends on the held bit
+XM_arb7_clr q7_b arb7_early_b vddd vddd sg13_lv_pmos w=0.3u l=0.13u ng=1 $ clears the code bit, small for the same reason
+XM_arb7_hn q7 q7_b vss vss sg13_lv_nmos w=0.15u l=0.6u ng=1 $ hold latch, weak so the set device wins at every corner
+XM_arb7_hp q7 q7_b vddd vddd sg13_lv_pmos w=0.15u l=0.2u ng=1 $ hold latch, as weak as the nmos so it trips near mid-supply
+XM_arb7_hnb q7_b q7 vss vss sg13_lv_nmos w=0.15u l=0.6u ng=1 $ hold latch, weak so the clear device wins at every corner
+XM_arb7_hpb q7_b q7 vddd vddd sg13_lv_pmos w=0.15u l=0.2u ng=1 $ hold latch, trips near mid-supply
 .ends

@@ -8,11 +8,57 @@ Oscillator
 ----------
 
 Loop gain of the core short of 3 at the slow corner
-   The core's small-signal loop gain is 1.90 at slow at coarse 64 and 1.49 at coarse 127, against
-   the plan's 3. At 1.4 mA a side the pair's transconductance cannot pass about I/(n·UT), 31 mS at
-   105 °C, and the coil's series loss makes the tank's parallel resistance fall with frequency, so
-   the lowest band is worst. A 480 µm pair (22.6 mS at slow) is the compromise within a 2.5 to 3 mA
-   tail. The oscillator starts at every code that was run. This stays open in the pending list.
+   The NMOS-only core's small-signal loop gain was 1.90 at slow at coarse 64 and 1.49 at coarse 127,
+   against the plan's 3. At 1.4 mA a side the pair's transconductance cannot pass about I/(n·UT),
+   and the coil's series loss makes the tank's parallel resistance fall with frequency, so the
+   lowest band is worst. An NMOS-only core needs about 2.2 times the current for a gain of 3, which
+   swings about 0.7 V in the top bands and peaks near 1.8 V. The core is now a complementary pair
+   (NMOS 960 µm, PMOS 1440 µm, tail 448 µm at 2.8 mA). Its gain is 3.36 at slow at coarse 127 and its
+   swing 0.434 V, in the dco_bands bench.
+
+Tail in triode under the complementary pair at slow
+   The old bias needed 0.32 V across the tail, which had only about 0.2 V under the complementary
+   pair. The bias diode was widened from 6 µm to 24 µm and the resistor retuned to about 160 µA.
+
+Off coarse switches opening at the larger swing
+   With the bottom plates held at 0 V, the complementary tank's swing turned the off switches on in
+   part, the MSB carry shrank to 1.05 MHz and the top band lost Q. The plates are now held at half
+   the supply by 50 kΩ to each rail. Plates biased from the centre tap moved the common mode with
+   the coarse code (band 63 fell 0.55 MHz below band 64), and plates tied to vdda put 1.69 V across
+   the switch at fast, so both were rejected.
+
+Bias flicker turned into frequency noise
+   The complementary core runs partly voltage-limited, so its frequency follows the tail current
+   (−38 kHz/µA) and the supply (−105 MHz/V on vdda). The bias cell's flicker, copied 18.7 times into
+   the tail, gave L(1 MHz) = −100 dBc/Hz and 7.3 ps of integrated jitter at slow in the phase-noise
+   estimate. The tail's gate is now filtered by 500 kΩ of rhigh and 48 pF of cap_cmim (6.6 kHz),
+   which gives −119.5 dBc/Hz and 1.27 ps. A first filter of 200 kΩ and 16 pF looked sufficient only
+   because the estimate had dropped the resistor's own noise, which counted properly gave 3.67 ps.
+
+Filter too slow for a cold start
+   The filter's time constant would leave the tail 10 µA short for 170 to 220 µs after en rises. A
+   one-shot from en's rising edge turns on a 24 µm switch across the resistor for about 2 µs, so the
+   bias settles within the sequencer's START state. A first 2 µm switch with a 4 pF one-shot let go
+   before the bias had settled at slow and left the frequency 2 MHz off for about 50 µs. The
+   dco_bands transients preset the one-shot's node, because the tail drain's step at start-up
+   otherwise leaves the filtered gate 0.3 to 0.5 mV high for about 24 µs. The loop decks do not,
+   for the reason given under Loop bench.
+
+Coarse plates settling after start-up
+   The tank's common mode rises about 75 mV when it starts, and the off bits' plates settle back with
+   a 50 ns time constant, so the frequency drifts by about 100 kHz over the first 100 ns. The
+   dco_bands transients read their frequency after the first 16 ns and the weights run waits 60 ns,
+   and the noise estimate fits this drift under its kicks.
+
+AC resonance off the running frequency
+   The tank's small-signal resonance lies up to 8% above the transient frequency in the top bands
+   and 1% below it at the bottom. dco_bands corrects every band by a least-squares fit of transient
+   frequencies at the major carries, within 0.37 MHz at tt against transients at 12 other codes.
+
+Bank lines driven through a resistance
+   A 1 kΩ line driver shortens a segment to 7.66 units, and the coarse lines' high level moves the
+   frequency by about −14 MHz/V. Every bench drives the lines through 460 Ω, the pull-up of a kit
+   sg13g2_buf_4, so the logic's bank-line cells must be at least that strong.
 
 Coarse step 24 fF and an MSB carry of 1.9 LSB on the first cut
    The 100 kΩ rppd bias resistors put about 10 fF on every bottom plate. They were cut to 50 kΩ
@@ -55,7 +101,8 @@ Detector
 Code 8 at every offset
    The arbiter's complement input came from the middle node of its own stage, which falls before
    the data rises, so when the clock came first both inputs were low and the late data always won.
-   The complement is taken one inverter after the data.
+   The complement was then taken one inverter after the data. That left the detector a memory,
+   described below, and the arbiters now compare their data with a fixed reference.
 
 Fixed offset on the wrong side
    Delaying the feedback side by one fast stage pushed every boundary negative, because the
@@ -64,7 +111,9 @@ Fixed offset on the wrong side
 
 Width barely moved the step
    Stages loaded mostly by their own next stage stay near 60 to 70 ps whatever their width. The
-   step is set by the slow line's channel length (13 ps at 0.14 µm, 17 ps at 0.15 µm).
+   step is set by the slow line's channel length. On the first line of 0.3 µm devices it was 13 ps
+   at 0.14 µm and 17 ps at 0.15 µm, and the present line of 0.7 µm devices at 0.16 µm gives 9.9 ps
+   at tt.
 
 First conversion unreliable
    The PFD's keeper latches give an ambiguous DC operating point, so the first code after time
@@ -74,6 +123,53 @@ First conversion unreliable
 A missing feedback edge held the last code
    A weak long-channel pull-down into 24 fF now starts the fast line about 3 ns after UP rises if
    no feedback edge has come, so a missing edge reads 8.
+
+Counts that depended on the conversion before
+   In tdc_sweep at tt (schematic) the same lags read differently in forward and reversed order, and
+   the 3/4 boundary lay at +17.4 ps with the lag rising and at −3.1 ps with it falling. The
+   hysteresis reached 30 ps at tt, 42 ps at slow and 19 ps at fast. Each arbiter compared slow tap
+   k+1 with the complement of tap k+2, which falls about 37 ps later at tt, so a clock in that window
+   found both inputs high and the charge left on the inner nodes by the last decision chose the bit.
+   Each StrongARM now compares its slow tap with a fixed reference at three quarters of the supply,
+   and a PMOS equaliser ties its inner nodes together while its fast tap is low. The mean step is
+   now 9.9, 13.5 and 7.1 ps at tt, slow and fast (tdc_sweep, and 1 ps sweeps both ways at fast), and
+   the 3/4 boundary met after a count of 8 lies at most 0.48 ps (fast) above the one met after a
+   count of 0.
+
+Arbiter reference at half the supply
+   With the fixed reference at half the supply the reference side was too weak, a late data edge
+   still won about 200 ps after the clock, and every boundary sat near −170 ps. The reference is an
+   rppd divider at three quarters of vddd, held by 290 fF against the arbiters' kickback.
+
+Hold latch loading the decision
+   The 0.6 µm set and clear devices loaded each regeneration node according to the bit that the
+   latch held, which left about 1 ps of memory at fast. Smaller devices against the old keepers
+   could not flip the latch before the precharge at slow, which left 2.5 ps of memory, and 0.22 µm
+   devices against 0.3 µm keepers left a latch stuck. The set and clear devices are now 0.3 µm, and
+   the keepers 0.15 µm wide at 0.6 µm (NMOS) and 0.2 µm (PMOS).
+
+Steps lost to the loads on the taps
+   An arbiter's input loads its slow tap more once its clock has come, and the first slow line of
+   0.3 µm devices lost 6 ps a stage between lags of −40 and +40 ps. The slow line is now 0.7 µm
+   (NMOS) at 0.16 µm, so that this load is a small share of each tap's. The last fast tap drove no
+   next stage, and the last step was 18.9 ps at tt and about 26 ps at slow. The fast line now ends
+   in a stage that loads its last tap like every other, and the slow line in one full stage.
+
+Count falling between equal lags in the characterisation
+   While the detector was redesigned, tdc_sweep failed in 3 of 7 runs on a count that fell between
+   two conversions at the same lag, for example from 6 to 5 at 17.30 ps at fast. A coarse point a
+   few tenths of a picosecond from a boundary and a fine point on it can disagree through the
+   detector's small remaining memory and the error of the measured lag. tdc_sweep now accepts a fall
+   between lags no further apart than a quarter of the mean step, reports its width as the
+   hysteresis, and still fails a wider one. Boundaries that share a coarse bracket now get distinct
+   fine points, where they had got the same three each and left the fast resolution at 3.1 ps.
+
+Detector characterised from an ideal supply
+   In the IP the detector runs from the filtered branch of vddd, about 10 mV below the supply, and a
+   conversion draws the branch down by about 8 mV at tt. tdc_sweep at tt put the lock point at
+   +0.14 ps at 1.2 V and −1.47 ps at 1.19 V, so a sweep from an ideal supply set the loop benches'
+   aim about 1.6 ps off the deck's detector. The sweep now powers the detector, its input drivers
+   and the /5 from a branch like the IP's, whose level a bench can set to its deck's.
 
 Dividers
 --------
@@ -96,6 +192,43 @@ No DC operating point for the divider bench
    came out as NaN. The bench now ramps its supply from zero in 1 ns, which also makes every run a
    power-up start test of the /3 and /5.
 
+Supplies
+--------
+
+The logic's current on vddd
+   With the logic's switching charge (37 pC a reference cycle, from a Yosys count of 588 flops and
+   8744 cells at an activity of 0.1) on vddd, which the clock path shares, vddd drooped about
+   100 mV every cycle and the clk600 edges at the serializer load moved by 47 to 56 ps peak to peak.
+   The DCO buffer's self-biased input alone moves 0.38 ps per mV. About 30 nF of decoupling would
+   have been needed. The logic now has a supply and ground pads of its own.
+
+A shared ground package undid the split
+   With the logic's ground returning through the same 1 nH and 0.5 Ω as the IP's, vss bounced
+   77 mV and clk600 moved 84 ps. The logic's ground returns separately and meets the IP's on the
+   board.
+
+The /3's input load on the clk600 path
+   The /3's clock input is a load that depends on its state, and on q600 it moved one clk600 edge in
+   three by about 3 ps, which no decoupling removed. The /3 is clocked from the /2's q600_b.
+
+Detector and dividers on the clock path's supply
+   The TDC's conversion current and the /3, /5 and clk200 side still moved clk600 by about 1.9 ps at
+   tt. They now run from a branch of vddd behind 100 Ω and 40 pF, which gave 0.68 ps at tt and
+   0.97 ps at slow in the supply bench. Bank-line drivers on vdda would have taken the logic's share
+   lower, but they put the fine bank's update current on vdda and the spur worsened to −48 dBc at
+   slow, so they were not added.
+
+Timing deck inside the branch's settling
+   Once the timing deck fed its /3, /5 and reference side from the filtered branch, the branch was
+   at 0.75 V at 5 ns and 1.09 V at 12 ns, where the deck's first reference edge and first /5
+   release lay. At tt the mean reference delay read 77 ps against 61 ps, and the first release
+   counted 18 cycles instead of 6. The deck's schedule now starts 25 ns later.
+
+Divider bench current counted the branch's charge
+   With the branch in the divider bench, the supply current averaged over the whole run read
+   808 µA at tt, because it counted the 40 pF's charge. It is now averaged over the last reference
+   cycle, 387 µA.
+
 Logic and d_cosim
 -----------------
 
@@ -114,6 +247,33 @@ The fine word stopped just below the upper rail
    3/1024 LSB under 127 + 1023/1024. The word is now the clamped sum of integrator, increment and
    proportional term.
 
+Acquisition too slow at the plan's gains
+   With a × 4 and b × 16 a phase error of several nanoseconds rang for up to 55 µs, beyond the
+   40 µs time-out, at TDC steps of 7 to 13.5 ps and LSBs of 60 to 90 kHz in a cycle model. The
+   proportional gain is a × 16 while the code is 0 or 8, which brings the worst case to about 16 µs.
+   a × 32 oversteps the detector's range at the fast corner.
+
+Dither through the sigma-delta
+   A small fractional dither came out of the sigma-delta as whole-LSB excursions, and at 0.5 ps of
+   noise with a 90 kHz LSB the bandwidth fell to 380 kHz. A larger dither compressed the detector's
+   gain at 2 ps of noise with a 7 ps step. The dither is 8 times the scaled proportional step.
+
+Lock flag chatter
+   With 2 ps of noise at a 7 ps step the flag dropped 113 times in 30,000 cycles, and the stretches
+   at unscaled gains raised the measured bandwidth. The flag now drops at once at a code outside 2
+   to 5, and otherwise after 8 codes in a row outside 3 and 4. The gains still fall back at the first
+   code outside 3 and 4.
+
+Band table changed without retuning the oscillator model
+   The model's oscillator kept its old frequency when the band changed, so the band search's first
+   trial counted the wrong band. The band switch now retunes the model.
+
+Icarus limits in the models
+   Icarus miscompiles a case statement on strings, reads $isunknown of a concatenation of port nets
+   as 1 at time zero, and spends about 12 µs on a fork for every oscillator edge. The models read
+   their files with if-chains, test each net on its own, and disable a named wait when a bank line
+   switches.
+
 Loop bench
 ----------
 
@@ -128,5 +288,152 @@ Preset fine code thrown off by a drifting oscillator
    The free-running pass first ramped vdda with vddd. The common-mode step left the coarse bank's
    off plates high for hundreds of ns, and the oscillator drifted by about 1 MHz through the
    measuring windows, so the fine LSB came out negative. vdda now starts at its operating point,
-   and the bench fails a free-running pass whose two half windows differ by more than a quarter
-   of an LSB.
+   and the bench fails a free-running pass whose first and last whole reference cycles differ by
+   more than one fine code.
+
+Preset extrapolated far beyond the passes
+   In the step bench at tt the two free-running passes were 8 codes apart and the preset lay 11
+   codes beyond them. It came out about a code low, so the lag rose through codes 3 to 7 before and
+   after the step. The second pass now runs at the code that the first pass and the oscillator's
+   characterised LSB point to, which puts the preset within about a code of it.
+
+Bank lines driven by ideal bridges
+   The loop deck first drove the bank lines and fb_rst straight from d_cosim's dac_bridge outputs,
+   which are stiff. Its passes at tt then put 1.2 GHz on band 64 at fine 68.5, where the dco_bands
+   table put it at 51.9, about 1 MHz apart. Every line is now driven through 460 Ω, the pull-up of a
+   sg13g2_buf_4, as in dco_bands and the DCO bench. The model that the bench compares is preset
+   where its own oscillator runs at 1.2 GHz, found as the deck finds its own.
+
+Bias cell settling after the tank's start
+   The loop decks first preset the bias filter's one-shot by an initial condition, so the bypass
+   hung the 48 pF on the constant-gm cell, which then settled with a time constant of about 50 ns
+   once the tank started. In a 400 ns free-running pass of the loop deck at tt the frequency rose by
+   about 350 kHz (5 to 6 LSB) over the first 200 ns, while the passes end at 105 ns, so the preset
+   was 2 to 5 LSB off and the codes stayed at 0 for 66 cycles after a −25 ps start. The decks now
+   set no initial condition, so the operating point has the one-shot released, the bypass off and
+   the capacitor behind its 500 kΩ from the start. In the same 400 ns pass at tt without it, the
+   frequency over whole reference cycles stays between 1199.62 and 1199.64 MHz from 58 ns on, under
+   half an LSB.
+
+A 25 ps late start too slow for the transistor deck
+   The real-number model under the deck's settings (tt fit, detector without memory or noise) was
+   first judged locked 109 cycles after a start with the feedback edge 25 ps late, and 61 cycles
+   after one 25 ps early. The proportional path removes the late error in about 20 cycles but
+   leaves the integrator about 0.19 LSB high, which a phase error of −1 bleeds off at 0.0045 LSB a
+   cycle while the loop creeps at code 3 for about 80 cycles. On transistors that would take about
+   3.3 µs and 51 CPU minutes a corner, so the loop bench starts 25 ps early and the settle bench
+   takes the late start. Each runs until the model under the same settings is judged locked and
+   15 cycles more, at most 80 cycles after the release in the loop bench and 240 after the step in
+   the settle bench.
+
+Late feedback edges logged as missing by the model
+   The model reads 8 and logs no feedback edge when the edge comes more than 3 ns after the
+   reference, as the detector's time-out does, even when it comes within the cycle. With the tt
+   fit's divider release of 6 cycles every preset cycle was like that, so a bench that probed the
+   model's lag found no edge. The loop and settle benches now move the model's reference by whole
+   nanoseconds until the probed cycle shows a feedback edge.
+
+Lock judgement passed a slow drift
+   With the detector's hysteresis, the settle bench's run at tt (schematic detector) wandered
+   between lags of about 8 and 28 ps with a period of about 65 cycles, and its code changed between
+   3 and 4 only at the turning points. A window that straddled one, code 3 for 8 cycles then 4 for
+   16, passed the judgement with the flag up, a spread of 2.8 ps against a 13.7 ps step and halves
+   1.1 ps apart. The judgement now also needs the code to change between 3 and 4 at least four times
+   in its 24-cycle window, and its tests judge that run unlocked. Every bench that judges lock uses
+   the same function.
+
+Free-running pass measured on the dividers' settling
+   With no initial condition on the bias one-shot the /5 started in another state, its first
+   feedback edge came at 13.5 ns instead of 8.6 ns at every corner, and only two feedback edges
+   fell after 45 ns in a 105 ns pass, so the loop and step benches stopped. Measuring from 30 ns
+   instead gave a drift of 2.3 fine codes at tt and 3.3 at slow and fast, because the dividers'
+   delay on the filtered branch still fell by 3 ps between the first two cycles while the oscillator
+   itself moved by 0.9 ps. A pass now runs to 130 ns, measures its last three feedback edges after
+   45 ns, and takes their periods between the oscillator edges that launch them.
+
+Oscillator still settling when the loop starts
+   With the bias one-shot released at the operating point, the deck's oscillator still moves for a
+   few hundred ns after the tank starts. In the loop bench's runs the frequency over each
+   reference cycle, less what the fine word explains, lay 20 to 35 kHz above the free-running
+   passes' figure at tt and rose from 83 to 155 kHz above it within the first 0.4 µs at slow, where
+   it then held. The preset is then 0.4 LSB off at tt and 3 LSB off at slow, and the loop crawls at
+   codes 3 and 1 with the integrator bleeding off at one half step an error. At tt the lag rose
+   from −27 to −8 ps in 64 cycles and held code 3, so it was not judged locked, and at slow it
+   sat at codes 0 and 1 for 57 cycles. In the cycles bench at fast the drift within a pass
+   turned the fine LSB into about 10 kHz, so the preset came out at code 230. This stays open; a
+   deck that starts its loop after the oscillator has settled costs about 13 CPU minutes more a
+   corner.
+
+Settle bench
+------------
+
+Two Icarus instances in one ngspice
+   ngspice's Icarus shim cannot hold two d_cosim instances. The second stopped with "This VVP
+   simulation has already run", and ngspice then crashed with a segmentation fault. One Icarus
+   instance holds the logic, the real-number oscillator and the real-number dividers, so the
+   logic's clk200 stays inside Icarus.
+
+Detector counts wrong at long time steps
+   With steps of 0.5 ns the detector's counts on transistors were wrong by up to 3. Corners of a
+   waveform would hold the step down only through breakpoints, after each of which ngspice cuts the
+   step tenfold, at four times the cost. A step governor, a 10 GHz sine and cosine connected to
+   nothing else, is switched on from 0.3 ns before to 1.2 ns after each reference edge and holds the
+   step near 12 ps there, under the loop's 16.7 ps.
+
+Time step too small at a fb40 edge
+   With 2 ns steps between conversions, a falling fb40 edge stopped the transient with "timestep too
+   small" on the filtered supply branch. Once the transistor /5 drove the detector, 0.5 ns steps let
+   its edge wander by 1.8 ps from cycle to cycle, and 0.2 ns stopped a run in the same way. Steps
+   between conversions are now at most 0.1 ns, which holds the edge to 0.2 ps. The schedule pass
+   leaves the detector out, with resistors holding the code low, because its conversions of edges
+   far from any window stopped a slow run in the same way.
+
+Detector's feedback edge from a buffer
+   The settle deck first passed the model's feedback edge to the detector through a buffer, and with
+   the settled detector its run at tt locked 7.8 ps above the lock point from tdc_sweep. In a copy of
+   the tdc_sweep deck, a kit buffer in place of the /5 (17 ps edges) moved every boundary by about
+   +10 ps, and a 50 ps ramp through 50 Ω by about +5 ps. The settle deck now drives the detector from
+   the transistor /5, clocked by the model's clk200 through a kit inverter as in tdc_sweep. The /5
+   is held in reset until 25 ns, so that its phase does not depend on the pass.
+
+Model bench and noise estimate
+------------------------------
+
+Bandwidth read high with a large stimulus
+   A reference phase modulation equal to the detector's noise drew the lock gain's adaptation after
+   it and read the bandwidth about 10% high. The modulation is half the run's noise, and never less
+   than half the budget's, and the −3 dB point comes from a PI loop fitted to eight transfers rather
+   than from two neighbouring points, one set of which had read 359 kHz. A modulation of a quarter
+   of the budget's noise, in the runs at half of it, drowned in the loop's own tones and scattered
+   the transfers.
+
+Bandwidth at the top of its range
+   The lock gain's adaptation settles where the dither's agreements outnumber its disagreements by
+   ADAPT_TARGET/64, and the loop gain follows that ratio. With 17/64 the model bench at tt printed
+   511, 610 and 588 kHz at the budget's detector noise, half and twice, so the half-noise figure lay
+   over the 600 kHz limit. ADAPT_TARGET is now 15, which lowers the bandwidth by about 11% at every
+   noise level in long model runs.
+
+The /5's release counted twice over
+   The number of oscillator cycles from fb_rst's release to the first fb40 edge read 12 instead of 6
+   when the release fell 0.4 ns before a 200 MHz edge. The model bench releases the /5 twice, half a
+   200 MHz cycle apart, and keeps the release clear of the divider's setup window.
+
+Filtered noise dropped from the estimate
+   The phase-noise estimate counted white sources only at the carrier, so a resistor behind a
+   low-pass, which is quiet there, was left out. Its excess at low offsets now counts with the
+   flicker, which added 1.5 dB to the first core's figure.
+
+Impulse kicks spaced for the wrong frequency
+   Kicks spaced for 1.2 GHz on a band running 4 MHz lower covered 60% of the cycle, and the fast
+   corner's estimate came out at 66 ps. The bench measures the band's frequency before it places the
+   kicks and fails when they leave more than 3/24 of the cycle unsampled.
+
+Raw files of single-frequency noise runs
+   A .noise run at one frequency writes one plot instead of two, which shifted ngspice's plot
+   numbering, and the kit's resistor model puts spaces in noise source names. Every run sweeps at
+   least two frequencies and the reader splits on tabs.
+
+Edges too coarse for spur and jitter
+   CMOS edges read at 50 steps a cycle carry about 0.8 ps of interpolation error, a floor of −50 dBc.
+   The spur is read at the tank's zero crossings and the supply bench runs at 200 steps a cycle.

@@ -27,13 +27,17 @@ LEAVES = ["stave_bias", "stave_coil", "stave_dco_core", "stave_coarse_bank", "st
           "stave_div2", "stave_div3", "stave_div5", "stave_tdc", "stave_outbuf"]
 REFERENCE_HZ = 40e6
 PHASES = 8
-# the reference's first edge steps through one oscillator period at 1.2 GHz
-PHASE_SPAN = 1 / 1.2e9
+# the reference's first edge steps through one reference period, so that the band search's clk200
+# count windows and the dividers' start meet the reference at every phase
+PHASE_SPAN = 1 / REFERENCE_HZ
 
 # Every cold start runs long enough for a lock at the specification's 200 us, about three time
 # constants of the lock gain's adaptation after it, and a measuring window of at least 3,000 cycles.
 # The window runs from the settled point to the end of the run.
 CYCLES = 20000
+# At twice the budget's noise the lock flag at fast rose only after 410 to 490 us, because 64 cycles
+# in a row at codes 3 and 4 are rare there at the unscaled gains, so those runs are twice as long.
+TWICE_CYCLES = 40000
 SETTLE = 9000
 SHORTEST_WINDOW = 3000
 HELD = 24
@@ -80,6 +84,13 @@ def locked_window(log, name):
     held = figures.lock_time(log["cycle"], log["lock"], REFERENCE_HZ, HELD)
     if held is None:
         return None, None, f"{name} did not lock"
+    # a lock reached with default gains after a failed calibration or search is no lock of the product
+    errors = np.bitwise_or.reduce(log["flags"].astype(int)) & (run.FLAG_NO_BAND | run.FLAG_CAL_FAIL |
+                                                               run.FLAG_ACQUIRE_FAIL)
+    if errors:
+        raised = [text for bit, text in ((run.FLAG_NO_BAND, "NO_BAND"), (run.FLAG_CAL_FAIL, "CAL_FAIL"),
+                                         (run.FLAG_ACQUIRE_FAIL, "ACQUIRE_FAIL")) if errors & bit]
+        return None, None, f"{name} raised {' and '.join(raised)}"
     start = int(held * REFERENCE_HZ + 0.5) + SETTLE
     if log["cycle"].size - start < SHORTEST_WINDOW:
         return held, None, f"{name} locked at {held * 1e6:.1f} us, too late to settle before the end of the run"
@@ -89,7 +100,7 @@ def locked_window(log, name):
     return held, window, None
 
 
-def cold_starts(folder, program, parameters, sigma, modulation):
+def cold_starts(folder, program, parameters, sigma, modulation, cycles=CYCLES):
     """Eight cold starts with the product's settings and sigma of rms detector noise, each at its own
     reference phase and at its own frequency of a reference phase modulation of the given amplitude.
     The -3 dB frequency is that of the PI loop whose response fits the eight measured transfers,
@@ -98,7 +109,7 @@ def cold_starts(folder, program, parameters, sigma, modulation):
     times, transfers, problems, bands = [], [], [], []
     for index, frequency in enumerate(FREQUENCIES):
         name = f"noise{sigma * 1e12:.3g}ps_run{index}"
-        stimulus = {"cycles": CYCLES, "start_phase_s": index * PHASE_SPAN / PHASES, "noise_s": sigma,
+        stimulus = {"cycles": cycles, "start_phase_s": index * PHASE_SPAN / PHASES, "noise_s": sigma,
                     "seed": int(round(sigma * 1e15)) + index + 1, "modulation_s": modulation,
                     "modulation_hz": frequency}
         log = run.simulate(folder / name, parameters, [], stimulus, program=program)
@@ -164,7 +175,7 @@ def main():
     for label, scale in NOISE_SCALES.items():
         modulation = MODULATION_SHARE * sigma * max(scale, 1.0)
         times, corner, problems, run_bands = cold_starts(folder / "model", program, parameters, sigma * scale,
-                                                         modulation)
+                                                         modulation, TWICE_CYCLES if scale > 1 else CYCLES)
         if label == "budget":
             lock_times, bands = times, run_bands
         for problem in problems:
@@ -188,6 +199,9 @@ def main():
         first = (window.start + 0.5) / REFERENCE_HZ
         edges = log["edges600"][log["edges600"] > first]
         dj_model = figures.peak_to_peak(edges[:DJ_CYCLES * CLK600_EDGES])
+        print(f"dj: the noiseless run holds a lock gain of {np.mean(log['lock_gain'][window]):.3f} "
+              f"({np.min(log['lock_gain'][window]):.3f} to {np.max(log['lock_gain'][window]):.3f}) and fine codes "
+              f"{np.min(log['fine_code'][window]):.0f} to {np.max(log['fine_code'][window]):.0f}", file=sys.stderr)
 
     # A bandwidth or dj that a loop out of lock leaves undecided is printed as nan, which signoff reads
     # as no value, so its row fails as not measured while the rows that were measured stand.

@@ -24,7 +24,8 @@ SERIALIZER_LOAD = ROOT / "benches/serializer_load.sp"
 REFERENCE_HZ = 40e6
 TARGET_HZ = 30 * REFERENCE_HZ
 STEP_LIMIT = 1 / (50 * TARGET_HZ)
-REFERENCE_START = 5e-9
+# the reference starts 30 ns in, once the filtered branch (100 ohm, 40 pF) has followed the supply
+REFERENCE_START = 30e-9
 BANDS = 128
 SEGMENTS = 15
 UNITS = 7
@@ -32,12 +33,12 @@ TDC_STAGES = 8
 
 # the /5 is reset from the start, released, reset again and released half a 200 MHz cycle later,
 # so that one of the two releases lies well clear of the /5's setup window
-RELEASE_FIRST = 12e-9
-RESET_AGAIN = 37e-9
-RELEASE_SECOND = 49.5e-9
-TIMING_STOP = 78e-9
-# edges before this are the supply ramp and the dividers' start
-SETTLED = 8e-9
+RELEASE_FIRST = 37e-9
+RESET_AGAIN = 62e-9
+RELEASE_SECOND = 74.5e-9
+TIMING_STOP = 103e-9
+# edges before this are the supply ramp, the branch's settling and the dividers' start
+SETTLED = 33e-9
 DEFAULT_SWING = 0.18
 
 PARAMETER_NAMES = ["band_low_hz", "band_high_hz", "segment_weight", "unit_weight", "tdc_threshold_s", "tdc_noise_s",

@@ -17,7 +17,9 @@ from measure import MeasureError  # noqa: E402
 TOP = "stave_pll_model"
 PROGRAM = "stave_pll_model.vvp"
 LOG_COLUMNS = ["cycle", "reference_s", "feedback_s", "count", "integrator_lsb", "fine_code", "coarse", "state", "lock",
-               "lock_gain", "dco_hz"]
+               "lock_gain", "flags", "dco_hz"]
+# the flags column holds STATUS bits 7 to 4: acquire_fail, cal_fail, no_band and loss_of_lock
+FLAG_LOSS_OF_LOCK, FLAG_NO_BAND, FLAG_CAL_FAIL, FLAG_ACQUIRE_FAIL = 1, 2, 4, 8
 STIMULUS_NAMES = ["cycles", "reference_hz", "start_phase_s", "phase_step_s", "phase_step_cycle", "frequency_step_ppm",
                   "frequency_step_cycle", "modulation_s", "modulation_hz", "noise_s", "seed", "edges_from"]
 INTEGER_STIMULUS = {"cycles", "phase_step_cycle", "frequency_step_cycle", "seed", "edges_from"}
@@ -162,7 +164,7 @@ def simulate(folder, parameters, writes, stimulus, edges=False, program=None):
 
     Returns a dictionary of numpy arrays, one entry a reference cycle, named as the log's columns:
     cycle, reference_s and feedback_s (edge times at the TDC's inputs, s; feedback_s nan without a
-    feedback edge), count, integrator_lsb, fine_code, coarse, state, lock, lock_gain and dco_hz (the
+    feedback edge), count, integrator_lsb, fine_code, coarse, state, lock, lock_gain, flags and dco_hz (the
     oscillator frequency averaged over the cycle). With edges there is also "edges600" (s)."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)

@@ -117,7 +117,7 @@ module stave_pll_model;
     log_file = $fopen(path, "w");
     if (log_file == 0) $fatal(1, "cannot write the log %s", path);
     $fwrite(log_file, "cycle reference_s feedback_s count integrator_lsb fine_code coarse state lock lock_gain");
-    $fwrite(log_file, " dco_hz\n");
+    $fwrite(log_file, " flags dco_hz\n");
     if ($value$plusargs("edges600=%s", path)) begin
       edges_file = $fopen(path, "w");
       if (edges_file == 0) $fatal(1, "cannot write the edges %s", path);
@@ -165,10 +165,12 @@ module stave_pll_model;
     #0.000001;
     if (loop.detector.feedback_seen) feedback_text = $sformatf("%.15e", loop.detector.feedback_s);
     else feedback_text = "nan";
-    line = $sformatf("%0d %.15e %s %0d %.9f %0d %0d %0d %0d %.9f", edge_count, loop.detector.reference_s, feedback_text,
+    line = $sformatf("%0d %.15e %s %0d %.9f %0d %0d %0d %0d %.9f %0d", edge_count, loop.detector.reference_s, feedback_text,
                      loop.logic_core.count, real'(loop.logic_core.integrator) / real'(1 << loop.logic_core.FRACTION),
                      loop.logic_core.fine_code, loop.logic_core.coarse, loop.logic_core.state, loop.logic_core.lock,
-                     real'(loop.logic_core.lock_gain) / real'(1 << loop.logic_core.GAIN_FRACTION));
+                     real'(loop.logic_core.lock_gain) / real'(1 << loop.logic_core.GAIN_FRACTION),
+                     {loop.logic_core.acquire_fail, loop.logic_core.cal_fail, loop.logic_core.no_band,
+                      loop.logic_core.loss_of_lock});
   end
 
   always @(posedge loop.clk600) begin

@@ -375,3 +375,25 @@ def test_read_ac_fails_on_garbled_files(tmp_path):
     (tmp_path / "words.txt").write_text(header + "\n1e9 x 1 1 1\n")
     with pytest.raises(MeasureError):
         dco_bands.read_ac(tmp_path / "words.txt")
+
+
+def start_up_result(gain):
+    low = 1.0e9 + 3e6 * np.arange(128)[::-1]
+    return {"band_low_hz": low.tolist(), "band_high_hz": (low + 7e6).tolist(),
+            "correction": {"low_ratio": [1.0], "high_ratio": [1.0], "low_residual_hz": [0.0], "high_residual_hz": [0.0]},
+            "peak_device": "xm1", "peak_terminals": "d-s", "swing_v": 0.43, "peak_v": 1.3, "startup_gain": gain,
+            "fine_lsb_hz": 55e3, "weights_band": 64, "cpu_seconds": 120.0}
+
+
+@pytest.mark.parametrize("gain, fails", [(3.36, False), (2.9, True), (float("nan"), True)])
+def test_the_bench_holds_the_start_up_gain(monkeypatch, tmp_path, capsys, gain, fails):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setattr(sys, "argv", ["dco_bands.py", "--folder", str(tmp_path)])
+    monkeypatch.setattr(dco_bands, "characterise", lambda *arguments: start_up_result(gain))
+    if fails:
+        with pytest.raises(MeasureError):
+            dco_bands.main()
+    else:
+        assert dco_bands.main() == 0
+    assert "swing_v = " in capsys.readouterr().out

@@ -74,39 +74,173 @@ def test_pairing_keeps_the_sign_of_a_late_feedback():
 
 # lock judgement
 
-def test_lock_when_codes_and_edges_hold():
-    counts = [3, 4] * 20
-    offsets = 50e-12 + 3e-12 * np.sin(np.arange(40))
-    assert measure.lock_judgement(True, counts, offsets, 12e-12)["locked"] == 1
+STEP = 12e-12
+
+
+def limit_cycle(cycles=24, lag=6e-12, swing=2e-12):
+    """Codes 3 and 4 alternating with the feedback lag moving half a swing either side of its mean."""
+    counts = np.array([3, 4] * (cycles // 2))
+    offsets = lag + np.where(counts == 4, swing / 2, -swing / 2)
+    return counts, offsets
+
+
+def test_lock_in_a_limit_cycle():
+    counts, offsets = limit_cycle()
+    result = measure.lock_judgement(True, counts, offsets, STEP)
+    assert result["locked"] == 1
+    assert result["spread"] == pytest.approx(1e-12)
+    assert result["drift"] == pytest.approx(0.0, abs=1e-18)
 
 
 def test_no_lock_without_the_flag():
-    assert measure.lock_judgement(False, [3, 4] * 20, np.zeros(40), 12e-12)["locked"] == 0
+    counts, offsets = limit_cycle()
+    assert measure.lock_judgement(False, counts, offsets, STEP)["locked"] == 0
+
+
+def test_the_first_loops_drifting_run_is_not_locked():
+    # code 3 held for the last 45 cycles while the feedback lag drifted by 8 ps
+    counts = np.array([5, 4, 4, 3, 4] + [3] * 45)
+    offsets = np.concatenate([[30e-12, 18e-12, 14e-12, 9e-12, 12e-12], np.linspace(-2e-12, 6e-12, 45)])
+    result = measure.lock_judgement(True, counts, offsets, STEP)
+    assert result["locked"] == 0
+    assert result["codes_held"] == 1 and result["both_codes"] == 0
+    assert result["drift"] == pytest.approx(12 * 8e-12 / 44)
+
+
+def test_no_lock_with_one_code_alone():
+    offsets = np.full(24, 6e-12)
+    assert measure.lock_judgement(True, [3] * 24, offsets, STEP)["locked"] == 0
+    assert measure.lock_judgement(True, [4] * 24, offsets, STEP)["locked"] == 0
 
 
 def test_no_lock_when_a_code_leaves_three_and_four():
-    counts = [3, 4] * 19 + [5, 4]
-    assert measure.lock_judgement(True, counts, np.zeros(40), 12e-12)["locked"] == 0
+    counts, offsets = limit_cycle()
+    counts[5] = 5
+    assert measure.lock_judgement(True, counts, offsets, STEP)["locked"] == 0
+    counts[5] = 2
+    assert measure.lock_judgement(True, counts, offsets, STEP)["locked"] == 0
 
 
-def test_no_lock_when_the_edge_wanders_more_than_a_step():
-    offsets = np.zeros(40)
-    offsets[10] = 20e-12
-    result = measure.lock_judgement(True, [3, 4] * 20, offsets, 12e-12)
+def test_drift_between_the_halves_in_both_directions():
+    counts, offsets = limit_cycle()
+    for sign in (1, -1):
+        # 1 ps between the halves holds, 2 ps does not, so a limit of half or twice 1.5 ps fails one case
+        assert measure.lock_judgement(True, counts, offsets + sign * np.repeat([0, 1e-12], 12), STEP)["locked"] == 1
+        result = measure.lock_judgement(True, counts, offsets + sign * np.repeat([0, 2e-12], 12), STEP)
+        assert result["locked"] == 0
+        assert result["drift"] == pytest.approx(sign * 2e-12)
+
+
+def test_only_the_window_counts_for_drift():
+    # a long approach before the window must not count as drift; a swapped or wrong half would
+    counts, offsets = limit_cycle(48)
+    offsets[:24] += 20e-12
+    counts[:24] = 6
+    assert measure.lock_judgement(True, counts, offsets, STEP)["locked"] == 1
+    result = measure.lock_judgement(True, counts, offsets, STEP, cycles=48)
     assert result["locked"] == 0
-    assert result["spread"] == pytest.approx(20e-12 - 0.5e-12)
-    offsets[10] = -20e-12
-    assert measure.lock_judgement(True, [3, 4] * 20, offsets, 12e-12)["locked"] == 0
 
 
-def test_only_the_last_forty_cycles_count():
-    counts = [8] * 30 + [3, 4] * 20
-    assert measure.lock_judgement(True, counts, np.zeros(70), 12e-12)["locked"] == 1
+def test_spread_is_taken_from_the_mean_not_peak_to_peak():
+    counts, offsets = limit_cycle()
+    # 0.6 step either side of the mean is 1.2 steps peak to peak, and holds
+    wide = measure.lock_judgement(True, counts, np.where(counts == 4, 0.6, -0.6) * STEP, STEP)
+    assert wide["locked"] == 1
+    assert wide["spread"] == pytest.approx(0.6 * STEP)
+    offsets = np.zeros(24)
+    for sign in (1, -1):
+        offsets[9] = sign * 1.2 * STEP
+        result = measure.lock_judgement(True, counts, offsets, STEP)
+        assert result["locked"] == 0
+        assert result["spread"] == pytest.approx(1.2 * STEP * 23 / 24)
 
 
-def test_lock_needs_enough_cycles():
+def test_one_turn_of_a_slow_drift_is_not_a_limit_cycle():
+    # the hysteretic settle run: code 3 for 8 cycles, then 4 for 16, lag within a step, halves close
+    counts = np.array([3] * 8 + [4] * 16)
+    offsets = 8e-12 + np.concatenate([np.linspace(0, -1e-12, 8), np.linspace(-1e-12, 1.5e-12, 16)])
+    result = measure.lock_judgement(True, counts, offsets, STEP)
+    assert result["both_codes"] == 1 and result["changes"] == 1
+    assert abs(result["drift"]) <= 1.5e-12 and result["spread"] <= STEP
+    assert result["locked"] == 0
+
+
+def test_four_changes_hold_and_three_do_not():
+    offsets = np.full(24, 6e-12)
+    four = np.array([3] * 6 + [4] * 6 + [3] * 6 + [4] * 3 + [3] * 3)
+    three = np.array([3] * 6 + [4] * 6 + [3] * 6 + [4] * 6)
+    assert measure.lock_judgement(True, four, offsets, STEP)["changes"] == 4
+    assert measure.lock_judgement(True, four, offsets, STEP)["locked"] == 1
+    assert measure.lock_judgement(True, three, offsets, STEP)["changes"] == 3
+    assert measure.lock_judgement(True, three, offsets, STEP)["locked"] == 0
+
+
+def test_the_models_limit_cycle_is_locked():
+    # codes of the real-number model in lock at tt, noiseless, with its lag a step wide at most
+    counts = np.array([int(code) for code in "443333443344333443334433"])
+    offsets = 8e-12 + np.where(counts == 4, 0.3e-12, -0.3e-12)
+    assert measure.lock_judgement(True, counts, offsets, STEP)["locked"] == 1
+
+
+def test_lock_needs_a_whole_window():
+    counts, offsets = limit_cycle()
     with pytest.raises(measure.MeasureError):
-        measure.lock_judgement(True, [3, 4] * 10, np.zeros(20), 12e-12)
+        measure.lock_judgement(True, counts[:20], offsets[:20], STEP)
+    with pytest.raises(measure.MeasureError):
+        measure.lock_judgement(True, counts, offsets, STEP, cycles=23)
+    offsets[3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.lock_judgement(True, counts, offsets, STEP)
+
+
+# tables and cycle frequency
+
+def test_read_table(tmp_path):
+    path = tmp_path / "logic.log"
+    path.write_text("cycle time_s count\n1 2.5e-08 3\n2 5e-08 4\n")
+    table = measure.read_table(path, ["time_s", "count"])
+    assert table["count"].tolist() == [3, 4]
+    assert table["time_s"][1] == pytest.approx(5e-8)
+
+
+def test_missing_or_garbled_table_fails(tmp_path):
+    path = tmp_path / "logic.log"
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["count"])
+    path.write_text("cycle time_s count\n1 2.5e-08 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["count"])
+    path.write_text("cycle time_s count\n1 2.5e-08\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["count"])
+    path.write_text("cycle time_s\n1 2.5e-08\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["count"])
+    path.write_text("cycle time_s count\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["count"])
+
+
+def test_cycle_frequency_follows_a_step():
+    # 1.2 GHz, then 1.2012 GHz from 25 ns on
+    first = np.arange(0, 25e-9, 1 / 1.2e9)
+    second = first[-1] + np.cumsum(np.full(60, 1 / 1.2012e9))
+    edges = np.concatenate([first, second])
+    frequency = measure.cycle_frequency(edges, [0.5e-9, 20e-9, 30e-9, 45e-9])
+    assert frequency[0] == pytest.approx(1.2e9, rel=1e-9)
+    assert frequency[2] == pytest.approx(1.2012e9, rel=1e-9)
+    halved = measure.cycle_frequency(edges[::2], [0.5e-9, 20e-9])
+    assert halved[0] == pytest.approx(0.6e9, rel=1e-9)
+
+
+def test_cycle_frequency_needs_edges_around_its_boundaries():
+    edges = np.arange(10) * 1e-9
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_frequency(edges, [0.5e-9, 12e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_frequency(edges, [5e-9, 2e-9])
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_frequency(edges[:1], [0, 1e-9])
 
 
 # power averaging

@@ -7,14 +7,25 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import bench  # noqa: E402
 
 
-def log(cycles=20000, locked_from=4000, missing=None):
+def log(cycles=20000, locked_from=4000, missing=None, flags=0, flagged_from=0):
     cycle = np.arange(1, cycles + 1)
     lock = (cycle >= locked_from).astype(float)
     reference = (cycle - 1) * 25e-9
     feedback = reference + 8e-12
     if missing is not None:
         feedback[missing] = np.nan
-    return {"cycle": cycle, "lock": lock, "reference_s": reference, "feedback_s": feedback}
+    status = np.where(cycle >= flagged_from, flags, 0).astype(float)
+    return {"cycle": cycle, "lock": lock, "reference_s": reference, "feedback_s": feedback, "flags": status}
+
+
+def test_a_lock_after_a_failed_calibration_is_no_lock():
+    held, window, problem = bench.locked_window(log(flags=bench.run.FLAG_CAL_FAIL, flagged_from=3000), "run")
+    assert held is None and window is None and "CAL_FAIL" in problem
+    held, window, problem = bench.locked_window(log(flags=bench.run.FLAG_NO_BAND | bench.run.FLAG_ACQUIRE_FAIL), "run")
+    assert held is None and "NO_BAND" in problem and "ACQUIRE_FAIL" in problem
+    # loss of lock alone, later cleared by a relock, leaves the lock standing
+    held, window, problem = bench.locked_window(log(flags=bench.run.FLAG_LOSS_OF_LOCK, flagged_from=100), "run")
+    assert held is not None and problem is None
 
 
 def test_window_starts_after_the_lock_settles():

@@ -14,30 +14,31 @@ DELAYS = {"q600": 60e-12, "q200": 150e-12, "fb40": 485e-12, "clk600": 500e-12, "
           "ref": 60e-12, "line": 270e-12}
 
 
-def synthetic(delays=DELAYS, counts=(12, 6), phase=0, releases=(12e-9, 49.5e-9), q600_ratio=2):
+def synthetic(delays=DELAYS, counts=(12, 6), phase=0, releases=(fit.RELEASE_FIRST, fit.RELEASE_SECOND), q600_ratio=2):
     """Edge trains as the timing deck would give them, from an oscillator with known stage delays.
 
     phase moves the 200 MHz edges by whole oscillator cycles, which sets where each release falls."""
     start = 0.3e-9
-    oscillator = start + np.arange(95) * PERIOD
-    q600_index = np.arange(0, 95, q600_ratio)
-    q200_index = np.arange(phase % 6, 95, 6)
+    cycles = int(fit.TIMING_STOP / PERIOD) + 2
+    oscillator = start + np.arange(cycles) * PERIOD
+    q600_index = np.arange(0, cycles, q600_ratio)
+    q200_index = np.arange(phase % 6, cycles, 6)
     edges = {"oscillator": oscillator, "q600": oscillator[q600_index] + delays["q600"],
              "q200": oscillator[q200_index] + delays["q200"]}
     fb40 = []
-    for release, count, stop in zip(releases, counts, (fit.RESET_AGAIN, 78e-9)):
+    for release, count, stop in zip(releases, counts, (fit.RESET_AGAIN, fit.TIMING_STOP)):
         first = q200_index[oscillator[q200_index] + delays["q200"] > release][0]
         index = first + count
-        while index < 95 and oscillator[index] + delays["fb40"] < stop:
+        while index < cycles and oscillator[index] + delays["fb40"] < stop:
             fb40.append(oscillator[index] + delays["fb40"])
             index += 30
     edges["fb40"] = np.array(fb40)
     edges["clk600"] = edges["q600"] + delays["clk600"] - delays["q600"]
     edges["clk200"] = edges["q200"] + delays["clk200"] - delays["q200"]
-    source = 5e-9 + 25e-12 + np.arange(4) * 25e-9
+    source = fit.REFERENCE_START + 25e-12 + np.arange(3) * 25e-9
     edges["reference_source"] = source
     edges["ref"] = source + delays["ref"]
-    edges["reference_falling"] = source[:3] + 12.5e-9
+    edges["reference_falling"] = source + 12.5e-9
     edges["line"] = edges["reference_falling"] + delays["line"]
     edges["releases"] = np.array(releases)
     return edges
@@ -85,7 +86,7 @@ def test_release_clear_of_the_setup_window_is_taken_in_both_orders():
     # the phase puts the first release 0.4 ns and the second about 2.9 ns ahead of a 200 MHz edge
     for phase in range(6):
         edges = synthetic(phase=phase)
-        near, far = margin(edges, 12e-9), margin(edges, 49.5e-9)
+        near, far = margin(edges, fit.RELEASE_FIRST), margin(edges, fit.RELEASE_SECOND)
         if abs(near - 3 * PERIOD) > abs(far - 3 * PERIOD):
             break
     timing = fit.timing_from_edges(synthetic(counts=(12, 6), phase=phase), CLOCK)
@@ -95,7 +96,7 @@ def test_release_clear_of_the_setup_window_is_taken_in_both_orders():
     assert timing["divider_release_cycles"] == 12
     for phase in range(6):
         edges = synthetic(phase=phase)
-        if abs(margin(edges, 12e-9) - 3 * PERIOD) < abs(margin(edges, 49.5e-9) - 3 * PERIOD):
+        if abs(margin(edges, fit.RELEASE_FIRST) - 3 * PERIOD) < abs(margin(edges, fit.RELEASE_SECOND) - 3 * PERIOD):
             break
     timing = fit.timing_from_edges(synthetic(counts=(6, 12), phase=phase), CLOCK)
     assert timing["divider_release_cycles"] == 6

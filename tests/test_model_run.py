@@ -8,14 +8,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import run  # noqa: E402
 from run import ModelError  # noqa: E402
 
-HEADER = "cycle reference_s feedback_s count integrator_lsb fine_code coarse state lock lock_gain dco_hz"
+HEADER = "cycle reference_s feedback_s count integrator_lsb fine_code coarse state lock lock_gain flags dco_hz"
 
 
 def log_text(rows=4, feedback="2.5e-08"):
     lines = [HEADER]
     for cycle in range(rows):
         lines.append(f"{cycle} {cycle * 25e-9 + 5e-9:.15e} {feedback if cycle == 1 else cycle * 25e-9 + 5.01e-9} "
-                     f"4 64.25 64 61 5 {int(cycle > 2)} 0.75 1.2000001e9")
+                     f"4 64.25 64 61 5 {int(cycle > 2)} 0.75 0 1.2000001e9")
     return "\n".join(lines) + "\n"
 
 

@@ -244,3 +244,103 @@ def test_rising_and_falling_edges_pool_their_displacements():
     assert supply.pattern_spread(quiet) == pytest.approx(0.0, abs=1e-15)
     with pytest.raises(MeasureError):
         supply.pattern_spread([])
+
+
+DESIGN = """.subckt stave_pll vdda vddd vss ref_in fb_rst
+xrefbuf ref ref_in vdd_filtered vss sg13g2_buf_2
+xdco vdda vddd vss en c0
++ outp outn dco_out stave_dco
+xdiv2 dco_out q600 q600_b vddd vss stave_div2
+xdiv3 q600_b q200 vdd_filtered vss stave_div3
+xfilter vddd vdd_filtered vss rppd w=5u l=1.9u ; 100 ohm
+xfilter_decap vdd_filtered vss cap_cmim w=163u l=163u
+xdecap_digital vddd vss cap_cmim w=75u l=75u m=18
+.ends
+"""
+
+
+def design_lines(tmp_path, monkeypatch, text=DESIGN):
+    (tmp_path / "circuits").mkdir(exist_ok=True)
+    (tmp_path / "circuits" / "stave_pll.sp").write_text(text)
+    monkeypatch.setattr(supply, "ROOT", tmp_path)
+    return supply.assembly_lines()
+
+
+def test_the_branch_comes_from_the_assembly(tmp_path, monkeypatch):
+    design = design_lines(tmp_path, monkeypatch)
+    assert supply.branch_lines() == ["xfilter vddd vdd_filtered vss rppd w=5u l=1.9u",
+                                     "xfilter_decap vdd_filtered vss cap_cmim w=163u l=163u"]
+    assert supply.decoupling_lines() == ["xdecap_digital vddd vss cap_cmim w=75u l=75u m=18"]
+    assert supply.supply_nets(design) == {"vdda", "vddd", "vss", "vdd_filtered"}
+    with pytest.raises(MeasureError):
+        supply.branch_lines(design[:3])
+
+
+def test_a_bench_wired_as_the_design_matches(tmp_path, monkeypatch):
+    design = design_lines(tmp_path, monkeypatch)
+    bench = supply.deck_instances("""
+xrefbuf ref ref_in vdd_filtered vss sg13g2_buf_2
+xdco vdda vddd vss vdda c0_low outp outn dco_out stave_dco
+xdiv2 dco_out q600 q600_b vddd vss stave_div2
+* the /3 on the branch
+xdiv3 q600_b q200 vdd_filtered vss
++ stave_div3
+xfilter vddd vdd_filtered vss rppd w=5u l=1.9u
+xfilter_decap vdd_filtered vss cap_cmim w=163u l=163u
+xdecap_digital vddd vss cap_cmim w=75u l=75u m=18
+xextra vddd vss cap_cmim w=75u l=75u
+""")
+    assert supply.wiring_mismatches(design, bench) == []
+    assert supply.wiring_mismatches(design, bench[::-1]) == []
+
+
+def test_a_bench_wired_as_before_the_split_is_caught(tmp_path, monkeypatch):
+    design = design_lines(tmp_path, monkeypatch)
+    bench = supply.deck_instances("""
+xrefbuf ref ref_in vddd vss sg13g2_buf_2
+xdco vdda vddd vss vdda c0_low outp outn dco_out stave_dco
+xdiv2 dco_out q600 q600_b vddd vss stave_div2
+xdiv3 q600 q200 vddd vss stave_div3
+xfilter vddd vdd_filtered vss rppd w=5u l=3.8u
+xdecap_digital vddd vss cap_cmim w=75u l=75u m=18
+""")
+    mismatches = supply.wiring_mismatches(design, bench)
+    assert len(mismatches) == 4
+    assert any(text.startswith("xrefbuf has vddd at port 3") for text in mismatches)
+    assert any(text.startswith("xdiv3 has vddd at port 3") for text in mismatches)
+    assert any(text.startswith("xfilter is") for text in mismatches)
+    assert any(text.startswith("xfilter_decap (cap_cmim) is missing") for text in mismatches)
+    # the /3's clock is a signal port, which divider_clock checks
+    assert not any("port 1" in text for text in mismatches)
+    # a block swapped for another cell under the same name
+    swapped = [words if words[0] != "xdiv2" else ["xdiv2", "dco_out", "q600", "q600_b", "vddd", "vss", "stave_div3"]
+               for words in supply.deck_instances(DESIGN)]
+    assert supply.wiring_mismatches(design, swapped) == ["xdiv2 is stave_div3, not stave_div2"]
+
+
+def test_the_supply_bench_is_wired_as_the_design():
+    lines = [*supply.bank_lines(64, 64), *supply.decoupling_lines(), *supply.branch_lines(),
+             f"xdiv3 {supply.divider_clock()} q200 vdd_filtered vss stave_div3"]
+    text = (supply.ROOT / "benches" / "supply.sp").read_text() + "\n".join(lines)
+    assert supply.wiring_mismatches(supply.assembly_lines(), supply.deck_instances(text)) == []
+
+
+def test_branch_drop_and_ripple():
+    time = np.linspace(0, 50e-9, 5001)
+    ground = 0.002 * np.sin(2 * np.pi * 40e6 * time)
+    supply_level = 1.2 + ground
+    # a 10 mV drop and 6 mV of ripple that repeat each 25 ns
+    branch = supply_level - 0.010 + 0.003 * np.cos(2 * np.pi * 40e6 * time)
+    drop, ripple = supply.branch_levels(time, supply_level, branch, ground, 25e-9, 50e-9)
+    assert drop == pytest.approx(0.010, rel=0.01)
+    assert ripple == pytest.approx(0.006, rel=0.01)
+    # a slow start before the window is left out
+    rising = branch - 0.2 * np.exp(-time / 2e-9)
+    drop, ripple = supply.branch_levels(time, supply_level, rising, ground, 25e-9, 50e-9)
+    assert drop == pytest.approx(0.010, rel=0.05) and ripple == pytest.approx(0.006, rel=0.05)
+    # supply and branch swapped give a negative drop
+    assert supply.branch_levels(time, branch, supply_level, ground, 25e-9, 50e-9)[0] == pytest.approx(-0.010, rel=0.01)
+    with pytest.raises(MeasureError):
+        supply.branch_levels(time, supply_level, branch, ground, 60e-9, 70e-9)
+    with pytest.raises(MeasureError):
+        supply.branch_levels(time, supply_level, np.where(time > 30e-9, np.nan, branch), ground, 25e-9, 50e-9)

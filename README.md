@@ -4,76 +4,161 @@ STAVE is the transmit clock IP of a pixel readout chip's serial link, on IHP SG1
 devices at 1.2 V ±5% from −40 to 105 °C. It is an integer-N digital PLL that multiplies a 40 MHz
 reference by 30 to a 1.2 GHz LC oscillator and hands the serializer 600 MHz for 1.2 Gb/s
 double-data-rate output and 200 MHz for its word logic. Its phase detector is a phase-frequency
-front end followed by an 8-stage vernier time-to-digital converter, and a proportional-integral
-filter in SystemVerilog sets the oscillator's fine bank through a first-order sigma-delta modulator.
+front end followed by an 8-stage vernier time-to-digital converter. A proportional-integral filter
+in SystemVerilog sets the oscillator's fine bank through a first-order sigma-delta modulator, and a
+sequencer in the same logic finds the band, calibrates the detector's gain and holds lock.
 
 ```
- ref_in ─► refbuf ─┬──────────────► TDC (PFD + 8-stage vernier + arbiters) ─ q[7:0] ──┐
-                   │                    ▲ fb40                                        │
-                   └─► inverter ─► clk ─┼─────────────► stave_ctrl (SystemVerilog) ◄──┤
-                                        │      coarse[6:0] │  fine[127:0] │  fb_rst   │
-                                        │                  ▼              ▼    │      │
- bias (constant-gm, rppd) ─► vbn ─► DCO core + coil + coarse bank + fine bank  │      │
-                                        │                         │ 1.2 GHz    │      │
-                                        │                    DCO buffer        │      │
-                                        │                         ▼            │      │
-                                  /5 ◄──┴── /3 ◄──┬── /2 ◄────────┘            │      │
-                                  ▲ fb_rst   │    └─► outbuf ─► clk600 (serializer)   │
-                                  └──────────┴──────► outbuf ─► clk200 (word logic)
+ ref_in ─► refbuf ─┬──────────────► TDC (PFD + 8-stage vernier + arbiters) ─ q[7:0] ───┐
+                   │                    ▲ fb40                                         │
+                   └─► inverter ─► clk ─┼─────────────► stave_ctrl (SystemVerilog) ◄───┤
+                   (vdd_filtered)       │      coarse[6:0] │  fine[21:0]  │  fb_rst    │
+                                        │                  ▼              ▼    │       │
+ bias (constant-gm, filtered tail) ─► DCO core (complementary) + coil + banks  │       │
+                                        │                      │ 1.2 GHz       │       │
+                                        │                 DCO buffer (vddd)    │       │
+                                        │                      ▼               │       │
+                                  /5 ◄──┴── /3 ◄── q600_b ── /2 (vddd)         │ clk200┘
+                                  ▲ fb_rst   │              └─ q600 ─► outbuf ─► clk600 (serializer)
+                                  └──────────┴──────────────────────► outbuf ─► clk200 (word logic)
 ```
 
-The first closed loop is built: every analog block as first-cut transistors, the logic in the
-loop through ngspice's d_cosim with Icarus, locking at the typical corner. The band search,
-normalisation, the real-number model, the drawn TDC and the logic's flow come later, and every
-row that they serve stands in `signoff/pending`.
+## Design
+
+| Block | File | MOS | Design |
+|---|---|---|---|
+| Bias | circuits/stave_bias.sp | 11 | constant-gm cell on an rppd resistor, the tail's gate filtered by 500 kΩ and 48 pF (6.6 kHz) with a one-shot bypass for about 2 µs after en rises |
+| Oscillator core | circuits/stave_dco_core.sp | 5 | complementary cross-coupled pair, NMOS 960 µm, PMOS 1440 µm, tail 448 µm at 2.8 mA |
+| Coil | circuits/stave_coil.sp | 0 | pi model of a 3 nH centre-tapped coil, Q of 10 at 1.2 GHz, centre tap open |
+| Coarse bank | circuits/stave_coarse_bank.sp | 21 | 7-bit binary cap_cmim pairs, bottom plates biased at mid-supply by 50 kΩ to each rail |
+| Fine bank | circuits/stave_fine_bank.sp | 44 | 15 segments of 8 LSB and 7 single units of MOS varactors |
+| DCO buffer | circuits/stave_dco_buffer.sp | 8 | tank to rail-to-rail 1.2 GHz |
+| Dividers | circuits/stave_div2.sp, stave_div3.sp, stave_div5.sp | 13, 22, 33 | TSPC /2, /3 and /5; the /3 is clocked from the /2's complement, the /5 is reset by fb_rst |
+| Detector | circuits/stave_tdc.sp | 234 | PFD, slow and fast lines of 8 stages with end stages, 8 StrongARM arbiters against a fixed reference at three quarters of the supply |
+| Output buffer | circuits/stave_outbuf.sp | 8 | an even chain of equal stages |
+| Assemblies | circuits/stave_dco.sp, stave_pll.sp | | the oscillator with its decoupling; the whole IP with the filtered branch |
+| Logic | rtl/stave_ctrl.sv | | sequencer, PI filter, sigma-delta, lock-gain adaptation and register file |
+
+The whole-loop deck holds 429 MOS with the serializer loads. Every size is explained beside its
+device in the netlists, and doc/failures.rst gives the failure behind each change from the plan.
+
+## Supplies and integration
+
+| Supply | Feeds | Requirement |
+|---|---|---|
+| vdda | bias, oscillator core, coil, banks | 1.2 V ±5% through its own package; the oscillator's frequency follows vdda by about −105 MHz/V at tt, so vdda must be quiet in the 10 kHz to 20 MHz band |
+| vddd | DCO buffer, /2, clk600 buffer | 1.2 V ±5%, with 200 pF of cap_cmim in the IP |
+| vdd_filtered | reference buffer, clock inverter, detector, /3, /5, clk200 buffer | made inside the IP from vddd by 100 Ω of rppd and 40 pF of cap_cmim; about 14 mV low and 12 to 15 mV of ripple at each conversion |
+| logic supply | stave_ctrl | the chip's digital supply with supply and ground pads of its own, its ground joined to the IP's on the board |
+
+en must rise after vdda is up, with an edge of a few ns, so that the bias filter's bypass fires.
+Without it the tail current settles with the filter's 24 µs time constant. The logic's outputs to
+the banks and fb_rst need drivers at least as strong as a sg13g2_buf_4 (about 460 Ω), which every
+bench assumes.
+
+## Logic
+
+The sequencer runs RESET, START, BAND, ACQUIRE, NORMALISE and TRACK as the plan gives them, with
+PRESET entering TRACK with written codes. The register map is the plan's. Where the logic differs
+from the plan, the reason is in doc/design_review.rst.
+
+| Item | Plan | Built |
+|---|---|---|
+| Acquisition gains | a × 4, b × 16 | a × 16 while the code is saturated at 0 or 8 |
+| Lock flag | LOCK_COUNT cycles at codes 3 and 4 | drops at a code outside 2 to 5, or after 8 codes outside 3 and 4 |
+| After two ACQUIRE retries | error | HALT state, STATUS bit 7 |
+| KP, KI reset | nominal | 207, 195 (a and b at a 10 ps step and 70 kHz LSB) |
+| LOCK_GAIN reset | from the budget | 20 (0.31) |
+| Lock-gain adaptation | sign-sign correlation with a dither | dither of 8 times the scaled proportional step, target T = 15/64 |
 
 ## Results
 
-Every figure comes from a schematic simulation in ngspice with the kit's models, trapezoidal
-integration and at most 16.7 ps a step. None is from an extracted layout or from the model, which
-is not built yet. Random jitter and phase noise are not estimated yet.
+Every figure below comes from one `signoff sim signoff/stave.toml BENCH --corner C` run of the
+committed code on this machine, one ngspice thread each. Circuit figures come from schematic
+simulations with the kit's models, and none from an extracted layout, because the TDC is not drawn
+yet. Figures marked model come from the real-number model fitted to those schematic benches at the
+same corner. Jitter and phase noise are estimates.
 
-| Figure | Value | Limit or target | Run |
-|---|---|---|---|
-| Whole loop locks from a phase error | locked = 1 | must lock | loop bench, tt |
-| Phase error at the start, from the final mean | 19.8 ps | 25 ps asked | loop bench, tt |
-| Feedback edge spread over the last 40 cycles | 5.1 ps | one TDC step (12.75 ps) | loop bench, tt |
-| Power in lock, both supplies | 4.40 mW | 16 mW or less | loop bench, tt |
-| Loop deck size | 638 MOS | 750 MOS | loop bench netlist |
-| Loop deck CPU time, one thread | 59.2 minutes | 30 minutes | loop bench, tt, both passes, in the CI run of this commit's code (56.9 in an earlier run of the same deck) |
-| Oscillator at coarse 64, fine 64 | 1.19972 GHz | 1.2 GHz | loop bench's free-running pass, tt |
-| Fine LSB | 68.7 kHz (tt), 82.7 kHz (fast) | 90 kHz or less | loop bench's free-running pass at tt; DCO bench at fine codes 0 and 128, fast |
-| Coarse step at code 64 | 2.99 to 3.20 MHz | about 3 MHz | DCO bench, tt, before the pull-downs were added |
-| DCO single-ended swing | 0.175 V (tt), 0.152 V (slow), 0.206 V (fast) | 0.45 V or less | DCO bench |
-| DCO worst terminal-to-terminal peak | 1.372 V (tt), 1.289 V (slow), 1.463 V (fast) | 1.5 V target | DCO bench |
-| TDC step, mean of the inner stages | 12.75 ps | 20 ps or less | TDC bench, tt, no mismatch |
-| 600 MHz duty at the serializer load | 50.13% | 47 to 53% | divider bench, tt, no mismatch |
+| Figure | tt | slow | fast | Limit | Run and source |
+|---|---|---|---|---|---|
+| Lowest frequency, lowest band | 1.065 GHz | 1.050 GHz | 1.071 GHz | 1.17 GHz or less | dco_bands, schematic |
+| Highest frequency, highest band | 1.385 GHz | 1.400 GHz | 1.351 GHz | 1.23 GHz or more | dco_bands, schematic |
+| Least band overlap | 183% | 103% | 245% | 50% or more | dco_bands, schematic |
+| Start-up gain, highest-capacitance band | 4.22 | 3.36 | 5.55 | 3 or more (plan) | dco_bands, schematic |
+| Single-ended swing, worst device peak | 0.429 V, 1.28 V | 0.434 V, 1.19 V | 0.441 V, 1.35 V | 0.45 V, 1.5 V (plan) | dco_bands, schematic |
+| Fine LSB near 1.2 GHz | 56.7 kHz | 52.2 kHz | 61.7 kHz | 90 kHz or less (plan) | dco_bands, schematic |
+| TDC mean step, largest inner step | 10.3, 11.8 ps | 13.4, 17.1 ps | 7.2, 9.8 ps | 20 ps with mismatch (pending) | model bench's detector characterisation, schematic, no mismatch |
+| TDC lock point (3/4 boundary) | −1.8 ps | −14.4 ps | +4.3 ps | within a quarter step (plan, pending) | same |
+| Lock time from cold start, worst of 8 phases | 94.4 µs | 100.2 µs | 91.3 µs | 200 µs | model |
+| Bandwidth at the budget's noise | 510 kHz | 479 kHz | 518 kHz | 400 to 600 kHz | model |
+| Bandwidth at half the noise | 437 kHz | 545 kHz | 536 kHz | 400 to 600 kHz | model |
+| Bandwidth at twice the noise | 497 kHz | 513 kHz | none (pending) | 400 to 600 kHz | model |
+| Integrated jitter at 600 MHz, 10 kHz to 20 MHz | 1.36 ps | 1.28 ps | 1.44 ps | 3.5 ps | model bench's budget, estimate |
+| Reference spur at 40 MHz | −60.5 dBc | −56.0 dBc | −56.8 dBc | −40 dBc | detector and fine-bank benches, schematic, with the oscillator's gain |
+| Deterministic jitter at 600 MHz | 3.12 ps | 2.88 ps | 2.58 ps | 6 ps | model 2.40, 1.85, 1.92 ps plus the supply bench's 0.72, 1.03, 0.65 ps, schematic |
+| Whole loop locked from −25 ps | no | no | yes, 59 cycles | locked (pending) | loop, schematic with the logic through d_cosim |
+| Power in lock, both supplies | 4.98 mW | 4.72 mW | 5.89 mW | 16 mW at tt | loop, schematic |
+| Model against transistors, phase step | 262% | 400% | 50% | 20% (pending) | loop, schematic and model |
+| Model against transistors, 50 ppm step | 51% | 228% | 300% | 20% (pending) | step, schematic and model |
+| Settling from +25 ps | locked, 65 cycles | locked, 61 cycles | locked, 97 cycles | locked | settle, behavioural oscillator and /2, /3, transistor /5 and TDC |
+| Ten cycles from lock, code and sign | correct | correct | stopped (pending) | correct | cycles, schematic |
+| Logic bench, cases and failures | 29, 0 | | | at least 6, none | logic, zero delay |
+| Unknown outputs after reset | 0 | | | none | logic, Icarus |
+| Supply term of dj (clk600 displacement) | 0.72 ps | 1.03 ps | 0.65 ps | 0.9 ps (plan) | supply bench inside the model bench, schematic |
 
-The loop locks at tt on every step of the way from behavioural blocks to transistors. The loop
-bench was run with the behavioural oscillator and dividers (272 MOS, 22 minutes, initial error
-15.6 ps, spread 3.5 ps), with the behavioural oscillator and the transistor dividers (340 MOS, 30
-minutes, initial error 29.0 ps, spread 4.0 ps), and with every block as transistors. Its lock
-transient at tt is below: the lag of the feedback edge behind the reference at the TDC's inputs,
-the TDC code and the integer part of the fine word, one point a reference cycle. It was made by
-benches/plot_lock.py (`make plot`) from the loop bench's tt run.
+The loop deck holds 429 MOS. It is not judged locked at tt and slow. The deck's oscillator still
+moves for a few hundred ns after the tank starts, and it ran 20 to 35 kHz (tt) and 155 kHz (slow)
+above the free-running passes' figure, so the preset was 0.4 and 3 LSB off. At tt the lag rose from
+−27 to −8 ps in the run's 64 cycles and held code 3, where the model under the same settings had
+locked after 49. The settle bench, with the detector and /5 on transistors, locks from +25 ps at
+every corner, and the cycles bench shows the right codes and signs at tt and slow. These rows
+stand in signoff/pending with their figures.
+
+## Verification and CPU time
+
+CPU minutes on one thread, from the same runs. The budgets are the plan's: about 27 minutes for
+the loop and step decks plus 10 for their block characterisation, 10 for cycles, and 10 for every
+other bench.
+
+| Bench | tt | slow | fast | Budget |
+|---|---|---|---|---|
+| dco_bands | 3.8 | 3.8 | 3.9 | 10 |
+| model | 24.2 | 23.9 | 24.7 | 10 |
+| loop | 46.5 | 41.8 | 58.9 | 37 |
+| step | 39.3 | 38.0 | 42.8 | 37 |
+| settle | 16.8 | 16.2 | 18.7 | 10 |
+| cycles | 13.0 | 13.9 | stopped | 10 |
+| logic | 0.7 | | | 10 |
+
+The loop deck at fast ran its cap of 80 cycles, because the model under the same settings locked
+only after 90. The model bench spends about 8 minutes characterising the blocks, 5 to 6 in the
+supply bench and the rest in the phase-noise and spur benches and 32 model runs. The settle bench
+steps at 0.1 ns between conversions to keep the /5's edge to 0.2 ps. Every overrun stands in
+signoff/pending.
+
+A whole `signoff run` on this machine's 8 cores took CI_WALL, with the three faults.
+
+## Plots
+
+The lock transient of the whole loop on transistors at fast, from the loop bench's run above: the
+lag of the feedback edge behind the reference at the detector's inputs, the TDC code and the fine
+word, one point a reference cycle. It was made by benches/plot_lock.py (`make plot CORNER=fast`
+after `make loop CORNER=fast`).
 
 ![lock transient](doc/lock_transient.png)
 
-The deck is over its CPU budget by 29 minutes, about twice. The kit's PSP model costs about 40 µs
-a device and time point on this machine, and the deck steps 638 MOS through 133,000 time points
-in its two passes (0.3 µs free-running and 1.9 µs locking). The fine bank's 256 varactors are
-40% of the devices. At slow and fast the bench stops after its free-running pass, because band 64
-runs at 1.152 GHz and 1.254 GHz there and the band search that would choose another band is not
-built. The phase error at the start was 19.8 ps, not 25 ps. The bench aimed the first moved reference
-edge 25 ps ahead of the TDC bench's lock point (6.75 ps of lag), but the feedback edge came 7.8 ps
-earlier than the free-running pass predicted, and the loop settled about a lag of 4.2 ps.
+Phase noise by source at the slow corner, an estimate from the jitter budget on the schematic
+oscillator's simulated noise, made by `make plot-noise` (model/budget.py and model/plot_noise.py).
+
+![phase noise](doc/phase_noise.png)
 
 ## Use
 
 The project needs the `signoff` command, which is the project's sign-off. Only a last line of
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list,
+signoff/pending.
 
-The main job runs the whole loop on transistors at the typical corner:
+The main job runs the whole loop on transistors at a corner (tt unless CORNER is given):
 
     make loop
 
@@ -81,11 +166,9 @@ The tests of the logic, the measurement code and the benches' helpers run with:
 
     make test
 
-A block's bench runs at one corner with `make bench BENCH=dco CORNER=tt` (also divider and tdc).
-The DCO bench is in the signoff configuration too, but no row reads its figures yet, so `signoff
-run` leaves it out and says so.
-`signoff run signoff/stave.toml` runs every bench at the three corners, as CI does. It takes
-about an hour, most of it the loop deck at tt.
+Both install the Python packages of requirements.txt first. `signoff sim signoff/stave.toml BENCH
+--corner tt` runs one bench at one corner as CI does, and `signoff run signoff/stave.toml` runs every
+bench at the three corners and the three faults.
 
 ## Layout of the sources
 
@@ -93,10 +176,12 @@ about an hour, most of it the loop deck at tt.
 |---|---|
 | circuits | one hand-written SPICE subcircuit a block, and the assemblies stave_dco and stave_pll |
 | rtl | the control logic, stave_ctrl |
-| benches | ngspice decks, the d_cosim wrapper, the behavioural oscillator and dividers, and the Python that runs and measures the loop |
+| model | the real-number SystemVerilog models, their fit to the block benches, the model bench and the jitter budget |
+| benches | ngspice decks, the d_cosim wrappers, and the Python that runs and measures them |
 | signoff | the configuration, the locked limits and the pending list |
-| tests | tests of the logic and of the measurement code, and the deliberate test bug that they apply |
-| doc | the design review and the design failures |
+| tests | tests of the logic and of the measurement code, the logic's test cases, and the deliberate test bugs that the faults apply |
+| doc | the design review, the design failures and the plots |
 
-Icarus Verilog 13 from the machine's tools serves as the d_cosim simulator, because the
-ivlng library that ngspice ships was built against it.
+Icarus Verilog 13 from the machine's tools serves as the d_cosim simulator, because the ivlng
+library that ngspice ships was built against it. The supply bench counts the logic's cells with
+Yosys.
