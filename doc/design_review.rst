@@ -718,9 +718,10 @@ the review above, and their figures are in the README's results. Two findings ca
        deck was not judged locked at tt (lag −27 to −8 ps at code 3 in 64 cycles) or slow (codes 0
        to 2). The fast deck locked after 59 cycles. The same drift inside the cycles bench's single
        pass gave a fine LSB of about 10 kHz at fast. The agreement rows fail for the same reason.
-     - A deck that starts its loop after the oscillator has settled, with passes measured there,
-       about 13 CPU minutes more a corner, or a start from an operating point with the oscillator
-       running. The rows stand in signoff/pending.
+     - A deck that starts its loop after the oscillator has settled, with passes measured there.
+       A copy of the loop bench that releases the loop at 0.33 µs was judged locked at tt after 58
+       cycles in 45.7 CPU minutes, with phase_step_pct 47.6, in one run. The rows stand in
+       signoff/pending until the benches take that start at every corner.
    * - 47
      - medium
      - At fast with twice the budget's detector noise, 2.9 ps against a 7.2 ps step, the lock flag

@@ -360,9 +360,11 @@ Oscillator still settling when the loop starts
    codes 3 and 1 with the integrator bleeding off at one half step an error. At tt the lag rose
    from −27 to −8 ps in 64 cycles and held code 3, so it was not judged locked, and at slow it
    sat at codes 0 and 1 for 57 cycles. In the cycles bench at fast the drift within a pass
-   turned the fine LSB into about 10 kHz, so the preset came out at code 230. This stays open; a
-   deck that starts its loop after the oscillator has settled costs about 13 CPU minutes more a
-   corner.
+   turned the fine LSB into about 10 kHz, so the preset came out at code 230. This stays open. A
+   copy of the loop bench that switches its preset at clk edge 13 and releases the loop at 0.33 µs,
+   with its passes run to 0.33 µs and measured after 0.245 µs, was run once at tt and was judged
+   locked after 58 cycles, in 45.7 CPU minutes, with phase_step_pct 47.6. The step and cycles
+   benches need the same start before it goes in.
 
 Settle bench
 ------------

@@ -53,8 +53,9 @@ device in the netlists, and doc/failures.rst gives the failure behind each chang
 
 en must rise after vdda is up, with an edge of a few ns, so that the bias filter's bypass fires.
 Without it the tail current settles with the filter's 24 µs time constant. The logic's outputs to
-the banks and fb_rst need drivers at least as strong as a sg13g2_buf_4 (about 460 Ω), which every
-bench assumes.
+the banks and fb_rst need drivers at least as strong as a sg13g2_buf_4 (about 460 Ω), which the
+dco_bands, loop, step and cycles benches assume. The supply and spur benches still drive the lines
+from sg13g2_buf_2 cells.
 
 ## Logic
 
@@ -64,12 +65,12 @@ from the plan, the reason is in doc/design_review.rst.
 
 | Item | Plan | Built |
 |---|---|---|
-| Acquisition gains | a × 4, b × 16 | a × 16 while the code is saturated at 0 or 8 |
+| Acquisition gains | a × 4, b × 16 | the same, with a × 16 while the code is saturated at 0 or 8 |
 | Lock flag | LOCK_COUNT cycles at codes 3 and 4 | drops at a code outside 2 to 5, or after 8 codes outside 3 and 4 |
 | After two ACQUIRE retries | error | HALT state, STATUS bit 7 |
 | KP, KI reset | nominal | 207, 195 (a and b at a 10 ps step and 70 kHz LSB) |
 | LOCK_GAIN reset | from the budget | 20 (0.31) |
-| Lock-gain adaptation | sign-sign correlation with a dither | dither of 8 times the scaled proportional step, target T = 15/64 |
+| Lock-gain adaptation | sign-sign correlation with a dither | dither of 8 times the scaled proportional step, target T = 16/64 |
 
 ## Results
 
@@ -100,7 +101,7 @@ same corner. Jitter and phase noise are estimates.
 | Power in lock, both supplies | 4.98 mW | 4.72 mW | 5.89 mW | 16 mW at tt | loop, schematic |
 | Model against transistors, phase step | 262% | 400% | 50% | 20% (pending) | loop, schematic and model |
 | Model against transistors, 50 ppm step | 51% | 228% | 300% | 20% (pending) | step, schematic and model |
-| Settling from +25 ps | locked, 65 cycles | locked, 61 cycles | locked, 97 cycles | locked | settle, behavioural oscillator and /2, /3, transistor /5 and TDC |
+| Settling from +25 ps, run length | locked, 65 cycles | locked, 61 cycles | locked, 97 cycles | locked | settle, behavioural oscillator and /2, /3, transistor /5 and TDC |
 | Ten cycles from lock, code and sign | correct | correct | stopped (pending) | correct | cycles, schematic |
 | Logic bench, cases and failures | 29, 0 | | | at least 6, none | logic, zero delay |
 | Unknown outputs after reset | 0 | | | none | logic, Icarus |
@@ -111,8 +112,10 @@ moves for a few hundred ns after the tank starts, and it ran 20 to 35 kHz (tt) a
 above the free-running passes' figure, so the preset was 0.4 and 3 LSB off. At tt the lag rose from
 −27 to −8 ps in the run's 64 cycles and held code 3, where the model under the same settings had
 locked after 49. The settle bench, with the detector and /5 on transistors, locks from +25 ps at
-every corner, and the cycles bench shows the right codes and signs at tt and slow. These rows
-stand in signoff/pending with their figures.
+every corner, and the cycles bench shows the right codes and signs at tt and slow. A copy of the
+loop bench that releases the loop at 0.33 µs instead, once the oscillator has settled, was judged
+locked at tt after 58 cycles in 45.7 CPU minutes (one run, not yet in the committed bench). These
+rows stand in signoff/pending with their figures.
 
 ## Verification and CPU time
 
@@ -132,11 +135,15 @@ other bench.
 
 The loop deck at fast ran its cap of 80 cycles, because the model under the same settings locked
 only after 90. The model bench spends about 8 minutes characterising the blocks, 5 to 6 in the
-supply bench and the rest in the phase-noise and spur benches and 32 model runs. The settle bench
+supply bench and the rest in the phase-noise and spur benches and 25 model runs. The settle bench
 steps at 0.1 ns between conversions to keep the /5's edge to 0.2 ps. Every overrun stands in
 signoff/pending.
 
-A whole `signoff run` on this machine's 8 cores took CI_WALL, with the three faults.
+The whole of `.ci/run` in a fresh clone took 107 minutes (6413 s) on this machine's 8 cores: 65
+minutes for the benches at three corners, 40 for the three faults and the rest for the set-up and
+`make test`. That is over the 60 minutes aimed at and the 90 allowed. The faults' runs take the
+model bench at each corner two at a time, and the model bench alone is 24 CPU minutes. One more
+loop run, at low priority, shared the machine for about 50 minutes of the benches' time.
 
 ## Plots
 
