@@ -35,8 +35,9 @@ PHASE_SPAN = 1 / REFERENCE_HZ
 # constants of the lock gain's adaptation after it, and a measuring window of at least 3,000 cycles.
 # The window runs from the settled point to the end of the run.
 CYCLES = 20000
-# At twice the budget's noise the lock flag at fast rose only after 410 to 490 us, because 64 cycles
-# in a row at codes 3 and 4 are rare there at the unscaled gains, so those runs are twice as long.
+# At twice the budget's noise the lock flag at fast first held only after 410 to 490 us, so those runs
+# are twice as long. At fast it still drops and rises for the whole 1 ms, and that bandwidth stays
+# unmeasured.
 TWICE_CYCLES = 40000
 SETTLE = 9000
 SHORTEST_WINDOW = 3000
