@@ -21,9 +21,10 @@ OFFSET = 20e-12
 BAND = 64
 COARSE_STEP = 2.5e6
 PROBE_CODE = 56
-PROBE_EDGE = 3
-# the pass ends just after clk edge SWITCH_EDGE, the last that it measures
-PASS_STOP = 105e-9
+# The probe takes the two reference cycles before the switch, after the oscillator has settled, and
+# the pass ends just after clk edge SWITCH_EDGE, the last that it measures.
+PROBE_EDGE = loop.SWITCH_EDGE - 2
+PASS_STOP = 305e-9
 
 
 def expected_count(lag, rising, falling, previous):

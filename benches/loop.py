@@ -52,13 +52,14 @@ NOMINAL_LSB = 70e3
 # code at SWITCH_EDGE, and the loop acts from the edge after RUN_EDGE. The reference edges move
 # from the one that RUN_EDGE samples, a cycle before the loop acts, because the detector's front end
 # pairs that first moved edge with a feedback edge of the free-running phase.
-SWITCH_EDGE = 5
-RUN_EDGE = 6
-# The /5 starts in any state at power-up, so the first feedback edge falls anywhere in the first 25 ns.
-# A pass runs to 130 ns so that every divider phase gives three feedback edges after 45 ns, and it
-# measures the last three.
-FREE_STOP = 130e-9
-FREE_SETTLE = 45e-9
+# The deck's oscillator still moves by up to 3 fine LSB in the first few hundred ns after its tank
+# starts, so the preset waits until edge 13, 0.3 us in.
+SWITCH_EDGE = 13
+RUN_EDGE = 14
+# A pass runs to 330 ns so that every phase of the /5 gives three feedback edges after 245 ns, and
+# it measures the last three.
+FREE_STOP = 330e-9
+FREE_SETTLE = 245e-9
 FREE_EDGES = 3
 PROBE_SPAN = 8
 PROBE_GAP = 3

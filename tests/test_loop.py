@@ -103,9 +103,12 @@ def test_norm_scales_with_the_step_and_against_the_lsb():
         loop.norm_register(loop.NOMINAL_STEP, 10 * loop.NOMINAL_LSB)
 
 
+SETTLED = loop.FREE_SETTLE
+
+
 class FakePass:
     def __init__(self, frequency):
-        self.feedback = 10e-9 + 30 / frequency * np.arange(6)
+        self.feedback = SETTLED - 35e-9 + 30 / frequency * np.arange(6)
         self.delay = np.full(6, 330e-12)
 
     def launches(self, edges):
@@ -177,8 +180,9 @@ def test_free_passes_measure_the_last_edges_whatever_the_divider_phase():
         def run(self, name, writes, rising, stop):
             free = super().run(name, writes, rising, stop)
             period = free.feedback[1] - free.feedback[0]
-            # the /5 released late: a short first cycle, then three edges after 45 ns up to 130 ns
-            free.feedback = np.array([13.5e-9, 33.5e-9, 33.5e-9 + period, 33.5e-9 + 2 * period, 33.5e-9 + 3 * period])
+            # the /5 released late: a short first cycle, then three edges after the settling
+            first = SETTLED - 11.5e-9
+            free.feedback = np.array([first - 20e-9, first, first + period, first + 2 * period, first + 3 * period])
             free.delay = np.full(5, 330e-12)
             return free
     free = loop.free_passes(LatePhaseDeck(), 64, 50.0, 50e3)
@@ -190,7 +194,7 @@ def test_free_passes_fail_with_two_edges_after_the_settling():
     class ShortDeck(FakeDeck):
         def run(self, name, writes, rising, stop):
             free = super().run(name, writes, rising, stop)
-            free.feedback = np.array([10e-9, 20e-9, 45e-9, 70e-9])
+            free.feedback = SETTLED + np.array([-35e-9, -25e-9, 0.0, 25e-9])
             free.delay = np.full(4, 330e-12)
             return free
     with pytest.raises(MeasureError):
