@@ -1,13 +1,12 @@
 """Ten reference cycles on transistors from lock with a known phase offset: the TDC's code and the sign of each correction."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import corner as corners  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
 import tdc_sweep  # noqa: E402
@@ -111,16 +110,9 @@ def cycles_run(deck):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    arguments = parser.parse_args()
-    if not arguments.folder:
-        raise SystemExit("give --folder or run under signoff")
+    arguments = corners.arguments()
     deck = loop.Deck(arguments.folder, arguments.corner)
     transistors = deck.mos_count()
-    if transistors > loop.MOS_LIMIT:
-        raise MeasureError(f"the deck holds {transistors} MOS, over its {loop.MOS_LIMIT}")
     found = cycles_run(deck)
     table, tdc = found["table"], found["tdc"]
     # row 1 is the moved cycle with the loop still frozen, and gives the history of the ten that follow

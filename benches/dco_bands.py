@@ -1,8 +1,6 @@
 """Every coarse band of the oscillator at fine codes 0 and 127, and the weight of each fine line, at one corner."""
 
-import argparse
 import json
-import os
 import re
 import resource
 import subprocess
@@ -267,15 +265,6 @@ def flatten(definitions, model, instance, nets):
 
 # decks
 
-def supply_voltage(header, environment):
-    if environment.get("SIGNOFF_VDD"):
-        return float(environment["SIGNOFF_VDD"])
-    found = re.search(r"(?mi)^\.param\s+vdd\s*=\s*([-+0-9.eE]+)", Path(header).read_text())
-    if not found:
-        raise MeasureError(f"no supply voltage in SIGNOFF_VDD or in {header}")
-    return float(found.group(1))
-
-
 def common_lines(title, header, netlist, vdd, coarse, divider=True):
     lines = [title, f'.include "{header}"', f'.include "{netlist}"', f'.include "{ASSEMBLY}"', ".option method=trap",
              "",
@@ -358,9 +347,7 @@ def run_ngspice(folder, deck, text, environment):
     done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{Path(deck).stem}.log").write_text(log)
-    # ngspice reports an aborted analysis on stderr and still exits 0
-    if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small"
-                                         r"|no such vector|doesn't exist|can't find|on non-existent node", log):
+    if measure.ngspice_failed(done.returncode, log):
         raise MeasureError(f"ngspice failed on {deck} in {folder}; see its log")
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
 
@@ -424,7 +411,7 @@ def characterise(folder, header, netlist, environment, weights=True):
       cpu_seconds: ngspice's CPU time for all runs on one thread."""
     folder, header, netlist = Path(folder).resolve(), Path(header).resolve(), Path(netlist).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = supply_voltage(header, environment)
+    vdd = corners.supply_voltage(header, environment)
     cpu = 0.0
 
     definitions = subcircuits(Path(netlist).read_text() + "\n" + ASSEMBLY.read_text())
@@ -514,31 +501,10 @@ def weights_run(folder, header, netlist, environment, vdd, nets, devices, low_hz
     return cpu, band_swing, device_peak(waves, devices, PEAK_FROM)
 
 
-def standalone(corner, folder):
-    """Model header, cell netlist and ngspice environment for a run outside signoff."""
-    folder = Path(folder).resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(corners.header(corner))
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in LEAVES))
-    corners.spiceinit(folder)
-    return header, netlist, dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
-
-
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    arguments = parser.parse_args()
-    if not arguments.folder:
-        raise SystemExit("give --folder or run under signoff")
+    arguments = corners.arguments()
     folder = Path(arguments.folder).resolve()
-    if os.environ.get("SIGNOFF_HEADER"):
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        environment = dict(os.environ)
-    else:
-        header, netlist, environment = standalone(arguments.corner, folder)
+    header, netlist, environment = corners.cells(arguments.corner, folder, LEAVES)
     result = characterise(folder, header, netlist, environment)
     low, high = np.array(result["band_low_hz"]), np.array(result["band_high_hz"])
     overlap, band, disordered = least_overlap(low, high)

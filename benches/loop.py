@@ -160,17 +160,7 @@ class Deck:
         if unknown := [name for name in self.models if name not in MODELS]:
             raise MeasureError(f"no behavioural model for {unknown}")
         self.vdd = float(os.environ.get("SIGNOFF_VDD") or corners.corner(corner)["vdd"])
-        self.environment = dict(os.environ)
-        if os.environ.get("SIGNOFF_HEADER"):
-            self.header, self.netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-        else:
-            self.header = self.folder / "header.spice"
-            self.header.write_text(corners.header(corner))
-            self.netlist = self.folder / "cells.spice"
-            self.netlist.write_text("".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in LEAVES))
-            corners.spiceinit(self.folder)
-            self.environment["SPICE_USERINIT_DIR"] = str(self.folder)
-            self.environment["PDK"] = "ihp-sg13g2"
+        self.header, self.netlist, self.environment = corners.cells(corner, self.folder, LEAVES)
         self.vvp = self.folder / "stave_ctrl.vvp"
         started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
         built = subprocess.run(["iverilog", "-g2012", "-o", str(self.vvp), "-s", "stave_ctrl_cosim",
@@ -180,11 +170,15 @@ class Deck:
         self.cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
 
     def mos_count(self):
+        """The deck's MOS count, which may not pass MOS_LIMIT."""
         flattened = self.folder / "flattened.spice"
         paths = [*(ROOT / MODELS[name] for name in self.models), self.netlist, *(ROOT / path for path in ASSEMBLIES),
                  Path(os.environ["PDK_ROOT"]) / KIT_CELLS]
         flattened.write_text("\n".join(joined_lines(path) for path in paths))
-        return mos_count([flattened])
+        transistors = mos_count([flattened])
+        if transistors > MOS_LIMIT:
+            raise MeasureError(f"the deck holds {transistors} MOS, over its {MOS_LIMIT}")
+        return transistors
 
     def run(self, name, writes, rising, stop):
         """Simulate one pass in its own folder; returns its waves and the logic's log."""
@@ -206,9 +200,7 @@ class Deck:
         self.cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
         log = done.stdout + done.stderr
         (folder / "ngspice.log").write_text(log)
-        # ngspice reports an aborted transient on stderr and still exits 0
-        if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small",
-                                             log):
+        if measure.ngspice_failed(done.returncode, log):
             raise MeasureError(f"ngspice failed in {folder}; see ngspice.log")
         waves = measure.read_wrdata(folder / "waves.txt")
         if waves["time"][-1] < stop - STEP_LIMIT:
@@ -592,16 +584,10 @@ def report(found, figures):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--models", default="", help="blocks to replace by their behavioural models: dco, dividers")
-    arguments = parser.parse_args()
-    if not arguments.folder:
-        raise SystemExit("give --folder or run under signoff")
+    arguments = corners.arguments(parser)
     deck = Deck(arguments.folder, arguments.corner, [name for name in arguments.models.split(",") if name])
     transistors = deck.mos_count()
-    if transistors > MOS_LIMIT:
-        raise MeasureError(f"the deck holds {transistors} MOS, over its {MOS_LIMIT}")
     parameters = characterise(deck)
     found = loop_run(deck, parameters, PHASE_ERROR)
     if "run" not in found:

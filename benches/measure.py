@@ -1,6 +1,7 @@
 """Measurements on simulated waveforms and logs: edge times, frequency, lock and power."""
 
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,16 @@ import numpy as np
 
 class MeasureError(Exception):
     pass
+
+
+# ngspice reports an aborted analysis, a missing vector or node and an Icarus $fatal inside d_cosim
+# only in its log, and can still exit 0
+NGSPICE_FAILURE = re.compile(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector"
+                             r"|doesn't exist|can't find|on non-existent node|cannot open")
+
+
+def ngspice_failed(returncode, log):
+    return returncode != 0 or bool(NGSPICE_FAILURE.search(log))
 
 
 def read_wrdata(path):

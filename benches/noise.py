@@ -43,27 +43,6 @@ GROUPS = {"pair": r"\.xcore\.xm[1245]\b", "tail and bias": r"\.xcore\.xm3\b|\.xb
           "coil and banks": r"\.xcoil\.|\.xcoarse\.|\.xfine\.", "buffer": r"\.xbuffer\."}
 
 
-def standalone(corner, folder):
-    """Model header, cell netlist and ngspice environment for a run outside signoff."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    header = folder / "header.spice"
-    header.write_text(corners.header(corner))
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in LEAVES))
-    corners.spiceinit(folder)
-    return header, netlist, dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
-
-
-def supply_voltage(header, environment):
-    if environment.get("SIGNOFF_VDD"):
-        return float(environment["SIGNOFF_VDD"])
-    found = re.search(r"(?mi)^\.param\s+vdd\s*=\s*([-+0-9.eE]+)", Path(header).read_text())
-    if not found:
-        raise MeasureError(f"no supply voltage in SIGNOFF_VDD or in {header}")
-    return float(found.group(1))
-
-
 def includes(header, netlist, environment, assemblies=("circuits/stave_dco.sp",)):
     pdk = Path(environment.get("PDK_ROOT") or os.environ["PDK_ROOT"])
     return [f'.include "{header}"', f'.include "{netlist}"', f'.include "{pdk / KIT_CELLS}"',
@@ -96,8 +75,7 @@ def simulate(folder, deck, environment, lines):
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
     # ngspice reports an aborted analysis on its output and can still exit 0
-    if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small"
-                                         r"|no such vector|cannot open", log):
+    if measure.ngspice_failed(done.returncode, log):
         raise MeasureError(f"ngspice failed in {folder}; see ngspice.log")
     return log, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
 
@@ -346,7 +324,7 @@ def find_band(folder, header, netlist, environment, fine=FINE, target=TARGET_HZ)
     The tank's small-signal resonance orders the bands, and one short transient at code 64 scales
     it to the running oscillator, which runs about 1.4% faster at tt than its small-signal tank.
     """
-    vdd = supply_voltage(header, environment)
+    vdd = corners.supply_voltage(header, environment)
 
     def resonances(codes, name):
         control = [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10"]
@@ -575,18 +553,11 @@ def characterise(folder, header, netlist, environment, coarse=None, fine=FINE):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--coarse", type=int)
     parser.add_argument("--fine", type=int, default=FINE)
-    arguments = parser.parse_args()
-    if not arguments.folder:
-        raise SystemExit("give --folder or run under signoff")
+    arguments = corners.arguments(parser)
     folder = Path(arguments.folder).resolve()
-    if os.environ.get("SIGNOFF_HEADER"):
-        header, netlist, environment = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), dict(os.environ)
-    else:
-        header, netlist, environment = standalone(arguments.corner, folder)
+    header, netlist, environment = corners.cells(arguments.corner, folder, LEAVES)
     result = characterise(folder, header, netlist, environment, arguments.coarse, arguments.fine)
     print("phase noise of the free-running oscillator, an estimate from kicks and .noise (schematic)", file=sys.stderr)
     for name in ("l_100khz_dbc", "l_1mhz_dbc", "l_10mhz_dbc", "flicker_corner_hz", "frequency_hz", "coarse", "fine",

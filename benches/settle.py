@@ -1,10 +1,8 @@
 """The settle bench: the real-number oscillator, /2 and /3 fitted at the corner, with the logic in Icarus
 through d_cosim and the /5 and detector on transistors, from preset codes and a phase error to lock."""
 
-import argparse
 import json
 import os
-import re
 import resource
 import shutil
 import subprocess
@@ -149,18 +147,12 @@ def run_file(folder, header, netlist, program, parameters, starts, stop, vdd, de
     (folder / "run.spice").write_text("\n".join(lines) + "\n")
 
 
-def ngspice_failed(returncode, log):
-    """ngspice reports an aborted transient on stderr and still exits 0, and a $fatal in the Icarus
-    run inside it prints FATAL and lets the transient go on."""
-    return returncode != 0 or bool(re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", log))
-
-
 def simulate(folder, environment):
     shutil.copy(ROOT / "benches/settle.sp", folder / "settle.sp")
     done = subprocess.run(["ngspice", "-b", "settle.sp"], cwd=folder, env=environment, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
-    if ngspice_failed(done.returncode, log):
+    if measure.ngspice_failed(done.returncode, log):
         raise MeasureError(f"ngspice failed in {folder}; see ngspice.log")
     return measure.read_wrdata(folder / "waves.txt")
 
@@ -417,28 +409,11 @@ def build(folder):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    arguments = parser.parse_args()
-    if not arguments.folder:
-        raise SystemExit("give --folder or run under signoff")
+    arguments = corners.arguments()
     folder = Path(arguments.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(os.environ.get("SIGNOFF_VDD") or corners.corner(arguments.corner)["vdd"])
-
-    environment = dict(os.environ)
-    if os.environ.get("SIGNOFF_HEADER"):
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    else:
-        header = folder / "header.spice"
-        header.write_text(corners.header(arguments.corner))
-        netlist = folder / "cells.spice"
-        netlist.write_text("".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in LEAVES))
-        corners.spiceinit(folder)
-        environment["SPICE_USERINIT_DIR"] = str(folder)
-        environment["PDK"] = "ihp-sg13g2"
-        environment.setdefault("SIGNOFF_CORNER", arguments.corner)
+    header, netlist, environment = corners.cells(arguments.corner, folder, LEAVES)
 
     import fit
     parameters = fit.characterise(folder / "fit", header, netlist, environment)

@@ -1,13 +1,13 @@
 """Reference spur at 40 MHz offset on the oscillator, from transistor benches of its reference-periodic sources."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import corner as corners  # noqa: E402
 import measure  # noqa: E402
 import noise  # noqa: E402
 import supply  # noqa: E402
@@ -141,7 +141,7 @@ def characterise(folder, header, netlist, environment, coarse=None, fine=noise.F
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    vdd = noise.supply_voltage(header, environment)
+    vdd = corners.supply_voltage(header, environment)
     cpu = 0.0
     if coarse is None:
         coarse, _, spent = noise.find_band(folder, header, netlist, environment, fine)
@@ -170,17 +170,10 @@ def characterise(folder, header, netlist, environment, coarse=None, fine=noise.F
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--coarse", type=int)
-    arguments = parser.parse_args()
-    if not arguments.folder:
-        raise SystemExit("give --folder or run under signoff")
+    arguments = corners.arguments(parser)
     folder = Path(arguments.folder).resolve()
-    if os.environ.get("SIGNOFF_HEADER"):
-        header, netlist, environment = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), dict(os.environ)
-    else:
-        header, netlist, environment = noise.standalone(arguments.corner, folder)
+    header, netlist, environment = corners.cells(arguments.corner, folder, noise.LEAVES)
     result = characterise(folder, header, netlist, environment, arguments.coarse)
     print(f"reference spur at 40 MHz on the DCO buffer's output, sources in phase (schematic, {result['ground']} ground)",
           file=sys.stderr)

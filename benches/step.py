@@ -1,13 +1,12 @@
 """The whole loop on transistors from preset lock through a 50 ppm reference frequency step, against the model."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import corner as corners  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -84,16 +83,9 @@ def compare(deck, found, parameters):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    arguments = parser.parse_args()
-    if not arguments.folder:
-        raise SystemExit("give --folder or run under signoff")
+    arguments = corners.arguments()
     deck = loop.Deck(arguments.folder, arguments.corner)
     transistors = deck.mos_count()
-    if transistors > loop.MOS_LIMIT:
-        raise MeasureError(f"the deck holds {transistors} MOS, over its {loop.MOS_LIMIT}")
     parameters = loop.characterise(deck)
     found = step_run(deck, parameters)
     if "run" not in found:

@@ -13,6 +13,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import corner as corners  # noqa: E402
 import measure  # noqa: E402
 import noise  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -415,7 +416,7 @@ def characterise(folder, header, netlist, environment, coarse=None, fine=noise.F
     if ground not in GROUNDS:
         raise MeasureError(f"no ground return named {ground!r}: {', '.join(GROUNDS)}")
     driver_ground = "vss_logic" if driver_supply == "vdd_logic" else "vss"
-    vdd = noise.supply_voltage(header, environment)
+    vdd = corners.supply_voltage(header, environment)
     cpu = 0.0
     if coarse is None:
         coarse, _, spent = noise.find_band(folder, header, netlist, environment, fine)
@@ -510,22 +511,15 @@ def characterise(folder, header, netlist, environment, coarse=None, fine=noise.F
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
     parser.add_argument("--coarse", type=int)
     parser.add_argument("--extra-decoupling-pf", type=float, default=0.0, help="kit capacitors added on vddd")
     parser.add_argument("--logic-decoupling-pf", type=float, default=0.0, help="kit capacitors added on the logic's supply")
     parser.add_argument("--charge-pc", type=float, help="in place of the estimate from the gate count")
     parser.add_argument("--drivers-on-vdda", action="store_true", help="bank-line drivers on vdda")
     parser.add_argument("--ground", choices=list(GROUNDS), default="separate")
-    arguments = parser.parse_args()
-    if not arguments.folder:
-        raise SystemExit("give --folder or run under signoff")
+    arguments = corners.arguments(parser)
     folder = Path(arguments.folder).resolve()
-    if os.environ.get("SIGNOFF_HEADER"):
-        header, netlist, environment = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), dict(os.environ)
-    else:
-        header, netlist, environment = noise.standalone(arguments.corner, folder)
+    header, netlist, environment = corners.cells(arguments.corner, folder, noise.LEAVES)
     result = characterise(folder, header, netlist, environment, arguments.coarse,
                           extra_decoupling=arguments.extra_decoupling_pf * 1e-12,
                           charge=None if arguments.charge_pc is None else arguments.charge_pc * 1e-12,

@@ -1,6 +1,5 @@
 """The TDC's thresholds, steps and lock point at a corner, from many conversions in a few transients."""
 
-import argparse
 import json
 import os
 import re
@@ -93,7 +92,7 @@ def simulate(folder, header, netlist, environment, vdd, rising, stop, source=Non
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
-    if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", log):
+    if measure.ngspice_failed(done.returncode, log):
         raise MeasureError(f"ngspice failed in {folder}; see ngspice.log")
     waves = measure.read_wrdata(folder / "waves.txt")
     if waves["time"][-1] < stop - STEP_LIMIT:
@@ -304,24 +303,10 @@ def characterise(folder, header, netlist, environment, vdd=None, span=SPAN, coar
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    arguments = parser.parse_args()
-    if not arguments.folder:
-        raise SystemExit("give --folder or run under signoff")
+    arguments = corners.arguments()
     folder = Path(arguments.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ)
-    if os.environ.get("SIGNOFF_HEADER"):
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    else:
-        header = folder / "header.spice"
-        header.write_text(corners.header(arguments.corner))
-        netlist = folder / "cells.spice"
-        netlist.write_text("".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in LEAVES))
-        corners.spiceinit(folder)
-        environment.update(SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
+    header, netlist, environment = corners.cells(arguments.corner, folder, LEAVES)
     result = characterise(folder, header, netlist, environment)
     for k, threshold in enumerate(result["thresholds_s"], 1):
         print(f"threshold{k}_ps = {measure.fmt(threshold * 1e12)}")

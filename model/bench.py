@@ -1,8 +1,6 @@
 """The model bench: every block characterised at the corner, the real-number model around the real logic
 from cold start, and the noise, spur and supply figures of the transistor benches."""
 
-import argparse
-import os
 import resource
 import sys
 from pathlib import Path
@@ -143,24 +141,10 @@ def cold_starts(folder, program, parameters, sigma, modulation, cycles=CYCLES):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"))
-    arguments = parser.parse_args()
-    if not arguments.folder:
-        raise SystemExit("give --folder or run under signoff")
+    arguments = corners.arguments()
     folder = Path(arguments.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    environment = dict(os.environ)
-    if os.environ.get("SIGNOFF_HEADER"):
-        header, netlist = Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"])
-    else:
-        header = folder / "header.spice"
-        header.write_text(corners.header(arguments.corner))
-        netlist = folder / "cells.spice"
-        netlist.write_text("".join((ROOT / "circuits" / f"{name}.sp").read_text() for name in LEAVES))
-        corners.spiceinit(folder)
-        environment.update(SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2", SIGNOFF_CORNER=arguments.corner)
+    header, netlist, environment = corners.cells(arguments.corner, folder, LEAVES)
     started = cpu_seconds()
 
     # blocks at the corner

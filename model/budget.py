@@ -176,6 +176,7 @@ def save(result, path):
 
 def main():
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import corner as corners
     import noise
     from measure import MeasureError, fmt
 
@@ -187,7 +188,7 @@ def main():
     arguments = parser.parse_args()
     folder = Path(arguments.folder).resolve()
     try:
-        header, netlist, environment = noise.standalone(arguments.corner, folder)
+        header, netlist, environment = corners.cells(arguments.corner, folder, noise.LEAVES)
         phase_noise = noise.characterise(folder, header, netlist, environment, arguments.coarse)
         result = budget(phase_noise, arguments.tdc_step_ps * 1e-12)
     except (MeasureError, BudgetError) as error:

@@ -244,8 +244,7 @@ def run_ngspice(folder, deck, environment):
     done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (Path(folder) / "ngspice.log").write_text(log)
-    # ngspice reports an aborted transient on stderr and still exits 0
-    if done.returncode != 0 or re.search(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small", log):
+    if measure.ngspice_failed(done.returncode, log):
         raise FitError(f"ngspice failed in {folder}; see ngspice.log")
     return log
 

@@ -279,3 +279,19 @@ def test_missing_or_garbled_wrdata_fails(tmp_path):
     path.write_text(" time v(a)\n 0 0\n 1e-9 0.2 0.3\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(path)
+
+
+# failed simulations
+
+def test_a_failed_simulation_is_caught():
+    clean = "Circuit: STAVE settling\nNo. of Data Rows : 561\nngspice-45 done\n"
+    assert not measure.ngspice_failed(0, clean)
+    assert measure.ngspice_failed(1, clean)
+    assert measure.ngspice_failed(0, clean + "FATAL: parameters.txt line 3: not a name and a number\n")
+    assert measure.ngspice_failed(0, clean + "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+    assert measure.ngspice_failed(0, clean + "tran simulation(s) aborted\n")
+    assert measure.ngspice_failed(0, clean + "Error: incomplete or empty netlist\n")
+    assert measure.ngspice_failed(0, clean + "Error: no such vector v(outp)\n")
+    assert measure.ngspice_failed(0, clean + "Warning: v(fb40) doesn't exist\n")
+    assert measure.ngspice_failed(0, clean + "Error on line 12: unknown subckt, can't find stave_tdc\n")
+    assert measure.ngspice_failed(0, clean + "wrdata: cannot open waves.txt\n")

@@ -244,17 +244,6 @@ def test_a_garbled_or_short_log_fails():
         settle.judge(run_log(counts, 30), lags, 12e-12)
 
 
-# failed simulations
-
-def test_a_failed_simulation_is_caught():
-    clean = "Circuit: STAVE settling\nNo. of Data Rows : 561\nngspice-45 done\n"
-    assert not settle.ngspice_failed(0, clean)
-    assert settle.ngspice_failed(1, clean)
-    assert settle.ngspice_failed(0, clean + "FATAL: parameters.txt line 3: not a name and a number\n")
-    assert settle.ngspice_failed(0, clean + "doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
-    assert settle.ngspice_failed(0, clean + "tran simulation(s) aborted\n")
-    assert settle.ngspice_failed(0, clean + "Error: incomplete or empty netlist\n")
-
 
 def test_the_cosim_module_builds(tmp_path):
     program = settle.build(tmp_path)
