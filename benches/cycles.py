@@ -23,7 +23,7 @@ PROBE_CODE = 56
 # The probe takes the two reference cycles before the switch, after the oscillator has settled, and
 # the pass ends just after clk edge SWITCH_EDGE, the last that it measures.
 PROBE_EDGE = loop.SWITCH_EDGE - 2
-PASS_STOP = 305e-9
+PASS_STOP = 505e-9
 
 
 def expected_count(lag, rising, falling, previous):

@@ -52,14 +52,14 @@ NOMINAL_LSB = 70e3
 # code at SWITCH_EDGE, and the loop acts from the edge after RUN_EDGE. The reference edges move
 # from the one that RUN_EDGE samples, a cycle before the loop acts, because the detector's front end
 # pairs that first moved edge with a feedback edge of the free-running phase.
-# The deck's oscillator still moves by up to 3 fine LSB in the first few hundred ns after its tank
-# starts, so the preset waits until edge 13, 0.3 us in.
-SWITCH_EDGE = 13
-RUN_EDGE = 14
-# A pass runs to 330 ns so that every phase of the /5 gives three feedback edges after 245 ns, and
+# After the tank starts, the deck's oscillator settles with a time constant of about 110 ns at slow,
+# so the preset waits until edge 21, 0.5 us in.
+SWITCH_EDGE = 21
+RUN_EDGE = 22
+# A pass runs to 530 ns so that every phase of the /5 gives three feedback edges after 445 ns, and
 # it measures the last three.
-FREE_STOP = 330e-9
-FREE_SETTLE = 245e-9
+FREE_STOP = 530e-9
+FREE_SETTLE = 445e-9
 FREE_EDGES = 3
 PROBE_SPAN = 8
 PROBE_GAP = 3

@@ -25,6 +25,11 @@ xpll vdda vddd 0 vdda ref_in clk
 + u0 u1 u2 u3 u4 u5 u6
 + fb_rst clk600 clk200 stave_pll
 
+* The bias filter's bypass is held on, as the IP's one-shot holds it for the first microseconds after
+* en. In the IP the filter's 24 us has long settled when the loop locks, while in this deck the tank's
+* start, coupled into the tail's gate, would leave the oscillator drifting by 7 to 10 kHz a microsecond.
+vbypass xpll.xdco.xbias.release 0 {vdd}
+
 * serializer loads, 300 um of Metal3 each
 xload600 clk600 vddd 0 stave_serializer_load m=8
 cwire600 clk600 0 60f

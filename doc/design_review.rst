@@ -335,9 +335,9 @@ written, and findings 46 and 47 below record what they showed.
        220 µs, through the whole band search (finding 31). The one-shot's length follows rhigh's
        spread at the corners. A deck that starts from its operating point begins with the one-shot
        released, so the tank's start kicks the filtered gate and the frequency relaxes over 24 µs.
-       The loop decks measure that drift in their free-running passes and fail a pass that drifts by
-       more than one fine code. The model's cold start assumes a settled oscillator from its first
-       edge.
+       The loop decks hold the one-shot's node at the supply, so the bypass stays on as in the IP's
+       first microseconds, and they fail a free-running pass that drifts by more than one fine code.
+       The model's cold start assumes a settled oscillator from its first edge.
      - The phase-noise estimate in the model bench (jitter row). The dco_bands bench presets the
        one-shot. No bench in CI runs the start-up from en.
    * - Coarse plates biased at mid-supply. Every bottom plate has 50 kΩ of rppd to vdda and 50 kΩ to
@@ -718,10 +718,12 @@ the review above, and their figures are in the README's results. Two findings ca
        deck was not judged locked at tt (lag −27 to −8 ps at code 3 in 64 cycles) or slow (codes 0
        to 2). The fast deck locked after 59 cycles. The same drift inside the cycles bench's single
        pass gave a fine LSB of about 10 kHz at fast. The agreement rows fail for the same reason.
-     - A deck that starts its loop after the oscillator has settled, with passes measured there.
-       A copy of the loop bench that releases the loop at 0.33 µs was judged locked at tt after 58
-       cycles in 45.7 CPU minutes, with phase_step_pct 47.6, in one run. The rows stand in
-       signoff/pending until the benches take that start at every corner.
+     - Fixed. The decks hold the bias filter's bypass on, as the IP's one-shot does in its first
+       microseconds, and start the loop at 0.53 µs with passes measured after 0.445 µs (Design
+       failures, Oscillator still settling when the loop starts). The loop bench judged the loop
+       locked at tt, slow and fast after 48, 55 and 45 cycles, and the cycles bench was
+       correct at every corner. The agreement rows still fail, on the per-cycle frequency and the
+       settling time, and stand in signoff/pending.
    * - 47
      - medium
      - At fast with twice the budget's detector noise, 2.9 ps against a 7.2 ps step, the lock flag

@@ -41,8 +41,8 @@ Filter too slow for a cold start
    bias settles within the sequencer's START state. A first 2 µm switch with a 4 pF one-shot let go
    before the bias had settled at slow and left the frequency 2 MHz off for about 50 µs. The
    dco_bands transients preset the one-shot's node, because the tail drain's step at start-up
-   otherwise leaves the filtered gate 0.3 to 0.5 mV high for about 24 µs. The loop decks do not,
-   for the reason given under Loop bench.
+   otherwise leaves the filtered gate 0.3 to 0.5 mV high for about 24 µs. The loop decks hold it at
+   the supply with a source, for the reasons given under Loop bench.
 
 Coarse plates settling after start-up
    The tank's common mode rises about 75 mV when it starts, and the off bits' plates settle back with
@@ -360,11 +360,26 @@ Oscillator still settling when the loop starts
    codes 3 and 1 with the integrator bleeding off at one half step an error. At tt the lag rose
    from −27 to −8 ps in 64 cycles and held code 3, so it was not judged locked, and at slow it
    sat at codes 0 and 1 for 57 cycles. In the cycles bench at fast the drift within a pass
-   turned the fine LSB into about 10 kHz, so the preset came out at code 230. This stays open. A
-   copy of the loop bench that switches its preset at clk edge 13 and releases the loop at 0.33 µs,
-   with its passes run to 0.33 µs and measured after 0.245 µs, was run once at tt and was judged
-   locked after 58 cycles, in 45.7 CPU minutes, with phase_step_pct 47.6. The step and cycles
-   benches need the same start before it goes in.
+   turned the fine LSB into about 10 kHz, so the preset came out at code 230.
+
+   A first fix switched the preset at clk edge 13 and released the loop at 0.33 µs, with the
+   passes run to 0.33 µs and measured after 0.245 µs. The cycles bench was then correct at every
+   corner and the loop locked at tt after 58 cycles, but not at slow or fast. Over the runs'
+   2 µs the same difference still grew, from 18 to 42 kHz at slow and from 5 to 20 kHz at tt,
+   about as fast as the integrator moves at one step of error a cycle. The tank's start, coupled
+   through the tail's overlap capacitance, leaves the filtered gate a fraction of a mV off, and it
+   relaxes with the filter's 24 µs. In the IP the one-shot holds the bypass through the tank's
+   start and the filter has settled long before lock. The decks now hold the one-shot's node at
+   the supply with a source, so the bypass stays on. With that and the same start the difference
+   at tt stayed within 0 to 15 kHz, and the loop locked at tt after 52 cycles and at fast after 47,
+   but at slow it held code 3 for all 62 cycles of its run, 36 to 42 kHz above the passes. A
+   static transient of the oscillator alone at slow, band 63, with the bypass on, still rose by
+   7 kHz from 275 to 325 ns and by 4.5 kHz in the next 50 ns, a time constant of about 110 ns.
+   The decks therefore switch the preset at clk edge 21 and release the loop at 0.53 µs, with the
+   passes run to 0.53 µs and measured after 0.445 µs.
+   The loop was then judged locked at tt after 48 cycles, at slow after 55 and at fast after
+   45, and the cycles bench was correct at every corner (loop, step and cycles runs of
+   the committed code at the three corners).
 
 Settle bench
 ------------

@@ -74,8 +74,10 @@ from the plan, the reason is in doc/design_review.rst.
 
 ## Results
 
-Every figure below comes from one `signoff sim signoff/stave.toml BENCH --corner C` run of the
-committed code on this machine, one ngspice thread each. Circuit figures come from schematic
+Every figure below comes from one `signoff sim signoff/stave.toml BENCH --corner C` run on this
+machine, one ngspice thread each. The loop, step and cycles runs are of the committed code. The
+others are of commit 208e734, whose benches differ from the committed ones only in their set-up
+code, and the dco_bands, settle and model runs at tt on the committed code gave the same figures. Circuit figures come from schematic
 simulations with the kit's models, and none from an extracted layout, because the TDC is not drawn
 yet. Figures marked model come from the real-number model fitted to those schematic benches at the
 same corner. Jitter and phase noise are estimates.
@@ -97,25 +99,25 @@ same corner. Jitter and phase noise are estimates.
 | Integrated jitter at 600 MHz, 10 kHz to 20 MHz | 1.36 ps | 1.28 ps | 1.44 ps | 3.5 ps | model bench's budget, estimate |
 | Reference spur at 40 MHz | −60.5 dBc | −56.0 dBc | −56.8 dBc | −40 dBc | detector and fine-bank benches, schematic, with the oscillator's gain |
 | Deterministic jitter at 600 MHz | 3.12 ps | 2.88 ps | 2.58 ps | 6 ps | model 2.40, 1.85, 1.92 ps plus the supply bench's 0.72, 1.03, 0.65 ps, schematic |
-| Whole loop locked from −25 ps | no | no | yes, 59 cycles | locked (pending) | loop, schematic with the logic through d_cosim |
-| Power in lock, both supplies | 4.98 mW | 4.72 mW | 5.89 mW | 16 mW at tt | loop, schematic |
-| Model against transistors, phase step | 262% | 400% | 50% | 20% (pending) | loop, schematic and model |
-| Model against transistors, 50 ppm step | 51% | 228% | 300% | 20% (pending) | step, schematic and model |
+| Whole loop locked from −25 ps | yes, 48 cycles | yes, 55 cycles | yes, 45 cycles | locked | loop, schematic with the logic through d_cosim |
+| Power in lock, both supplies | 4.96 mW | 4.70 mW | 5.88 mW | 16 mW at tt | loop, schematic |
+| Model against transistors, phase step | 205% | 167% | 64% | 20% (pending) | loop, schematic and model |
+| Model against transistors, 50 ppm step | 200% | 8.6% | 100% | 20% (pending at tt and fast) | step, schematic and model |
 | Settling from +25 ps, run length | locked, 65 cycles | locked, 61 cycles | locked, 97 cycles | locked | settle, behavioural oscillator and /2, /3, transistor /5 and TDC |
-| Ten cycles from lock, code and sign | correct | correct | stopped (pending) | correct | cycles, schematic |
+| Ten cycles from lock, code and sign | correct | correct | correct | correct | cycles, schematic |
 | Logic bench, cases and failures | 29, 0 | | | at least 6, none | logic, zero delay |
 | Unknown outputs after reset | 0 | | | none | logic, Icarus |
 | Supply term of dj (clk600 displacement) | 0.72 ps | 1.03 ps | 0.65 ps | 0.9 ps (plan) | supply bench inside the model bench, schematic |
 
-The loop deck holds 429 MOS. It is not judged locked at tt and slow. The deck's oscillator still
-moves for a few hundred ns after the tank starts, and it ran 20 to 35 kHz (tt) and 155 kHz (slow)
-above the free-running passes' figure, so the preset was 0.4 and 3 LSB off. At tt the lag rose from
-−27 to −8 ps in the run's 64 cycles and held code 3, where the model under the same settings had
-locked after 49. The settle bench, with the detector and /5 on transistors, locks from +25 ps at
-every corner, and the cycles bench shows the right codes and signs at tt and slow. A copy of the
-loop bench that releases the loop at 0.33 µs instead, once the oscillator has settled, was judged
-locked at tt after 58 cycles in 45.7 CPU minutes (one run, not yet in the committed bench). These
-rows stand in signoff/pending with their figures.
+The loop deck holds 429 MOS. The deck's oscillator settles for about half a microsecond after its
+tank starts, and its bias filter's 24 µs would leave it drifting for the whole run, so the decks
+hold the filter's bypass on, as the IP's one-shot does in its first microseconds, and switch the
+preset at clk edge 21 and release the loop at 0.53 µs. The loop is then judged locked at every
+corner. The model under the same settings agrees on the integrator's response to the phase step
+within 31% at every corner, but not on the per-cycle frequency, whose peak in the deck swings by
+30 to 50 kHz from cycle to cycle with the fine word's dither. On the 50 ppm step the peaks agree
+within 19%, and the settling time of the implied feedback edge differs by one or two cycles at tt
+and fast. These rows stand in signoff/pending with their figures.
 
 ## Verification and CPU time
 
@@ -127,30 +129,29 @@ other bench.
 |---|---|---|---|---|
 | dco_bands | 3.8 | 3.8 | 3.9 | 10 |
 | model | 24.2 | 23.9 | 24.7 | 10 |
-| loop | 46.5 | 41.8 | 58.9 | 37 |
-| step | 39.3 | 38.0 | 42.8 | 37 |
+| loop | 50.0 | 44.7 | 55.1 | 37 |
+| step | 42.9 | 42.3 | 47.2 | 37 |
 | settle | 16.8 | 16.2 | 18.7 | 10 |
-| cycles | 13.0 | 13.9 | stopped | 10 |
+| cycles | 19.8 | 19.3 | 28.7 | 10 |
 | logic | 0.7 | | | 10 |
 
-The loop deck at fast ran its cap of 80 cycles, because the model under the same settings locked
-only after 90. The model bench spends about 8 minutes characterising the blocks, 5 to 6 in the
+The loop and step decks spend about 0.4 µs more in their passes and runs than the plan's, to let
+the oscillator settle before the loop starts, and the cycles bench runs its pass to 0.5 µs for the
+same reason. The model bench spends about 8 minutes characterising the blocks, 5 to 6 in the
 supply bench and the rest in the phase-noise and spur benches and 25 model runs. The settle bench
 steps at 0.1 ns between conversions to keep the /5's edge to 0.2 ps. Every overrun stands in
 signoff/pending.
 
-The whole of `.ci/run` in a fresh clone took 107 minutes (6413 s) on this machine's 8 cores: 65
-minutes for the benches at three corners, 40 for the three faults and the rest for the set-up and
-`make test`. That is over the 60 minutes aimed at and the 90 allowed. The faults' runs take the
-model bench at each corner two at a time, and the model bench alone is 24 CPU minutes. One more
-loop run, at low priority, shared the machine for about 50 minutes of the benches' time.
+The whole of `.ci/run` in a fresh clone took CITIME. The fine-polarity fault is caught by the
+oscillator bench's band overlap, so the faults rerun dco_bands and the logic bench and no longer
+the model bench.
 
 ## Plots
 
-The lock transient of the whole loop on transistors at fast, from the loop bench's run above: the
+The lock transient of the whole loop on transistors at tt, from the loop bench's run above: the
 lag of the feedback edge behind the reference at the detector's inputs, the TDC code and the fine
-word, one point a reference cycle. It was made by benches/plot_lock.py (`make plot CORNER=fast`
-after `make loop CORNER=fast`).
+word, one point a reference cycle. It was made by benches/plot_lock.py (`make plot CORNER=tt`
+after `make loop CORNER=tt`).
 
 ![lock transient](doc/lock_transient.png)
 
