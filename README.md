@@ -142,9 +142,12 @@ supply bench and the rest in the phase-noise and spur benches and 25 model runs.
 steps at 0.1 ns between conversions to keep the /5's edge to 0.2 ps. Every overrun stands in
 signoff/pending.
 
-The whole of `.ci/run` in a fresh clone took CITIME. The fine-polarity fault is caught by the
-oscillator bench's band overlap, so the faults rerun dco_bands and the logic bench and no longer
-the model bench.
+The whole of `.ci/run` on commit 5e754bf in a fresh clone took 73 minutes (4402 s) on this
+machine's 8 cores: 66 minutes for the benches at three corners, 6 for the three faults and the rest
+for the set-up and `make test`. That is within the 90 allowed and over the 60 aimed at. The
+fine-polarity fault is caught by the oscillator bench's band overlap, so the faults rerun dco_bands
+and the logic bench and not the model bench, although the fault is meant to move a model row
+(pending row fine_polarity_row).
 
 ## Plots
 
