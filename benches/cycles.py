@@ -21,9 +21,9 @@ BAND = 64
 COARSE_STEP = 2.5e6
 PROBE_CODE = 56
 # The probe takes the two reference cycles before the switch, after the oscillator has settled, and
-# the pass ends just after clk edge SWITCH_EDGE, the last that it measures.
+# the pass ends 2.5 ns after clk edge SWITCH_EDGE, the last that it measures.
 PROBE_EDGE = loop.SWITCH_EDGE - 2
-PASS_STOP = 505e-9
+PASS_STOP = float(loop.clk_edge_time(loop.SWITCH_EDGE, loop.reference_edges(loop.SWITCH_EDGE))) + 2.5e-9
 
 
 def expected_count(lag, rising, falling, previous):
