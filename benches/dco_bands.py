@@ -2,8 +2,6 @@
 
 import json
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -12,6 +10,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import corner as corners  # noqa: E402
 import measure  # noqa: E402
+import runs  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -343,13 +342,7 @@ def run_ngspice(folder, deck, text, environment):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / deck).write_text(text)
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{Path(deck).stem}.log").write_text(log)
-    if measure.ngspice_failed(done.returncode, log):
-        raise MeasureError(f"ngspice failed on {deck} in {folder}; see its log")
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    return runs.ngspice(folder, deck, environment, log=f"{Path(deck).stem}.log")[1]
 
 
 def read_ac(path):
@@ -413,14 +406,7 @@ def characterise(folder, header, netlist, environment, weights=True):
     folder.mkdir(parents=True, exist_ok=True)
     vdd = corners.supply_voltage(header, environment)
     cpu = 0.0
-
-    definitions = subcircuits(Path(netlist).read_text() + "\n" + ASSEMBLY.read_text())
-    ports = ["vdda", "vddd", "0", "en", *(f"c{bit}" for bit in range(7)), *(f"s{i}" for i in range(SEGMENTS)),
-             *(f"u{j}" for j in range(UNITS)), "outp", "outn", "out"]
-    devices = flatten(definitions, "stave_dco", "xdco", ports)
-    nets = sorted({net for _, terminals in devices for net in terminals.values() if net != "0"})
-    devices = [(instance, {terminal: net if net == "0" else f"v({net})" for terminal, net in terminals.items()})
-               for instance, terminals in devices]
+    nets, devices = probes(netlist)
 
     # small-signal resonance of every band
     names = [(coarse, fine, f"ac_{coarse}_{fine}.txt") for coarse in range(BANDS) for fine in (0, TOP)]
@@ -428,11 +414,11 @@ def characterise(folder, header, netlist, environment, weights=True):
     ac = {(coarse, fine): read_ac(folder / "ac" / name) for coarse, fine, name in names}
     ac_hz, conductance = {}, {}
     for fine in (0, TOP):
-        runs = [ac[coarse, fine] for coarse in range(BANDS)]
-        ac_hz[fine] = np.array([resonance(run["frequency"], run["susceptance"], run["magnitude"]) for run in runs])
+        resonances = [ac[coarse, fine] for coarse in range(BANDS)]
+        ac_hz[fine] = np.array([resonance(run["frequency"], run["susceptance"], run["magnitude"]) for run in resonances])
         conductance[fine] = np.array([tank_conductance(run["frequency"], run["total_conductance"],
                                                        run["core_conductance"], at)
-                                      for run, at in zip(runs, ac_hz[fine])])
+                                      for run, at in zip(resonances, ac_hz[fine])])
     start = ac[BANDS - 1, 0]
     startup = loop_gain(start["frequency"], start["total_conductance"], start["core_conductance"], ac_hz[0][-1])
 
@@ -440,19 +426,22 @@ def characterise(folder, header, netlist, environment, weights=True):
     windows = [(START, START + WINDOW), (START + 2 * WINDOW + SETTLE, START + 3 * WINDOW + SETTLE)]
     switch_at = START + WINDOW + SETTLE / 2
     running = {0: [], TOP: []}
-    worst_swing, peak = 0.0, (-1.0, "", "")
-    for coarse in CARRIES:
+
+    def carry(coarse):
         run = folder / f"coarse_{coarse}"
         text = transient_deck(f"STAVE oscillator at coarse {coarse}, fine 0 then 127", header, netlist, vdd, coarse,
                               {line: [switch_at] for line in LINES}, windows[-1][1], nets)
-        cpu += run_ngspice(run, "oscillator.sp", text, environment)
+        seconds = run_ngspice(run, "oscillator.sp", text, environment)
         waves = measure.read_wrdata(run / "waves.txt")
         edges = measure.crossings(waves["time"], waves["v(outp)"] - waves["v(outn)"], 0.0)
         low, high = window_frequencies(edges, windows)
-        running[0].append(low)
-        running[TOP].append(high)
-        worst_swing = max(worst_swing, swing(waves, ["v(outp)", "v(outn)"], windows))
-        peak = max(peak, device_peak(waves, devices, PEAK_FROM))
+        return low, high, swing(waves, ["v(outp)", "v(outn)"], windows), device_peak(waves, devices, PEAK_FROM), seconds
+
+    carried = runs.side_by_side([lambda coarse=coarse: carry(coarse) for coarse in CARRIES])
+    running = {0: [low for low, *_ in carried], TOP: [high for _, high, *_ in carried]}
+    worst_swing = max(run_swing for _, _, run_swing, _, _ in carried)
+    peak = max(run_peak for *_, run_peak, _ in carried)
+    cpu += sum(seconds for *_, seconds in carried)
     low_hz, low_ratio, low_residual = corrected_bands(ac_hz[0], conductance[0], CARRIES, running[0])
     high_hz, high_ratio, high_residual = corrected_bands(ac_hz[TOP], conductance[TOP], CARRIES, running[TOP])
 
@@ -463,15 +452,39 @@ def characterise(folder, header, netlist, environment, weights=True):
                              "high_ratio": high_ratio[list(CARRIES)].tolist(),
                              "low_residual_hz": low_residual.tolist(), "high_residual_hz": high_residual.tolist()},
               "startup_gain": startup}
-    if weights:
-        # fine lines one by one at the band nearest 1.2 GHz, up and down again
-        run_time, band_swing, band_peak = weights_run(folder / "weights", header, netlist, environment, vdd, nets,
-                                                      devices, low_hz, high_hz, result)
-        cpu += run_time
-        worst_swing = max(worst_swing, band_swing)
-        peak = max(peak, band_peak)
     result.update({"swing_v": worst_swing, "peak_v": peak[0], "peak_device": peak[1], "peak_terminals": peak[2],
                    "cpu_seconds": cpu})
+    if weights:
+        add_weights(folder, header, netlist, environment, result)
+    (folder / "oscillator.json").write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+def probes(netlist):
+    """The oscillator's nets and its devices with their terminals as ngspice vectors."""
+    definitions = subcircuits(Path(netlist).read_text() + "\n" + ASSEMBLY.read_text())
+    ports = ["vdda", "vddd", "0", "en", *(f"c{bit}" for bit in range(7)), *(f"s{i}" for i in range(SEGMENTS)),
+             *(f"u{j}" for j in range(UNITS)), "outp", "outn", "out"]
+    devices = flatten(definitions, "stave_dco", "xdco", ports)
+    nets = sorted({net for _, terminals in devices for net in terminals.values() if net != "0"})
+    devices = [(instance, {terminal: net if net == "0" else f"v({net})" for terminal, net in terminals.items()})
+               for instance, terminals in devices]
+    return nets, devices
+
+
+def add_weights(folder, header, netlist, environment, result):
+    """The fine lines one by one at the band nearest 1.2 GHz, up and down again, for a result of
+    characterise made with weights=False: adds the weights run's keys, takes its swing and device
+    peak into the worst, adds its CPU time and writes oscillator.json again."""
+    folder, header, netlist = Path(folder).resolve(), Path(header).resolve(), Path(netlist).resolve()
+    vdd = corners.supply_voltage(header, environment)
+    nets, devices = probes(netlist)
+    seconds, band_swing, band_peak = weights_run(folder / "weights", header, netlist, environment, vdd, nets, devices,
+                                                 np.array(result["band_low_hz"]), np.array(result["band_high_hz"]),
+                                                 result)
+    peak = max((result["peak_v"], result["peak_device"], result["peak_terminals"]), band_peak)
+    result.update({"swing_v": max(result["swing_v"], band_swing), "peak_v": peak[0], "peak_device": peak[1],
+                   "peak_terminals": peak[2], "cpu_seconds": result["cpu_seconds"] + seconds})
     (folder / "oscillator.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
 

@@ -3,9 +3,7 @@
 import argparse
 import os
 import re
-import resource
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import corner as corners  # noqa: E402
 import measure  # noqa: E402
+import runs  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,15 +68,7 @@ def simulate(folder, deck, environment, lines):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "run.spice").write_text("\n".join(lines) + "\n")
     shutil.copy(ROOT / "benches" / deck, folder / deck)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    # ngspice reports an aborted analysis on its output and can still exit 0
-    if measure.ngspice_failed(done.returncode, log):
-        raise MeasureError(f"ngspice failed in {folder}; see ngspice.log")
-    return log, after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    return runs.ngspice(folder, deck, environment)
 
 
 def read_columns(path):

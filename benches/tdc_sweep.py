@@ -3,8 +3,6 @@
 import json
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import corner as corners  # noqa: E402
 import measure  # noqa: E402
+import runs  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -87,13 +86,7 @@ def branch_level(time, branch, edges, before=0.3e-9):
 def simulate(folder, header, netlist, environment, vdd, rising, stop, source=None):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "sweep.sp").write_text(deck(header, netlist, vdd, rising, stop, source))
-    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, env=environment, capture_output=True, text=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    if measure.ngspice_failed(done.returncode, log):
-        raise MeasureError(f"ngspice failed in {folder}; see ngspice.log")
+    cpu = runs.ngspice(folder, "sweep.sp", environment)[1]
     waves = measure.read_wrdata(folder / "waves.txt")
     if waves["time"][-1] < stop - STEP_LIMIT:
         raise MeasureError(f"the sweep in {folder} stopped at {waves['time'][-1]:g} s, not {stop:g} s")

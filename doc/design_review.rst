@@ -161,7 +161,9 @@ names the bench and row that will show it.
        minutes.
      - The loop, step and cycles benches refuse a deck of more than 430 MOS and print mos_count,
        whose count is tested by ``test_mos_count_follows_the_hierarchy``. Every bench prints
-       cpu_minutes at every corner, and the README's results table records them.
+       cpu_minutes at every corner, and the README's results table records them. The model bench
+       fits the segmented bank's line weights, and the fault ``fine_polarity`` (the bank's control
+       reversed) is caught by its lock_time row.
    * - 15
      - high
      - The typical run held code 3 for its last 45 cycles while the feedback lag drifted by 8 ps,

@@ -3,6 +3,7 @@ from cold start, and the noise, spur and supply figures of the transistor benche
 
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -12,11 +13,13 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 import budget  # noqa: E402
 import corner as corners  # noqa: E402
+import dco_bands  # noqa: E402
 import figures  # noqa: E402
 import fit  # noqa: E402
 import measure  # noqa: E402
 import noise  # noqa: E402
 import run  # noqa: E402
+import runs  # noqa: E402
 import spur  # noqa: E402
 import supply  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -59,18 +62,34 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def noise_figures(folder, header, netlist, environment, parameters):
-    """The oscillator's phase noise, the supply term of dj and the reference spur from their transistor
-    benches at the corner's band nearest 1.2 GHz, and the jitter budget (an estimate) with the rms time
-    error at the detector."""
+def blocks(folder, header, netlist, environment):
+    """Every block characterised at the corner and the model's parameters, with the oscillator's
+    phase noise, the supply term of dj and the reference spur from their transistor benches at the
+    corner's band nearest 1.2 GHz, and the jitter budget (an estimate) with the rms time error at
+    the detector. The runs that need only the band start once the bands are known, beside the fine
+    bank's weights run and the detector's sweeps."""
     folder = Path(folder)
-    band = fit.band_nearest(parameters)[0]
-    phase_noise = noise.characterise(folder / "phase_noise", header, netlist, environment, coarse=band)
+    fitted = folder / "fit"
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        detector = pool.submit(fit.characterise_detector, fitted / "detector", header, netlist, environment)
+        oscillator = dco_bands.characterise(fitted / "oscillator", header, netlist, environment, weights=False)
+        band = fit.band_nearest(oscillator)[0]
+        phase_noise = pool.submit(noise.characterise, folder / "noise/phase_noise", header, netlist, environment,
+                                  coarse=band)
+        supply_and_spur = pool.submit(supply_spur, folder / "noise", header, netlist, environment, band)
+        dco_bands.add_weights(fitted / "oscillator", header, netlist, environment, oscillator)
+        parameters = fit.characterise(fitted, header, netlist, environment, oscillator, detector.result())
+        displacement, spurs = supply_and_spur.result()
+        estimate = budget.budget(phase_noise.result(), parameters["detector"]["mean_step_s"])
+    measured = {"sigma_s": estimate["sigma_s"], "jitter_s": estimate["jitter_ps"] * 1e-12, "spur_dbc": spurs["spur_dbc"],
+                "supply_pp_s": displacement["dj_ps"] * 1e-12, "budget": estimate}
+    return parameters, measured
+
+
+def supply_spur(folder, header, netlist, environment, band):
     displacement = supply.characterise(folder / "supply", header, netlist, environment, coarse=band)
     spurs = spur.characterise(folder / "spur", header, netlist, environment, coarse=band, logic=displacement)
-    estimate = budget.budget(phase_noise, parameters["detector"]["mean_step_s"])
-    return {"sigma_s": estimate["sigma_s"], "jitter_s": estimate["jitter_ps"] * 1e-12, "spur_dbc": spurs["spur_dbc"],
-            "supply_pp_s": displacement["dj_ps"] * 1e-12, "phase_noise": phase_noise, "budget": estimate}
+    return displacement, spurs
 
 
 def value_text(value, scale):
@@ -99,19 +118,28 @@ def locked_window(log, name):
     return held, window, None
 
 
-def cold_starts(folder, program, parameters, sigma, modulation, cycles=CYCLES):
+def cold_start_runs(folder, program, parameters, sigma, modulation, cycles=CYCLES):
     """Eight cold starts with the product's settings and sigma of rms detector noise, each at its own
-    reference phase and at its own frequency of a reference phase modulation of the given amplitude.
-    The -3 dB frequency is that of the PI loop whose response fits the eight measured transfers,
-    which averages out the noise of each. Returns the lock times (None for a run that did not lock),
-    the -3 dB frequency (None when undecided), what went wrong, and the band each run chose."""
-    times, transfers, problems, bands = [], [], [], []
-    for index, frequency in enumerate(FREQUENCIES):
+    reference phase and at its own frequency of a reference phase modulation of the given amplitude,
+    as calls for runs.side_by_side. Each returns its run's name and log."""
+    def cold_start(index, frequency):
         name = f"noise{sigma * 1e12:.3g}ps_run{index}"
         stimulus = {"cycles": cycles, "start_phase_s": index * PHASE_SPAN / PHASES, "noise_s": sigma,
                     "seed": int(round(sigma * 1e15)) + index + 1, "modulation_s": modulation,
                     "modulation_hz": frequency}
-        log = run.simulate(folder / name, parameters, [], stimulus, program=program)
+        return name, run.simulate(folder / name, parameters, [], stimulus, program=program)
+    return [lambda index=index, frequency=frequency: cold_start(index, frequency)
+            for index, frequency in enumerate(FREQUENCIES)]
+
+
+def cold_starts(logs, sigma):
+    """The lock times of eight cold starts made by cold_start_runs at sigma of rms detector noise
+    (None for a run that did not lock)
+    and the -3 dB frequency of the PI loop whose response fits their eight measured transfers, which
+    averages out the noise of each (None when undecided), with what went wrong and the band each run
+    chose."""
+    times, transfers, problems, bands = [], [], [], []
+    for (name, log), frequency in zip(logs, FREQUENCIES):
         held, window, problem = locked_window(log, name)
         times.append(held)
         bands.append(int(log["coarse"][-1]) if held is not None else None)
@@ -148,19 +176,28 @@ def main():
     started = cpu_seconds()
 
     # blocks at the corner
-    parameters = fit.characterise(folder / "fit", header, netlist, environment)
-    measured = noise_figures(folder / "noise", header, netlist, environment, parameters)
+    parameters, measured = blocks(folder, header, netlist, environment)
     sigma = measured["sigma_s"]
 
-    # Cold starts at the budget's sigma, half and twice. The runs at the budget's sigma are also the
-    # lock-time runs, and their reference carries its modulation from the start.
+    # Cold starts at the budget's sigma, half and twice, and the noiseless run for dj, all side by side.
+    # The runs at the budget's sigma are also the lock-time runs, and their reference carries its
+    # modulation from the start. The noiseless run has the product's settings and gives clk600's
+    # edges after the lock gain has settled.
     program = run.build(folder / "model")
+    calls = []
+    for scale in NOISE_SCALES.values():
+        modulation = MODULATION_SHARE * sigma * max(scale, 1.0)
+        calls += cold_start_runs(folder / "model", program, parameters, sigma * scale, modulation,
+                                 TWICE_CYCLES if scale > 1 else CYCLES)
+    stimulus = {"cycles": CYCLES, "start_phase_s": 0.0, "noise_s": 0.0, "seed": 1, "edges_from": 0}
+    calls.append(lambda: ("noiseless", run.simulate(folder / "model/noiseless", parameters, [], stimulus, edges=True,
+                                                    program=program)))
+    logs = runs.side_by_side(calls)
+
     bandwidths = {}
     lock_times, bands = None, None
-    for label, scale in NOISE_SCALES.items():
-        modulation = MODULATION_SHARE * sigma * max(scale, 1.0)
-        times, corner, problems, run_bands = cold_starts(folder / "model", program, parameters, sigma * scale,
-                                                         modulation, TWICE_CYCLES if scale > 1 else CYCLES)
+    for number, (label, scale) in enumerate(NOISE_SCALES.items()):
+        times, corner, problems, run_bands = cold_starts(logs[number * PHASES:(number + 1) * PHASES], sigma * scale)
         if label == "budget":
             lock_times, bands = times, run_bands
         for problem in problems:
@@ -173,9 +210,8 @@ def main():
                   "its lock time", file=sys.stderr)
     worst = figures.worst_lock_time(lock_times, run_length)
 
-    # deterministic jitter: noiseless, product settings, clk600 edges after the lock gain has settled
-    stimulus = {"cycles": CYCLES, "start_phase_s": 0.0, "noise_s": 0.0, "seed": 1, "edges_from": 0}
-    log = run.simulate(folder / "model/noiseless", parameters, [], stimulus, edges=True, program=program)
+    # deterministic jitter
+    log = logs[-1][1]
     held, window, problem = locked_window(log, "the noiseless run")
     dj_model = None
     if problem:

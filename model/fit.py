@@ -4,7 +4,6 @@ import json
 import math
 import re
 import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import dco_bands  # noqa: E402
 import measure  # noqa: E402
+import runs  # noqa: E402
 import tdc_sweep  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
@@ -241,12 +241,10 @@ def header_vdd(header):
 
 def run_ngspice(folder, deck, environment):
     """Run a deck in its folder and return ngspice's log."""
-    done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (Path(folder) / "ngspice.log").write_text(log)
-    if measure.ngspice_failed(done.returncode, log):
-        raise FitError(f"ngspice failed in {folder}; see ngspice.log")
-    return log
+    try:
+        return runs.ngspice(folder, deck, environment)[0]
+    except MeasureError as error:
+        raise FitError(str(error)) from None
 
 
 def divider_timing(folder, header, netlist, environment, clock_hz=TARGET_HZ, swing=DEFAULT_SWING):
@@ -345,17 +343,17 @@ def characterise(folder, header, netlist, environment, oscillator=None, detector
         corner, when the caller has them already. Each one left out is run here.
 
     Every deck uses trapezoidal integration with at most 16.7 ps a step, as the loop decks do. The
-    oscillator and the TDC cost about 3 to 4 CPU minutes each and the timing deck about 1.3.
+    oscillator and the TDC run side by side and cost about 6 and 7.5 CPU minutes at tt, and the timing
+    deck about 2.
     Returns the model's parameters under their own names (as write_parameters takes them, with
     tdc_noise_s 0), written to folder/parameters.txt, and beside them "oscillator", "detector" and
     "timing", the three characterisations' own dictionaries. A reversed fine bank is fitted as it is:
     band_high_hz then lies below band_low_hz, and the model runs with it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    if oscillator is None:
-        oscillator = characterise_oscillator(folder / "oscillator", header, netlist, environment)
-    if detector is None:
-        detector = characterise_detector(folder / "detector", header, netlist, environment)
+    calls = [lambda: oscillator or characterise_oscillator(folder / "oscillator", header, netlist, environment),
+             lambda: detector or characterise_detector(folder / "detector", header, netlist, environment)]
+    oscillator, detector = runs.side_by_side(calls)
     timing = divider_timing(folder / "timing", header, netlist, environment,
                             swing=oscillator.get("swing_v", DEFAULT_SWING))
     parameters = assemble(oscillator, detector, timing)

@@ -138,9 +138,19 @@ other bench.
 The loop and step decks spend about 0.4 µs more in their passes and runs than the plan's, to let
 the oscillator settle before the loop starts, and the cycles bench runs its pass to 0.5 µs for the
 same reason. The model bench spends about 8 minutes characterising the blocks, 5 to 6 in the
-supply bench and the rest in the phase-noise and spur benches and 25 model runs. The settle bench
-steps at 0.1 ns between conversions to keep the /5's edge to 0.2 ps. Every overrun stands in
-signoff/pending.
+supply bench and the rest in the phase-noise and spur benches and 25 model runs. It runs them side
+by side, four at a time, each on one thread: alone at tt it took 18.2 CPU minutes in 6.7 minutes of
+wall time, with the same figures as the corner run above. The settle bench steps at 0.1 ns between
+conversions to keep the /5's edge to 0.2 ps. Every overrun stands in signoff/pending.
+
+Three faults, each a deliberate test bug applied as a patch to a copy, must make their row fail at
+every corner.
+
+| Fault | Patch | Row that must fail |
+|---|---|---|
+| band_search_slip | the band search's too-fast test inverted | logic_bench |
+| coarse_msb_gap | the coarse bank's MSB capacitors drawn too large, which opens a gap between bands 63 and 64 | dco_overlap |
+| fine_polarity | the fine bank's varactors reversed, so the bank runs the wrong way | lock_time |
 
 The whole of `.ci/run` on commit 5e754bf in a fresh clone took 73 minutes (4402 s) on this
 machine's 8 cores: 66 minutes for the benches at three corners, 6 for the three faults and the rest
