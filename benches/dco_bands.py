@@ -425,7 +425,6 @@ def characterise(folder, header, netlist, environment, weights=True):
     # running frequency at the carries, fine 0 then 127
     windows = [(START, START + WINDOW), (START + 2 * WINDOW + SETTLE, START + 3 * WINDOW + SETTLE)]
     switch_at = START + WINDOW + SETTLE / 2
-    running = {0: [], TOP: []}
 
     def carry(coarse):
         run = folder / f"coarse_{coarse}"
@@ -455,7 +454,7 @@ def characterise(folder, header, netlist, environment, weights=True):
     result.update({"swing_v": worst_swing, "peak_v": peak[0], "peak_device": peak[1], "peak_terminals": peak[2],
                    "cpu_seconds": cpu})
     if weights:
-        add_weights(folder, header, netlist, environment, result)
+        return add_weights(folder, header, netlist, environment, result)
     (folder / "oscillator.json").write_text(json.dumps(result, indent=1) + "\n")
     return result
 

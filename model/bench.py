@@ -134,10 +134,9 @@ def cold_start_runs(folder, program, parameters, sigma, modulation, cycles=CYCLE
 
 def cold_starts(logs, sigma):
     """The lock times of eight cold starts made by cold_start_runs at sigma of rms detector noise
-    (None for a run that did not lock)
-    and the -3 dB frequency of the PI loop whose response fits their eight measured transfers, which
-    averages out the noise of each (None when undecided), with what went wrong and the band each run
-    chose."""
+    (None for a run that did not lock) and the -3 dB frequency of the PI loop whose response fits
+    their eight measured transfers, which averages out the noise of each (None when undecided), with
+    what went wrong and the band each run chose."""
     times, transfers, problems, bands = [], [], [], []
     for (name, log), frequency in zip(logs, FREQUENCIES):
         held, window, problem = locked_window(log, name)

@@ -351,8 +351,10 @@ def characterise(folder, header, netlist, environment, oscillator=None, detector
     band_high_hz then lies below band_low_hz, and the model runs with it."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    calls = [lambda: oscillator or characterise_oscillator(folder / "oscillator", header, netlist, environment),
-             lambda: detector or characterise_detector(folder / "detector", header, netlist, environment)]
+    calls = [lambda: oscillator if oscillator is not None else
+             characterise_oscillator(folder / "oscillator", header, netlist, environment),
+             lambda: detector if detector is not None else
+             characterise_detector(folder / "detector", header, netlist, environment)]
     oscillator, detector = runs.side_by_side(calls)
     timing = divider_timing(folder / "timing", header, netlist, environment,
                             swing=oscillator.get("swing_v", DEFAULT_SWING))
