@@ -39,5 +39,18 @@ signoff: cosim
 	  signoff run "$$configuration" || exit 1; \
 	done
 
+.PHONY: layout layout-picture
+
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: $(BUILD)/layout/stave_tdc.gds
+
+$(BUILD)/layout/stave_tdc.gds: layout/stave_tdc.py circuits/stave_tdc.sp
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/stave_tdc.py -rd netlist=circuits/stave_tdc.sp -rd output=$@
+
+layout-picture: layout
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/picture.py -rd gds=$(BUILD)/layout/stave_tdc.gds -rd png=doc/tdc_layout.png
+
 clean:
 	rm -rf $(BUILD)
