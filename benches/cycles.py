@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import corner as corners  # noqa: E402
 import loop  # noqa: E402
 import measure  # noqa: E402
-import tdc_sweep  # noqa: E402
+import tdc as tdc_bench  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 CYCLES = 10
@@ -93,7 +93,7 @@ def cycles_run(deck):
 
     # the TDC with its supply branch at the level that the deck's branch has before a conversion
     started = loop.resource.getrusage(loop.resource.RUSAGE_CHILDREN).ru_utime
-    tdc = tdc_sweep.characterise(deck.folder / "detector", deck.header, deck.netlist, deck.environment, vdd=deck.vdd,
+    tdc = tdc_bench.characterise(deck.folder / "detector", deck.header, deck.netlist, deck.environment, vdd=deck.vdd,
                                  level=free["pass"].detector_supply(loop.FREE_SETTLE))
     deck.cpu += loop.resource.getrusage(loop.resource.RUSAGE_CHILDREN).ru_utime - started
     found = {"band": band, "free": free, "tdc": tdc}

@@ -14,7 +14,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import corner as corners  # noqa: E402
 import measure  # noqa: E402
-import tdc_sweep  # noqa: E402
+import tdc as tdc_bench  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -246,7 +246,7 @@ class Pass:
     def detector_supply(self, start):
         """The level of the TDC's filtered supply branch just before its conversions from start on."""
         edges = self.reference[self.reference > start]
-        return tdc_sweep.branch_level(self.time, self.waves["v(xpll.vdd_filtered)"], edges)
+        return tdc_bench.branch_level(self.time, self.waves["v(xpll.vdd_filtered)"], edges)
 
     def launches(self, edges):
         """The oscillator edge that each given feedback edge follows. Successive feedback edges must

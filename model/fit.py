@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import dco_bands  # noqa: E402
 import measure  # noqa: E402
 import runs  # noqa: E402
-import tdc_sweep  # noqa: E402
+import tdc  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -288,7 +288,7 @@ def characterise_oscillator(folder, header, netlist, environment):
 
 def characterise_detector(folder, header, netlist, environment):
     """Thresholds, steps and lock point from the TDC's own characterisation at the corner."""
-    return tdc_sweep.characterise(folder, header, netlist, environment, vdd=header_vdd(header))
+    return tdc.characterise(folder, header, netlist, environment, vdd=header_vdd(header))
 
 
 def assemble(oscillator, detector, timing):
@@ -339,11 +339,11 @@ def characterise(folder, header, netlist, environment, oscillator=None, detector
     folder: a run folder of its own, with the oscillator, detector and timing runs in sub-folders.
     header, netlist: the corner's model header and the leaf cells ($SIGNOFF_HEADER, $SIGNOFF_NETLIST).
     environment: the environment for ngspice (SPICE_USERINIT_DIR and PDK_ROOT included).
-    oscillator, detector: dco_bands.characterise's and tdc_sweep.characterise's results at the same
+    oscillator, detector: dco_bands.characterise's and tdc.characterise's results at the same
         corner, when the caller has them already. Each one left out is run here.
 
     Every deck uses trapezoidal integration with at most 16.7 ps a step, as the loop decks do. The
-    oscillator and the TDC run side by side and cost about 6 and 7.5 CPU minutes at tt, and the timing
+    oscillator and the TDC run side by side and cost about 6 and 3.2 CPU minutes at tt, and the timing
     deck about 2.
     Returns the model's parameters under their own names (as write_parameters takes them, with
     tdc_noise_s 0), written to folder/parameters.txt, and beside them "oscillator", "detector" and
