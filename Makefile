@@ -33,7 +33,7 @@ plot-noise: requirements
 	$(PYTHON) model/budget.py --corner slow --folder $(BUILD)/budget/slow --tdc-step-ps 13.4 --coarse 63
 	$(PYTHON) model/plot_noise.py $(BUILD)/budget/slow/budget.json doc/phase_noise.png
 
-signoff: cosim
+signoff: cosim layout
 	for configuration in signoff/*.toml; do \
 	  case "$$configuration" in *.limits.toml) continue ;; esac; \
 	  signoff run "$$configuration" || exit 1; \
