@@ -4,8 +4,8 @@ import pya
 
 GDS = globals().get("gds", "build/layout/stave_tdc.gds")
 PNG = globals().get("png", "doc/tdc_layout.png")
-WIDTH = int(globals().get("width", "2400"))
-SHOWN = {"1/0", "5/0", "8/0", "10/0", "30/0", "31/0", "36/0", "126/0", "8/25", "10/25", "30/25"}
+WIDTH = int(globals().get("width", "1500"))
+SHOWN = {"1/0", "5/0", "8/0", "10/0", "30/0", "31/0", "50/0", "8/25", "30/25"}
 
 view = pya.LayoutView()
 view.load_layout(GDS, True)
