@@ -40,15 +40,21 @@ REACH = (-300e-12, 300e-12)
 WIDTH = 1.25e-12
 HALVINGS = math.ceil(math.log2((SPAN[1] - SPAN[0]) / WIDTH))
 # rounds beyond the halvings for lags that miss their middles, early lags widened by the branch's
-# settling, and the rounds that meet every threshold from both sides
-ROUNDS = HALVINGS + 12
+# settling, and a span widened at an end
+ROUNDS = HALVINGS + 6
+# Near some thresholds a lag is pulled by 1 to 3 ps towards the far side, so that a conversion aimed
+# inside a narrow bracket keeps landing beyond it; after MISSES such conversions the bracket stands
+# at up to MISSED_WIDTH, which the printed resolution shows.
+MISSES = 3
+MISSED_WIDTH = 4 * WIDTH
 # The branch settles over about 40 ns from the supply's ramp and after each change of its source.
 # 10 mV on it moves the lock point by about 1.6 ps at tt, but 37 mV at slow moved the 0/1 boundary
 # by more than 40 ps. A conversion's lag therefore counts with a margin of SUPPLY_SENSITIVITY for
 # each volt by which its branch level lies more than LEVEL_SPREAD from the settled level, which
-# the conversions' own draw moves by about 0.3 mV, and not at all beyond LEVEL_CUT.
+# the conversions' own draw moves by up to about 1 mV, and not at all beyond LEVEL_CUT. A code that
+# jumps across the whole span draws the branch down by 2 to 4 mV more, since every hold latch flips.
 SUPPLY_SENSITIVITY = 1.5e-12 / 1e-3
-LEVEL_SPREAD = 0.5e-3
+LEVEL_SPREAD = 1e-3
 LEVEL_CUT = 10e-3
 LEVEL_FROM = 35e-9
 LEVEL_ERROR = 1e-3
@@ -109,7 +115,9 @@ def deck(header, netlist, plan, python=sys.executable, script=Path(__file__).res
               "xdivider q200 0 fb40 vdd_filtered 0 stave_div5",
               "xtdc ref fb40 q0 q1 q2 q3 q4 q5 q6 q7 vdd_filtered 0 stave_tdc",
               *(f"cq{bit} q{bit} 0 5f" for bit in range(STAGES)),
-              ".option method=trap",
+              # A truncation tolerance tighter than ngspice's 7 keeps the arbiters' regeneration from
+              # stopping a schematic sample with "timestep too small" on the branch.
+              ".option method=trap trtol=1",
               ".save " + " ".join(VECTORS),
               ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12",
               f"stop when time > {plan['pause']:.9g}",
@@ -287,15 +295,18 @@ def count_range(brackets, lag):
     return int(np.sum(brackets[:, 1] <= lag)), int(np.sum(brackets[:, 0] < lag))
 
 
-def halving(brackets, width, descending, span=SPAN):
+def halving(brackets, width, descending, span=SPAN, aims=()):
     """The middle of each distinct bracket wider than width, lowest first or highest first. An outer
     bracket with no conversion beyond the span's end is probed at that end once it has narrowed to an
-    eighth of the span, so that a threshold outside the span shows early."""
+    eighth of the span, so that a threshold outside the span shows early. A bracket no wider than
+    MISSED_WIDTH counts as closed once MISSES conversions aimed inside it have landed outside it."""
     brackets = np.asarray(brackets, float)
+    aims = np.asarray(aims, float)
     eighth = (span[1] - span[0]) / 8
     probes = {}
     for (low, high), (raw_low, raw_high) in zip(clipped(brackets, span), brackets):
-        if high - low <= width:
+        missed = np.count_nonzero((aims > low) & (aims < high))
+        if high - low <= width or (missed >= MISSES and high - low <= MISSED_WIDTH):
             continue
         lag = (low + high) / 2
         if raw_low == -np.inf and high - low <= eighth:
@@ -311,29 +322,20 @@ def unmet(lags, counts, previous, margins, limit, span=SPAN):
     """(k, falling, lag) for each boundary that no conversion has met within limit above its bracket
     with the count before it below the boundary, or within limit below it with the count before at
     or above: a conversion half of limit beyond the bracket there. A memory that holds the arbiter's
-    last decision over more than limit and the bracket's width then shows as a count that falls."""
+    last decision over more than limit and the bracket's width then shows as a count that falls.
+    A conversion meets its history with no margin, only one that does not count at all is left out:
+    the jump to an end of the span that sets a history draws the branch down, and its margin would
+    otherwise ask for the same conversion again."""
     union = np.sort(clipped(bounds(lags, counts, margins), span), axis=1)
+    counted = np.where(np.isinf(np.asarray(margins, float)), np.inf, 0.0)
     needs = []
     for falling in (False, True):
-        own = bounds(lags, counts, margins, previous, falling)
+        own = bounds(lags, counts, counted, previous, falling)
         for k in range(STAGES):
             if falling and own[k, 0] < union[k, 0] - limit:
                 needs.append((k + 1, True, union[k, 0] - limit / 2))
             if not falling and own[k, 1] > union[k, 1] + limit:
                 needs.append((k + 1, False, union[k, 1] + limit / 2))
-    return needs
-
-
-def split(lags, counts, previous, margins, width, span=SPAN):
-    """(k, falling, lag) for each boundary whose count fell as the lag rose: the middle of its bracket
-    for each history wider than width, so that the two thresholds of a memory are each bisected."""
-    union = bounds(lags, counts, margins)
-    needs = []
-    for falling in (False, True):
-        own = clipped(bounds(lags, counts, margins, previous, falling), span)
-        for k in np.nonzero(union[:, 0] > union[:, 1])[0]:
-            if own[k, 1] - own[k, 0] > width:
-                needs.append((int(k) + 1, falling, float(own[k].mean())))
     return needs
 
 
@@ -366,9 +368,9 @@ def ordered(needs, brackets, last_count, descending=False, span=SPAN):
     return lags
 
 
-def settled(levels, recent=8):
-    """The branch's level now: the median before the latest conversions, which a single conversion
-    at an end of the span draws down by up to 1 mV."""
+def settled(levels, recent=24):
+    """The branch's level now: the median before the latest conversions, which the history round's
+    jumps to the ends of the span draw down by a few mV."""
     return float(np.median(np.asarray(levels, float)[-recent:]))
 
 
@@ -383,21 +385,19 @@ def margins_of(levels):
     return np.where(distance > LEVEL_CUT, np.inf, margins)
 
 
-def next_lags(lags, counts, previous, margins, round_number, last_count, width=WIDTH, span=SPAN):
+def next_lags(lags, counts, previous, margins, round_number, last_count, width=WIDTH, span=SPAN, aims=()):
     """The lags of the next round, or none once every bracket is width or narrower and every boundary
     has been met from both sides. Bisection rounds alternate lowest first and highest first, so that
-    a boundary is met with the count before it on either side. Where the count fell as the lag rose,
-    the boundary's two histories are bisected each on its own, so that its memory shows in full.
-    Once every bracket is closed, a round brings the histories that a boundary still lacks within a
-    quarter of the step."""
+    a boundary is met with the count before it on either side. Once every bracket is closed, a round
+    brings the histories that a boundary still lacks within a quarter of the step, so that a memory
+    that holds the arbiter's last decision shows as a count that falls. A fall within the quarter
+    step is reported as it was met and not bisected further."""
     brackets = bounds(lags, counts, margins)
     span = reach(brackets, width, span)
     limit = tolerance(brackets, span)
     monotonic(brackets, limit)
     descending = round_number % 2 == 1
-    needs = [(0, None, lag) for lag in halving(brackets, width, descending, span)]
-    # a memory needs measuring only as finely as the quarter step that refuses it
-    needs += split(lags, counts, previous, margins, max(width, limit / 4), span)
+    needs = [(0, None, lag) for lag in halving(brackets, width, descending, span, aims)]
     if needs or len(lags) == 0:
         return ordered(needs, brackets, last_count, descending, span)
     middles(brackets)
@@ -448,9 +448,15 @@ def judged(plan, waves):
                            f"and met {lags[index] * 1e12:.1f} ps")
     # the level since the source last changed, and after most of the ramp's settling
     since = levels[edges > max(plan["supply"][-1][0] + 1e-9, LEVEL_FROM - 10e-9)]
-    return {"lag": lags[1:], "count": counts[1:], "previous": counts[:-1], "level": levels[1:],
-            "delay": edges - sources, "offset": offsets, "grid": grid, "last_count": int(counts[-1]),
-            "settled": settled(levels[1:]) if levels.size > 1 else float(levels[-1]),
+    # A /5 edge with no reference edge of its own leaves the detector's feedback state set, and the
+    # next conversion pairs the reference with it. Only a conversion whose /5 slot follows the one
+    # before at once is judged. The first of the search is never judged, because the /5 edges of
+    # the start leave it unknown which of them the first reference edge paired with.
+    kept = np.isclose(np.diff(slots), CONVERSION, atol=CONVERSION / 10)
+    kept[:1] = False
+    return {"lag": lags[1:][kept], "count": counts[1:][kept], "previous": counts[:-1][kept],
+            "level": levels[1:][kept], "delay": edges - sources, "offset": offsets, "kept": kept, "grid": grid,
+            "last_count": int(counts[-1]), "settled": settled(levels[1:]) if levels.size > 1 else float(levels[-1]),
             "since_change": settled(since) if since.size else None}
 
 
@@ -486,8 +492,9 @@ def advance(plan, waves):
             plan["supply"] = plan["supply"] + [[now + 0.1e-9, source], [now + 1.1e-9, source + error]]
             plan["supply_changed"] = True
     margins = margins_of(data["level"])
+    aims = np.asarray(plan["lags"][1:], float)[data["kept"]]
     lags = next_lags(data["lag"], data["count"], data["previous"], margins, plan["round"], data["last_count"],
-                     plan["width"])
+                     plan["width"], aims=aims)
     if not lags:
         if plan["level"] is not None and abs(plan["level"] - data["settled"]) > LEVEL_ERROR:
             raise MeasureError(f"the branch sits at {data['settled']:.4f} V, not the {plan['level']:.4f} V asked")
@@ -496,7 +503,7 @@ def advance(plan, waves):
     if plan["round"] >= ROUNDS:
         raise MeasureError(f"the search did not close every bracket to {plan['width'] * 1e12:g} ps in {ROUNDS} rounds")
     if data["lag"].size:
-        offsets = [offset_near(data["lag"], data["offset"][1:], margins, lag) for lag in lags]
+        offsets = [offset_near(data["lag"], data["offset"][1:][data["kept"]], margins, lag) for lag in lags]
     else:
         offsets = [float(data["offset"][-1])] * len(lags)
     edges = placed(data["grid"], lags, offsets, plan["sync"])
@@ -527,6 +534,16 @@ def decide(folder):
 
 # the whole characterisation
 
+def first_plan(vdd, level=None, width=WIDTH):
+    """The plan before the first pause: the supply's ramp and the first reference source edge."""
+    # the first pause waits a whole conversion, so that a /5 edge falls after the first source edge
+    # even where the /5's edge at slow comes just before it
+    pause = FIRST_SOURCE + CONVERSION + 0.5e-9
+    return {"vdd": vdd, "level": level, "width": width, "supply": [[0.0, 0.0], [1e-9, vdd]], "sources": [FIRST_SOURCE],
+            "lags": [None], "pause": pause, "sync": pause + 0.3e-9, "grid": None, "round": 0, "finished": False,
+            "error": None}
+
+
 def characterise(folder, header, netlist, environment, vdd=None, level=None, width=WIDTH):
     """Characterise the TDC at the corner of the given model header and cells, in the given folder.
 
@@ -539,21 +556,22 @@ def characterise(folder, header, netlist, environment, vdd=None, level=None, wid
     integration at the loop's step limit.
 
     One transient holds every conversion. The first after the supply's ramp gives the reference
-    path's delay and is not judged. Each round then places one conversion at the middle of every
-    distinct bracket wider than width, starting from -56 to +64 ps for every threshold, so that each
-    conversion tells all eight arbiters' sides at once and every round halves every bracket; seven
-    rounds close a bracket to 0.94 ps. A threshold outside that span widens it. Rounds alternate
-    lowest lag first and highest lag first, so that each boundary is met with the count before it on
-    either side. Where the count falls as the lag rises, the boundary's two histories are bisected
-    each on its own, and a fall wider than a quarter of the mean step fails the characterisation.
-    Once every bracket is closed, a last round meets each boundary within a quarter step above its
-    bracket with the count before it below, and below its bracket with the count before at or above,
-    where it has not been met so already, so that a memory that holds the arbiter's last decision
-    shows. A conversion counts with a margin for its branch level's distance from the latest, and
-    not at all while the branch still settles from the ramp or from a change of its source. The
-    placement of each reference edge takes the offset that earlier conversions met near the same
-    lag. Every lag is measured at the TDC's inputs at half of vdd, and the count is read from the
-    held code 3.5 ns after the reference edge.
+    path's delay and is not judged, nor is any conversion whose /5 edge does not follow the one
+    before at once. Each round then places one conversion at the middle of every distinct bracket
+    wider than width, starting from -56 to +64 ps for every threshold, so that each conversion tells
+    all eight arbiters' sides at once and every round halves every bracket; seven rounds close a
+    bracket to 0.94 ps. A threshold outside that span widens it, and a bracket up to 5 ps wide
+    that three aimed conversions have missed stands as it is. Rounds alternate lowest lag first and
+    highest lag first, so that each boundary is met with the count before it on either side. A count
+    that falls as the lag rises by more than a quarter of the mean step fails the characterisation,
+    and a smaller fall is reported as it was met. Once every bracket is closed, a last round meets
+    each boundary within a quarter step above its bracket with the count before it below, and below
+    its bracket with the count before at or above, where it has not been met so already, so that a
+    memory that holds the arbiter's last decision shows. A conversion counts with a margin for its
+    branch level's distance from the recent median, and not at all while the branch still settles
+    from the ramp or from a change of its source. The placement of each reference edge takes the
+    offset that earlier conversions met near the same lag. Every lag is measured at the TDC's inputs
+    at half of vdd, and the count is read from the held code 3.5 ns after the reference edge.
 
     Returns, and writes as tdc.json in the folder, a dict with
     thresholds_s: eight times, k = 1..8, the feedback-minus-reference time at which the count
@@ -578,10 +596,7 @@ def characterise(folder, header, netlist, environment, vdd=None, level=None, wid
     folder.mkdir(parents=True, exist_ok=True)
     if vdd is None:
         vdd = corners.supply_voltage(header, environment)
-    pause = FIRST_SOURCE + READ + 0.5e-9
-    plan = {"vdd": vdd, "level": level, "width": width, "supply": [[0.0, 0.0], [1e-9, vdd]], "sources": [FIRST_SOURCE],
-            "lags": [None], "pause": pause, "sync": pause + 0.3e-9, "grid": None, "round": 0, "finished": False,
-            "error": None}
+    plan = first_plan(vdd, level, width)
     for name in ("plan.json", "waves.txt", "next.cmd", "tdc.json"):
         (folder / name).unlink(missing_ok=True)
     (folder / "plan.json").write_text(json.dumps(plan, indent=1) + "\n")

@@ -228,8 +228,9 @@ names the bench and row that will show it.
      - Equal tap loads and dummy stages, with inner steps within ±10% of the mean.
      - The TDC characterisation inside the loop, model and settle benches prints the mean and
        largest steps at the corner, and the model bench prints tdc_largest_step_ps. The tdc bench
-       with mismatch comes with the drawn TDC and stands on the pending list. The inner steps are
-       not yet within ±10% (finding 42).
+       prints every inner step, the mean step and the lock point, with 10 mismatch samples at every
+       corner in the tdc_step row (schematic) and in the tdc configuration's step row (extracted
+       layout). The inner steps are not yet within ±10% (finding 42).
    * - 21
      - medium
      - At the slow and fast corners band 64 lay 15 to 17 coarse steps from 1.2 GHz, so no preset
@@ -246,9 +247,9 @@ names the bench and row that will show it.
        first TDC, and a TDC at ±25% still gave 20.3 ps at slow.
      - A mean step of 10 ps, inner steps within ±10%, dummies at the line ends, and the largest
        inner step budgeted at slow, extracted, with 3σ mismatch at 16.6 ps.
-     - The tdc_step row (the largest inner step with 10 mismatch samples at every corner), which
-       comes with the drawn TDC and stands on the pending list. Meanwhile the model bench prints
-       the schematic's tdc_largest_step_ps at each corner.
+     - The tdc_step row and the tdc configuration's step row: the largest inner step with 10
+       mismatch samples at every corner, on the schematic and on the extracted layout. The model
+       bench also prints the schematic's tdc_largest_step_ps at each corner.
    * - 23
      - high
      - A lock gain switched in by the code made acquisition overshoot to −11 ps and crawl for 180 to
@@ -559,8 +560,8 @@ signoff/pending as rows of their own.
        ps per mV.
      - Fixed for the timing and divider decks, which now clock the /3 from q600_b and run the
        branch side behind the same rppd and cap_cmim; the timing deck's schedule starts 25 ns later,
-       after the branch has settled. Open for tdc_sweep and the settle deck, whose branch copies still
-       lack the /3's and clk200 buffer's loads.
+       after the branch has settled. Open for the tdc bench and the settle deck, whose branch copies
+       still lack the /3's and clk200 buffer's loads.
    * - 30
      - high
      - The complementary core's frequency follows vdda at about −105 MHz/V at tt in the DCO bench,
@@ -674,7 +675,9 @@ signoff/pending as rows of their own.
        ±10% of findings 20 and 22. The lock point moves about 0.16 ps per mV of the branch, so
        vddd noise below 500 kHz reaches clk600 by that path, which the jitter budget lacks.
      - The drawn TDC with its mismatch runs, and the lock point's supply sensitivity added to the
-       jitter budget.
+       jitter budget. Partly done: the detector is drawn and symmetric, and its tdc bench runs with
+       mismatch at every corner, but its inner steps and lock point still miss the plan
+       (signoff/pending, tdc_linearity), and the budget has no supply term for the lock point.
    * - 43
      - low
      - dj_model_ps comes from a noiseless run with the adaptation on, where no noise sets the

@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each failure met while building STAVE, with its cause and the fix that was kept. Runs named here
-are schematic simulations at the corner given.
+are schematic simulations at the corner given, unless they name the extracted detector.
 
 Oscillator
 ----------
@@ -170,6 +170,99 @@ Detector characterised from an ideal supply
    +0.14 ps at 1.2 V and −1.47 ps at 1.19 V, so a sweep from an ideal supply set the loop benches'
    aim about 1.6 ps off the deck's detector. The sweep now powers the detector, its input drivers
    and the /5 from a branch like the IP's, whose level a bench can set to its deck's.
+
+One-sided arbiters and unequal steps
+   With StrongARM arbiters against a fixed reference, the model bench's detector characterisation
+   (schematic, no mismatch) gave inner steps from 9.3 to 12.0 ps at tt and from 4.2 to 11.6 ps at
+   fast, and the lock point at −14.4 ps at slow, because the reference and feedback paths were
+   built differently. The detector is now symmetric from pin to line head: both inputs pass through
+   the same buffer, PFD half, drive and head, so the lock point is zero by symmetry at every corner.
+   Each arbiter is a mutex that sets its bit by which of its two taps rises first, and a slow stage
+   differs from a fast one only by a gate load on its middle node. Stages balanced for both edges
+   spread by about 1.5 to 1.9 ps a stage with mismatch at tt in single-stage runs, so only the
+   rising conversion edge is timed, its devices wide and the release devices small, which brought
+   the spread to about 0.4 ps a stage.
+
+Reset that set a state again
+   A reset that ended while an input was still high let a state whose keeper input had not yet
+   fallen set itself again. The reset's pull-down is now gated by ref_drive and fb_drive, so the
+   reset ends only once both head drives have risen again, and LVS was run on the changed netlist.
+
+Time step too small in a schematic sample
+   One of 10 mismatch samples of the schematic detector at tt stopped at 102.9 ns with "timestep too
+   small" on the filtered branch, during a conversion. With the truncation tolerance trtol at 1
+   instead of ngspice's 7 the same sample ran to its end, as it did with gear integration. The tdc
+   bench keeps trapezoidal integration at the loop's step limit and sets trtol to 1.
+
+Loop deck over its MOS budget
+   The symmetric detector was built to the plan's 240 MOS, but with the other blocks' 195 the loop
+   deck held 435 against its 430. The hold latch's weak pmos, which kept a set bit high, is gone
+   from all eight arbiters, so both sides of the latch now hold by charge between conversions and
+   the detector has 232 MOS. Magic extracts every finger as a device of its own, so the extracted
+   detector holds 339 devices and a loop deck with it 534, and the whole-loop decks therefore
+   simulate the detector's schematic (signoff/pending).
+
+Lags that would not land inside a bracket
+   In the loop bench's characterisation at tt (schematic) five conversions aimed at 6.3 ps, the
+   middle of the bracket from 5.5 to 7.0 ps, all landed at 7.0 to 7.2 ps, and the search ran out of
+   rounds, and at fast (schematic, one mismatch sample) lags from 3.5 to 6.7 ps could not be placed
+   at all. A bracket up to 5 ps wide, four times the search's width, now closes once three
+   conversions aimed inside it have landed outside it, and the printed resolution shows its width.
+
+Conversion paired with a /5 edge of the start
+   In the tdc bench on the extracted detector at tt, one mismatch sample read count 0 at −8.9 ps. At
+   power-up its /5 gave edges at 4.8 and 7.8 ns, so the first reference edge at 10.1 ns paired with
+   the second, and the /5 edge at 12.7 ns had no reference edge of its own. It set the feedback
+   state and ran the feedback lines alone, and the next reference edge found every arbiter already
+   decided. The bench now judges a conversion only when its /5 edge follows the one before at once.
+   In a schematic sample at fast the /5's start edges were spaced so that this rule kept the first
+   conversion of the search, which read 0 at −7.0 ps, so the first of the search is never judged.
+
+Search that never closed
+   The same bench failed in 3 of 4 samples at tt by running out of rounds. The branch level that a
+   conversion's margin is measured from was the median of the last 8 conversions, and the round
+   that meets each boundary with the count before it on either side jumps to the ends of the span,
+   which flips every hold latch and draws the branch 2 to 4 mV down. Every conversion then carried
+   a margin wider than the bracket, and the round asked for the same conversions again. The level
+   is now the median of the last 24, the spread left without margin is 1 mV, and that round counts
+   a conversion with a finite margin as having met its history. Bisecting each history of a count
+   that fell within the quarter step cost up to 19 rounds and was dropped. Together these took the
+   bench from about 3.7 to about 1.9 CPU minutes a sample.
+
+/5 edge just before the first reference edge
+   At slow one mismatch sample's /5 rose at 9.9 ns, just before the first reference source edge at
+   10 ns, and the next edge came after the first pause at 14 ns, so the bench found no /5 edge to
+   place the search on. The first pause now comes a whole conversion after the first source edge.
+
+Layout
+------
+
+Implant and Metal1 rules around the stage rows
+   The first rows broke pSD.j and pSD.b, where the substrate tap's implant came within 0.3 µm of the
+   gates and left notches between cells. The nmos active now lies 0.52 µm from the rail centre and
+   each band's pSD runs across all its cells. Short Metal1 strips broke the area rule and M1.b
+   notches appeared where a strip landed beside its joint, so landings are at least 0.44 µm and a
+   joint is as tall as its landing.
+
+Metal2 ends on the rails
+   A via at the rail's edge left a Metal2 end without its endcap. The via now sits 50 nm inside the
+   rail. Poly pads and Metal2 ends on neighbouring tracks keep their spacing at a track pitch of
+   0.5 µm, and a via stack's landing is 0.4 µm for the Metal2 to Metal4 area rule.
+
+PCell gates under 0.3 µm wide
+   The kit's PCell moves the gate of a device narrower than 0.3 µm, so the script's contacts missed
+   it. Such devices are placed from the PCell's own gate position.
+
+Coupling between matching taps
+   Where the fb tap's exit ran beside a stage's middle node, the extracted coupling between the
+   reference and feedback sides was 2.78 fF. A lead of 1 µm before each stage's first inverter keeps
+   that node off the exit, and the coupling is now 0.21 fF. The timeout path from the end of the ref
+   slow line runs back on Metal4 over the top rail, away from the taps, so that it loads no tap.
+
+Unequal drives after extraction
+   The drives cross to the other head, and the first drawing gave the fb drive the longer route, so
+   fb_drive and ref_drive saw different loads. Both now cross by the same riser from their PFD half
+   to the other head, and the PFD halves and heads are placed so that their exits line up.
 
 Dividers
 --------

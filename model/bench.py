@@ -67,15 +67,18 @@ def blocks(folder, header, netlist, environment):
     phase noise, the supply term of dj and the reference spur from their transistor benches at the
     corner's band nearest 1.2 GHz, and the jitter budget (an estimate) with the rms time error at
     the detector. The runs that need only the band start once the bands are known, beside the fine
-    bank's weights run and the detector's sweeps."""
+    bank's weights run and the detector's characterisation, each on an idle core or once the runs
+    before it have ended."""
     folder = Path(folder)
     fitted = folder / "fit"
     with ThreadPoolExecutor(max_workers=3) as pool:
         detector = pool.submit(fit.characterise_detector, fitted / "detector", header, netlist, environment)
         oscillator = dco_bands.characterise(fitted / "oscillator", header, netlist, environment, weights=False)
         band = fit.band_nearest(oscillator)[0]
+        runs.wait_for_core([detector])
         phase_noise = pool.submit(noise.characterise, folder / "noise/phase_noise", header, netlist, environment,
                                   coarse=band)
+        runs.wait_for_core([detector, phase_noise])
         supply_and_spur = pool.submit(supply_spur, folder / "noise", header, netlist, environment, band)
         dco_bands.add_weights(fitted / "oscillator", header, netlist, environment, oscillator)
         parameters = fit.characterise(fitted, header, netlist, environment, oscillator, detector.result())

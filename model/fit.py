@@ -343,8 +343,8 @@ def characterise(folder, header, netlist, environment, oscillator=None, detector
         corner, when the caller has them already. Each one left out is run here.
 
     Every deck uses trapezoidal integration with at most 16.7 ps a step, as the loop decks do. The
-    oscillator and the TDC run side by side and cost about 6 and 3.2 CPU minutes at tt, and the timing
-    deck about 2.
+    oscillator and the TDC run side by side where a core is idle and cost about 6 and 1.3 CPU minutes
+    at tt, and the timing deck about 2.
     Returns the model's parameters under their own names (as write_parameters takes them, with
     tdc_noise_s 0), written to folder/parameters.txt, and beside them "oscillator", "detector" and
     "timing", the three characterisations' own dictionaries. A reversed fine bank is fitted as it is:

@@ -83,7 +83,8 @@ def test_a_run_beside_a_busy_one_counts_only_its_own_time(tmp_path, stand_in):
     busy = deck(tmp_path / "busy", loops=3_000_000, makes=str(marker))
     quiet = deck(tmp_path / "quiet", marker=str(marker))
     (_, quiet_seconds), (_, busy_seconds) = runs.side_by_side(
-        [lambda: runs.ngspice(quiet, "deck.sp", stand_in), lambda: runs.ngspice(busy, "deck.sp", stand_in)])
+        [lambda: runs.ngspice(quiet, "deck.sp", stand_in), lambda: runs.ngspice(busy, "deck.sp", stand_in)],
+        idle=None)
     assert busy_seconds > 0.1
     assert quiet_seconds < busy_seconds / 2
 
@@ -100,7 +101,7 @@ def test_side_by_side_keeps_the_order_of_the_calls():
         return "second"
 
     # each call waits for the other, so this returns only if both run at once
-    assert runs.side_by_side([first, second], workers=2) == ["first", "second"]
+    assert runs.side_by_side([first, second], workers=2, idle=None) == ["first", "second"]
     assert runs.side_by_side([lambda number=number: number * 3 for number in range(9)], workers=4) == \
         [number * 3 for number in range(9)]
     assert runs.side_by_side([]) == []
@@ -119,3 +120,40 @@ def test_side_by_side_finishes_every_call_and_raises_the_first_error():
     assert finished == ["a", "b", "c", "d"]
     with pytest.raises(ValueError):
         runs.side_by_side(calls, workers=0)
+
+
+def test_a_further_call_waits_for_an_idle_core_or_for_the_calls_before_it_to_end():
+    events = []
+    first_done = threading.Event()
+
+    def first():
+        events.append("first starts")
+        first_done.wait(60)
+        events.append("first ends")
+
+    def busy_until_first_ends():
+        # the machine stays busy until the test lets the first call end
+        if len(events) == 1:
+            events.append("asked")
+            first_done.set()
+        return 0
+
+    def second():
+        events.append("second starts")
+
+    runs.side_by_side([first, second], workers=2, idle=busy_until_first_ends)
+    assert events.index("second starts") > events.index("first ends")
+    # on an idle machine the second starts while the first still runs
+    events.clear()
+    first_done.clear()
+    gate = threading.Barrier(2, timeout=60)
+    assert runs.side_by_side([gate.wait, gate.wait], workers=2, idle=lambda: 3) is not None
+
+
+def test_running_processes_are_read_from_the_load_line():
+    assert runs.runnable("0.52 0.61 0.70 3/512 12345\n") == 2
+    assert runs.runnable("7.90 7.00 6.10 10/700 999") == 9
+    for garbled in ("", "0.5 0.6 0.7", "0.5 0.6 0.7 512 1"):
+        with pytest.raises(MeasureError):
+            runs.runnable(garbled)
+    assert 0 <= runs.idle_cores(samples=1) <= len(os.sched_getaffinity(0))

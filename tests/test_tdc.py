@@ -83,6 +83,17 @@ def test_each_round_halves_every_bracket_at_once():
     assert tdc.halving(tdc.bounds([], []), tdc.WIDTH, False) == pytest.approx([sum(tdc.SPAN) / 2])
 
 
+def test_a_narrow_bracket_that_its_conversions_keep_missing_closes():
+    brackets = np.array([[-1e-12, 1e-12]] + [[k * 10e-12, k * 10e-12 + 0.5e-12] for k in range(1, tdc.STAGES)])
+    assert tdc.halving(brackets, tdc.WIDTH, False) == pytest.approx([0.0])
+    assert tdc.halving(brackets, tdc.WIDTH, False, aims=[0.1e-12, -0.2e-12]) == pytest.approx([0.0])
+    assert tdc.halving(brackets, tdc.WIDTH, False, aims=[0.1e-12, -0.2e-12, 0.0, 30e-12]) == []
+    # a bracket wider than MISSED_WIDTH is probed however often it was missed
+    wide = brackets.copy()
+    wide[0] = [-tdc.MISSED_WIDTH / 2 - 0.1e-12, tdc.MISSED_WIDTH / 2 + 0.1e-12]
+    assert tdc.halving(wide, tdc.WIDTH, False, aims=[0.0] * 5) == pytest.approx([0.0])
+
+
 def test_the_order_of_the_conversions_does_not_matter():
     lags = np.arange(-60e-12, 70e-12, 2e-12)
     shuffled = np.random.default_rng(3).permutation(lags.size)
@@ -236,6 +247,20 @@ def test_a_missing_history_gets_its_own_conversion_and_a_start_from_the_span_end
     assert tdc.ordered([(4, True, 0.0), (5, True, 0.0)], tdc.bounds(lags, counts), last_count=8) == [0.0]
 
 
+def test_a_history_met_with_a_margin_counts_and_one_not_counted_does_not():
+    lags = np.concatenate([THRESHOLDS - 0.3e-12, THRESHOLDS + 0.3e-12])
+    counts = ideal_counts(lags)
+    previous = np.concatenate([np.full(tdc.STAGES, 8), np.zeros(tdc.STAGES, int)])
+    margins = np.zeros(lags.size)
+    assert tdc.unmet(lags, counts, previous, margins, 2.5e-12) == []
+    # the probes after a jump from the span's top carry 2 ps of margin from the branch's drop
+    margins[:tdc.STAGES] = 2e-12
+    assert tdc.unmet(lags, counts, previous, margins, 2.5e-12) == []
+    margins[:tdc.STAGES] = np.inf
+    assert [need[:2] for need in tdc.unmet(lags, counts, previous, margins, 2.5e-12)] == \
+        [(k, True) for k in range(1, tdc.STAGES + 1)]
+
+
 def test_a_rising_probe_after_a_high_count_starts_from_the_span_bottom():
     lags = np.array([-40e-12, 1.2e-12, 1.8e-12, 50e-12])
     counts = ideal_counts(lags)
@@ -357,10 +382,7 @@ class Bench:
 
 
 def start(vdd=1.2, level=None, width=tdc.WIDTH):
-    pause = tdc.FIRST_SOURCE + tdc.READ + 0.5e-9
-    return {"vdd": vdd, "level": level, "width": width, "supply": [[0.0, 0.0], [1e-9, vdd]],
-            "sources": [tdc.FIRST_SOURCE], "lags": [None], "pause": pause, "sync": pause + 0.3e-9, "grid": None,
-            "round": 0, "finished": False, "error": None}
+    return tdc.first_plan(vdd, level, width)
 
 
 def run_plan(bench, plan):
@@ -380,12 +402,12 @@ def test_the_decision_loop_finds_the_thresholds_of_a_synthetic_bench():
     assert np.all(np.abs(np.array(result["thresholds_s"]) - THRESHOLDS) <= result["resolution_s"] + 1e-18)
     assert result["resolution_s"] <= tdc.WIDTH / 2
     # the aim learns the lag's own pull on the /5's edge, so lags land within a few hundredths of a ps
-    aimed = np.array(plan["lags"][1:], float)
+    aimed = np.array(plan["lags"][1:], float)[data["kept"]]
     late = aimed[data["lag"].size // 2:]
     assert np.max(np.abs(data["lag"][data["lag"].size // 2:] - late)) < 0.1e-12
     # conversions follow one another on consecutive /5 edges within each round
     assert np.all(np.diff(plan["sources"]) > tdc.CONVERSION * 0.9)
-    assert data["delay"][1:] == pytest.approx(np.full(data["lag"].size, 86e-12), abs=1e-15)
+    assert data["delay"][1:] == pytest.approx(np.full(len(plan["sources"]) - 1, 86e-12), abs=1e-15)
 
 
 def test_the_decision_loop_sets_the_branch_to_a_level():
@@ -398,7 +420,33 @@ def test_the_decision_loop_sets_the_branch_to_a_level():
     # the branch moved by 13 mV at the first pause after 35 ns, so the conversions before do not count
     margins = tdc.margins_of(data["level"])
     before = data["level"] > 1.1715 + 2e-3
-    assert np.any(before) and np.all(margins[before] == np.inf) and np.all(margins[~before] == 0.0)
+    assert np.any(before) and np.all(margins[before] == np.inf)
+    assert np.all(margins[~before] <= tdc.SUPPLY_SENSITIVITY * (2e-3 - tdc.LEVEL_SPREAD))
+    assert np.mean(margins[~before] == 0.0) > 0.9
+
+
+def test_a_divider_edge_just_before_the_first_source_edge_still_gives_the_grid():
+    # at slow the /5's edge may come 0.1 ns before the first reference source edge, the next 5 ns later
+    bench = Bench(Detector(), phase=4.9e-9)
+    plan = run_plan(bench, start())
+    assert plan["error"] is None
+    data = tdc.judged(plan, bench.waves(plan))
+    result = tdc.characterisation(data["lag"], data["count"], data["previous"], tdc.margins_of(data["level"]))
+    assert np.all(np.abs(np.array(result["thresholds_s"]) - THRESHOLDS) <= result["resolution_s"] + 1e-18)
+
+
+def test_a_conversion_after_an_unpaired_divider_edge_is_not_judged():
+    bench = Bench(Detector())
+    slots = bench.phase + tdc.CONVERSION * np.array([2, 3, 4, 6, 7])
+    lags = [None, 3e-12, -14e-12, 3e-12, 22e-12]
+    plan = dict(start(), sources=(slots - bench.delay - np.array([0.0] + lags[1:])).tolist(), lags=lags,
+                pause=slots[-1] + tdc.READ + 0.5e-9)
+    data = tdc.judged(plan, bench.waves(plan))
+    # the first of the search is never judged, and the one after the skipped slot is not
+    assert data["kept"].tolist() == [False, True, False, True]
+    assert data["lag"] == pytest.approx([-14e-12, 22e-12], abs=0.5e-12)
+    assert data["count"].tolist() == [2, 5]
+    assert data["previous"].tolist() == [4, 4]
 
 
 def test_a_decision_that_cannot_read_its_waveforms_ends_the_search(tmp_path):
@@ -509,7 +557,7 @@ def test_the_deck_includes_the_divider_only_where_the_netlist_lacks_it(tmp_path,
 def test_the_deck_integrates_as_the_loop_decks_do(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", "/kit")
     text = tdc.deck(*cells(tmp_path, ".subckt stave_div5\n.ends\n"), start())
-    assert ".option method=trap" in text
+    assert ".option method=trap trtol=1" in text
     assert "tran 1.667e-11 2e-06 0 1.667e-11" in text
     assert "xfilter vddd vdd_filtered 0 rppd w=5u l=1.9u" in text
     assert "xfilter_decap vdd_filtered 0 cap_cmim w=163u l=163u" in text

@@ -34,13 +34,38 @@ sequencer in the same logic finds the band, calibrates the detector's gain and h
 | Fine bank | circuits/stave_fine_bank.sp | 44 | 15 segments of 8 LSB and 7 single units of MOS varactors |
 | DCO buffer | circuits/stave_dco_buffer.sp | 8 | tank to rail-to-rail 1.2 GHz |
 | Dividers | circuits/stave_div2.sp, stave_div3.sp, stave_div5.sp | 13, 22, 33 | TSPC /2, /3 and /5; the /3 is clocked from the /2's complement, the /5 is reset by fb_rst |
-| Detector | circuits/stave_tdc.sp | 234 | PFD, slow and fast lines of 8 stages with end stages, 8 StrongARM arbiters against a fixed reference at three quarters of the supply |
+| Detector | circuits/stave_tdc.sp | 232 | the same buffer, PFD half, drive and line head for both inputs, slow and fast lines of 8 stages timed on their rising edge with end loads, 8 mutex arbiters that compare a ref tap with an fb tap, each with an nmos hold latch; drawn by layout/stave_tdc.py |
 | Output buffer | circuits/stave_outbuf.sp | 8 | an even chain of equal stages |
 | Assemblies | circuits/stave_dco.sp, stave_pll.sp | | the oscillator with its decoupling; the whole IP with the filtered branch |
 | Logic | rtl/stave_ctrl.sv | | sequencer, PI filter, sigma-delta, lock-gain adaptation and register file |
 
-The whole-loop deck holds 429 MOS with the serializer loads. Every size is explained beside its
+The whole-loop deck holds 427 MOS with the serializer loads. Every size is explained beside its
 device in the netlists, and doc/failures.rst gives the failure behind each change from the plan.
+
+## Detector layout
+
+The detector is STAVE's one drawn block. layout/stave_tdc.py draws it from the kit's PCells in
+KLayout (`make layout`, which writes build/layout/stave_tdc.gds), reading each device's size from
+the netlist. The two delay lines run side by side with the arbiters between them, the ref line
+over the arbiter halves and the fb line under them, so that matching taps see the same wire. The
+PFD halves and line heads sit in the centre column, and every port is labelled on metal in the top
+cell. `make layout-picture` makes doc/tdc_layout.png from the built GDS.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area | 5208.3 µm² (110.51 × 47.13 µm) | `signoff run signoff/tdc.toml --only drawn` on this netlist and script, stave_tdc.area_um2 |
+| Wiring capacitance | 499.7 fF | the same run, stave_tdc.wiring_fF (capacitance only) |
+| DRC, LVS | no errors, match | the same run, in the kit's KLayout deck and Magic and netgen |
+| Devices | 232 in the schematic, 339 extracted | Magic extracts each finger as a device |
+
+The ref and fb lines' matching taps carry about 11 fF of wire each and the line heads 17 fF, in the
+layout script's own extraction while it was drawn for the 240-device netlist, and the coupling
+between the two sides is 0.21 fF. The arbiter's width sets the column pitch of 11.1 µm. The
+extracted detector runs in the tdc configuration's step row. The whole-loop decks keep its
+schematic, because its 339 extracted devices would take a loop deck over the plan's 430 MOS
+(signoff/pending).
+
+![detector layout](doc/tdc_layout.png)
 
 ## Supplies and integration
 
@@ -90,8 +115,10 @@ same corner. Jitter and phase noise are estimates.
 | Start-up gain, highest-capacitance band | 4.22 | 3.36 | 5.55 | 3 or more (plan) | dco_bands, schematic |
 | Single-ended swing, worst device peak | 0.429 V, 1.28 V | 0.434 V, 1.19 V | 0.441 V, 1.35 V | 0.45 V, 1.5 V (plan) | dco_bands, schematic |
 | Fine LSB near 1.2 GHz | 56.7 kHz | 52.2 kHz | 61.7 kHz | 90 kHz or less (plan) | dco_bands, schematic |
-| TDC mean step, largest inner step | 10.3, 11.8 ps | 13.4, 17.1 ps | 7.2, 9.8 ps | 20 ps with mismatch (pending) | model bench's detector characterisation, schematic, no mismatch |
-| TDC lock point (3/4 boundary) | −1.8 ps | −14.4 ps | +4.3 ps | within a quarter step (plan, pending) | same |
+| TDC largest inner step, 10 mismatch samples | 9.4 to 12.4 ps | 12.9 to 16.3 ps | 6.6 to 8.3 ps | 20 ps at 3σ, met (18.3 ps at slow) | tdc configuration's step row, extracted layout |
+| TDC largest inner step, 10 mismatch samples | 10.9 to 12.6 ps | 15.2 to 17.2 ps | 8.6 to 10.2 ps | 20 ps at 3σ, met (18.0 ps at slow) | tdc_step row, schematic |
+| TDC mean step, 10 mismatch samples | 8.6 to 9.4 ps | 12.2 to 13.5 ps | 6.3 to 6.9 ps | 10 ps at tt (plan) | tdc configuration's step row, extracted layout |
+| TDC lock point (3/4 boundary), 10 mismatch samples | −11.8 to −1.5 ps | −14.6 to −2.4 ps | −7.2 to −0.6 ps | within a quarter step (plan, pending) | same |
 | Lock time from cold start, worst of 8 phases | 94.4 µs | 100.2 µs | 91.3 µs | 200 µs | model |
 | Bandwidth at the budget's noise | 510 kHz | 479 kHz | 518 kHz | 400 to 600 kHz | model |
 | Bandwidth at half the noise | 437 kHz | 545 kHz | 536 kHz | 400 to 600 kHz | model |
@@ -152,14 +179,15 @@ the order of the locked rows, not of the benches, so the cycles deck at fast, th
 5e754bf with the machine to itself and the fine-polarity fault on the oscillator bench, took 73
 minutes, 66 of them for the benches.
 
-Three faults, each a deliberate test bug applied as a patch to a copy, must make their row fail,
-the two circuit faults at every corner.
+Four faults, each a deliberate test bug applied as a patch to a copy, must make their row or
+check fail, the two circuit faults at every corner. The fourth belongs to the tdc configuration.
 
 | Fault | Patch | Row that must fail |
 |---|---|---|
 | band_search_slip | the band search's too-fast test inverted | logic_bench |
 | coarse_msb_gap | the coarse bank's MSB capacitors drawn too large, which opens a gap between bands 63 and 64 | dco_overlap |
 | fine_polarity | the fine bank's varactors reversed, so the bank runs the wrong way | lock_time |
+| arbiter_open | the layout script leaves out the via from arbiter 5's ref tap to its input devices | lvs of stave_tdc |
 
 In the run on commit 7981040 each fault made its row fail. With the MSB capacitors too large the
 least overlap was −46, −65 and −57% at tt, slow and fast. With the fine bank reversed no cold start
@@ -195,7 +223,9 @@ The tests of the logic, the measurement code and the benches' helpers run with:
 
 Both install the Python packages of requirements.txt first. `signoff sim signoff/stave.toml BENCH
 --corner tt` runs one bench at one corner as CI does, and `signoff run signoff/stave.toml` runs every
-bench at the three corners and the three faults.
+bench at the three corners and the three faults. `make layout` builds the detector's GDS, and
+`signoff run signoff/tdc.toml` runs its DRC, LVS and extraction, its step row on the extracted
+netlist with 10 mismatch samples at every corner, and the arbiter_open fault.
 
 ## Layout of the sources
 
@@ -205,7 +235,8 @@ bench at the three corners and the three faults.
 | rtl | the control logic, stave_ctrl |
 | model | the real-number SystemVerilog models, their fit to the block benches, the model bench and the jitter budget |
 | benches | ngspice decks, the d_cosim wrappers, and the Python that runs and measures them |
-| signoff | the configuration, the locked limits and the pending list |
+| signoff | the two configurations (stave and the detector's tdc), their locked limits and the pending list |
+| layout | the detector's layout script and the script that draws its picture |
 | tests | tests of the logic and of the measurement code, the logic's test cases, and the deliberate test bugs that the faults apply |
 | doc | the design review, the design failures and the plots |
 
