@@ -52,8 +52,8 @@ bcosine governor_cosine 0 v = v(window) * cos(2 * pi * 10e9 * time)
 ccosine governor_cosine 0 1p
 
 .option method=trap
-* the bridges would cut trtol to 1; ngspice's default of 7 is what the detector's characterisation used
-.option xtrtol=7
+* the bridges cut trtol to 1, which the detector's characterisation also uses
+.option xtrtol=1
 .save v(reference_source) v(ref) v(clk) v(fb40) v(q200) v(lock)
 
 .control

@@ -506,6 +506,13 @@ Detector's feedback edge from a buffer
    the transistor /5, clocked by the model's clk200 through a kit inverter as in tdc_sweep. The /5
    is held in reset until 25 ns, so that its phase does not depend on the pass.
 
+Time step too small with the symmetric detector
+   In the whole CI run on commit 08aa6ee the settle deck at tt stopped at 813.5 ns with "timestep too
+   small" once the symmetric detector's schematic was in it. The deck had held the bridges'
+   truncation tolerance at ngspice's default of 7 to match the detector's characterisation. That
+   characterisation now runs at trtol 1, and so does the settle deck, which then locked at tt, slow
+   and fast in single runs for 9.2 to 11.2 CPU minutes.
+
 Model bench and noise estimate
 ------------------------------
 
