@@ -705,6 +705,9 @@ Findings of the corner runs
 
 The corner runs of the loop, step, settle, cycles and model benches on the built design came after
 the review above, and their figures are in the README's results. Two findings came from them.
+Since then the detector with StrongARM arbiters, which the review's rows on the arbiters describe,
+has been replaced by the symmetric detector with mutex arbiters and drawn (Design failures,
+Detector and Layout), and the sweep bench that finding 29 names by the tdc bench.
 
 .. list-table::
    :header-rows: 1

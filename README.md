@@ -53,7 +53,7 @@ cell. `make layout-picture` makes doc/tdc_layout.png from the built GDS.
 
 | Figure | Value | Run |
 |---|---|---|
-| Area | 5208.3 µm² (110.51 × 47.13 µm) | `signoff run signoff/tdc.toml --only drawn` on this netlist and script, stave_tdc.area_um2 |
+| Area | 5208.3 µm² (110.51 × 47.13 µm) | `signoff run signoff/tdc.toml` in the whole CI run on commit ce31d23, stave_tdc.area_um2 |
 | Wiring capacitance | 499.7 fF | the same run, stave_tdc.wiring_fF (capacitance only) |
 | DRC, LVS | no errors, match | the same run, in the kit's KLayout deck and Magic and netgen |
 | Devices | 232 in the schematic, 339 extracted | Magic extracts each finger as a device |
@@ -99,18 +99,17 @@ from the plan, the reason is in doc/design_review.rst.
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` on commit 7981040 in a fresh clone on this
-machine, one ngspice thread a run, and each equals the figure of the earlier single runs (`signoff
-sim signoff/stave.toml BENCH --corner C`) of the same benches. Commit 7981040 differs from the
-committed code only in the order of the benches in signoff/stave.toml. Circuit figures come from schematic
-simulations with the kit's models, and none from an extracted layout, because the TDC is not drawn
-yet. Figures marked model come from the real-number model fitted to those schematic benches at the
-same corner. Jitter and phase noise are estimates.
+Every figure below comes from the whole `.ci/run` on commit ce31d23 in a fresh clone on this
+machine, with the machine to itself and one ngspice thread a run. Circuit figures come from
+schematic simulations with the kit's models. The detector's figures come from its extracted layout
+where the row says so, and the whole-loop decks simulate the detector's schematic (Detector
+layout). Figures marked model come from the real-number model fitted to those schematic benches at
+the same corner. Jitter and phase noise are estimates.
 
 | Figure | tt | slow | fast | Limit | Run and source |
 |---|---|---|---|---|---|
 | Lowest frequency, lowest band | 1.065 GHz | 1.050 GHz | 1.071 GHz | 1.17 GHz or less | dco_bands, schematic |
-| Highest frequency, highest band | 1.385 GHz | 1.400 GHz | 1.351 GHz | 1.23 GHz or more | dco_bands, schematic |
+| Highest frequency, highest band | 1.384 GHz | 1.400 GHz | 1.351 GHz | 1.23 GHz or more | dco_bands, schematic |
 | Least band overlap | 183% | 103% | 245% | 50% or more | dco_bands, schematic |
 | Start-up gain, highest-capacitance band | 4.22 | 3.36 | 5.55 | 3 or more (plan) | dco_bands, schematic |
 | Single-ended swing, worst device peak | 0.429 V, 1.28 V | 0.434 V, 1.19 V | 0.441 V, 1.35 V | 0.45 V, 1.5 V (plan) | dco_bands, schematic |
@@ -119,65 +118,74 @@ same corner. Jitter and phase noise are estimates.
 | TDC largest inner step, 10 mismatch samples | 10.9 to 12.6 ps | 15.2 to 17.2 ps | 8.6 to 10.2 ps | 20 ps at 3σ, met (18.0 ps at slow) | tdc_step row, schematic |
 | TDC mean step, 10 mismatch samples | 8.6 to 9.4 ps | 12.2 to 13.5 ps | 6.3 to 6.9 ps | 10 ps at tt (plan) | tdc configuration's step row, extracted layout |
 | TDC lock point (3/4 boundary), 10 mismatch samples | −11.8 to −1.5 ps | −14.6 to −2.4 ps | −7.2 to −0.6 ps | within a quarter step (plan, pending) | same |
-| Lock time from cold start, worst of 8 phases | 94.4 µs | 100.2 µs | 91.3 µs | 200 µs | model |
-| Bandwidth at the budget's noise | 510 kHz | 479 kHz | 518 kHz | 400 to 600 kHz | model |
-| Bandwidth at half the noise | 437 kHz | 545 kHz | 536 kHz | 400 to 600 kHz | model |
-| Bandwidth at twice the noise | 497 kHz | 513 kHz | none (pending) | 400 to 600 kHz | model |
-| Integrated jitter at 600 MHz, 10 kHz to 20 MHz | 1.36 ps | 1.28 ps | 1.44 ps | 3.5 ps | model bench's budget, estimate |
-| Reference spur at 40 MHz | −60.5 dBc | −56.0 dBc | −56.8 dBc | −40 dBc | detector and fine-bank benches, schematic, with the oscillator's gain |
-| Deterministic jitter at 600 MHz | 3.12 ps | 2.88 ps | 2.58 ps | 6 ps | model 2.40, 1.85, 1.92 ps plus the supply bench's 0.72, 1.03, 0.65 ps, schematic |
-| Whole loop locked from −25 ps | yes, 48 cycles | yes, 55 cycles | yes, 45 cycles | locked | loop, schematic with the logic through d_cosim |
-| Power in lock, both supplies | 4.96 mW | 4.70 mW | 5.88 mW | 16 mW at tt | loop, schematic |
-| Model against transistors, phase step | 205% | 167% | 64% | 20% (pending) | loop, schematic and model |
-| Model against transistors, 50 ppm step | 200% | 8.6% | 100% | 20% (pending at tt and fast) | step, schematic and model |
-| Settling from +25 ps, run length | locked, 65 cycles | locked, 61 cycles | locked, 97 cycles | locked | settle, behavioural oscillator and /2, /3, transistor /5 and TDC |
+| TDC mean step, largest inner step, lock point | 10.1, 11.4, −5.2 ps | 14.1, 15.1, −8.1 ps | 7.8, 9.3, −3.5 ps | | model bench's detector characterisation, schematic, no mismatch |
+| Lock time from cold start, worst of 8 phases | 94.5 µs | 100.4 µs | 90.5 µs | 200 µs | model |
+| Bandwidth at the budget's noise | 509 kHz | 462 kHz | 535 kHz | 400 to 600 kHz | model |
+| Bandwidth at half the noise | 424 kHz | 538 kHz | 542 kHz | 400 to 600 kHz | model |
+| Bandwidth at twice the noise | 493 kHz | 515 kHz | none (pending) | 400 to 600 kHz | model |
+| Integrated jitter at 600 MHz, 10 kHz to 20 MHz | 1.35 ps | 1.31 ps | 1.45 ps | 3.5 ps | model bench's budget, estimate |
+| Reference spur at 40 MHz | −60.8 dBc | −55.9 dBc | −57.1 dBc | −40 dBc | detector and fine-bank benches, schematic, with the oscillator's gain |
+| Deterministic jitter at 600 MHz | 3.40 ps | 2.88 ps | 2.77 ps | 6 ps | model 2.69, 1.85, 1.85 ps plus the supply bench's 0.71, 1.04, 0.92 ps, schematic |
+| Whole loop locked from −25 ps | yes, 48 cycles | yes, 52 cycles | yes, 47 cycles | locked | loop, schematic with the logic through d_cosim |
+| Power in lock, both supplies | 4.99 mW | 4.73 mW | 5.90 mW | 16 mW at tt | loop, schematic |
+| Model against transistors, phase step | 263% | 159% | 73% | 20% (pending) | loop, schematic and model |
+| Model against transistors, 50 ppm step | 25% | 13.2% | 60% | 20% (pending at tt and fast) | step, schematic and model |
+| Settling from +25 ps, run length | locked, 61 cycles | locked, 61 cycles | locked, 90 cycles | locked | settle, behavioural oscillator and /2, /3, transistor /5 and TDC |
 | Ten cycles from lock, code and sign | correct | correct | correct | correct | cycles, schematic |
 | Logic bench, cases and failures | 29, 0 | | | at least 6, none | logic, zero delay |
 | Unknown outputs after reset | 0 | | | none | logic, Icarus |
-| Supply term of dj (clk600 displacement) | 0.72 ps | 1.03 ps | 0.65 ps | 0.9 ps (plan) | supply bench inside the model bench, schematic |
+| Supply term of dj (clk600 displacement) | 0.71 ps | 1.04 ps | 0.92 ps | 0.9 ps (plan) | supply bench inside the model bench, schematic |
 
-The loop deck holds 429 MOS. The deck's oscillator settles for about half a microsecond after its
+The loop deck holds 427 MOS. The deck's oscillator settles for about half a microsecond after its
 tank starts, and its bias filter's 24 µs would leave it drifting for the whole run, so the decks
 hold the filter's bypass on, as the IP's one-shot does in its first microseconds, and switch the
 preset at clk edge 21 and release the loop at 0.53 µs. The loop is then judged locked at every
 corner. The model under the same settings agrees on the integrator's response to the phase step
-within 31% at every corner, but not on the per-cycle frequency, whose peak in the deck swings by
+within 25% at every corner, but not on the per-cycle frequency, whose peak in the deck swings by
 30 to 50 kHz from cycle to cycle with the fine word's dither. On the 50 ppm step the peaks agree
-within 19%, and the settling time of the implied feedback edge differs by one or two cycles at tt
-and fast. These rows stand in signoff/pending with their figures.
+within 19%, and the settling time of the implied feedback edge differs at tt and fast. These rows
+stand in signoff/pending with their figures.
+
+The detector's lock point lies below zero at every corner, although its two paths are built alike,
+and its steps are not yet within the plan's ±10%. Both stand in signoff/pending (tdc_linearity).
+The tdc_step row's worst case at slow, 18.0 ps at 3σ on the schematic and 18.3 ps on the extracted
+layout, leaves little margin to the specification's 20 ps.
 
 ## Verification and CPU time
 
-CPU minutes on one thread, from the same run. Other simulations ran beside it on the machine, so
-the figures lie a few percent above those of a quiet machine. The budgets are the plan's: about 27
-minutes for the loop and step decks plus 10 for their block characterisation, 10 for cycles, and 10
-for every other bench.
+CPU minutes on one thread, from the same run. The budgets are the plan's: about 27 minutes for the
+loop and step decks plus 10 for their block characterisation, 10 for cycles, and 10 for every other
+bench. The tdc bench's figure is the range over its 10 mismatch samples in the tdc configuration,
+on the extracted layout.
 
 | Bench | tt | slow | fast | Budget |
 |---|---|---|---|---|
-| dco_bands | 3.4 | 3.5 | 3.6 | 10 |
-| model | 20.6 | 20.6 | 21.1 | 10 |
-| loop | 52.3 | 48.3 | 57.9 | 37 |
-| step | 45.7 | 44.1 | 49.4 | 37 |
-| settle | 14.3 | 13.3 | 16.2 | 10 |
-| cycles | 21.0 | 18.3 | 28.1 | 10 |
+| dco_bands | 2.0 | 1.9 | 2.1 | 10 |
+| tdc | 1.9 to 2.2 | 1.8 to 2.2 | 1.7 to 2.1 | 10 |
+| model | 11.7 | 11.2 | 11.4 | 10 |
+| loop | 31.7 | 29.7 | 39.6 | 37 |
+| step | 29.2 | 28.0 | 32.7 | 37 |
+| settle | 9.1 | 8.8 | 10.8 | 10 |
+| cycles | 13.1 | 12.8 | 19.0 | 10 |
 | logic | 0.4 | | | 10 |
 
 The loop and step decks spend about 0.4 µs more in their passes and runs than the plan's, to let
 the oscillator settle before the loop starts, and the cycles bench runs its pass to 0.5 µs for the
-same reason. The model bench spends about 8 minutes characterising the blocks, 5 to 6 in the
-supply bench and the rest in the phase-noise and spur benches and 25 model runs. It runs them side
-by side, four at a time, each on one thread: alone at tt it took 18.2 CPU minutes in 6.7 minutes of
-wall time. The settle bench steps at 0.1 ns between conversions to keep the /5's edge to 0.2 ps.
-Every overrun stands in signoff/pending.
+same reason. Each of those benches and the model bench characterises the detector on the tdc
+bench, a bisection in one transient of about 1.3 to 2 CPU minutes. The model bench spends the rest
+on the oscillator's bands, the supply bench, the phase-noise and spur benches and 25 model runs. A
+bench starts a further run of its own only on a core that no process is using, or once its own
+runs have ended, so that benches do not stretch the long decks beside them under signoff. The
+settle bench steps at 0.1 ns between conversions to keep the /5's edge to 0.2 ps. Every overrun
+stands in signoff/pending.
 
-The whole of `.ci/run` on commit 7981040 took 112 minutes (6707 s): 95 minutes for the benches at
-three corners, 15 for the three faults and the rest for the set-up and `make test`. Other
-simulations used two to four of the machine's 8 cores throughout, and signoff started the runs in
-the order of the locked rows, not of the benches, so the cycles deck at fast, the last to start, ran alone for its last
-20 minutes. The faults rerun the model bench two corners at a time. The run before, on commit
-5e754bf with the machine to itself and the fine-polarity fault on the oscillator bench, took 73
-minutes, 66 of them for the benches.
+The whole of `.ci/run` on commit ce31d23 took 67 minutes (4042 s) in a fresh clone with the
+machine to itself: 45 minutes for the stave configuration's benches at three corners, 10 for its
+three faults, 10 for the tdc configuration's drawn checks, its step row's 30 samples and its fault,
+and the rest for the set-up, the layout and `make test`. The run before on commit 08aa6ee stopped
+after the stave configuration, whose settle deck at tt failed (Design failures, Time step too
+small with the symmetric detector), and the run on commit bf0f73f did not finish within its 120
+minutes.
 
 Four faults, each a deliberate test bug applied as a patch to a copy, must make their row or
 check fail, the two circuit faults at every corner. The fourth belongs to the tdc configuration.
@@ -189,9 +197,11 @@ check fail, the two circuit faults at every corner. The fourth belongs to the td
 | fine_polarity | the fine bank's varactors reversed, so the bank runs the wrong way | lock_time |
 | arbiter_open | the layout script leaves out the via from arbiter 5's ref tap to its input devices | lvs of stave_tdc |
 
-In the run on commit 7981040 each fault made its row fail. With the MSB capacitors too large the
-least overlap was −46, −65 and −57% at tt, slow and fast. With the fine bank reversed no cold start
-of the model locked within its 500 µs at any corner, which stands as the lock time.
+In the run on commit ce31d23 each fault made its row or check fail. With the band search's test
+inverted the logic bench failed 28 of its cases. With the MSB capacitors too large the least
+overlap was −46 to −65% over the three corners. With the fine bank reversed no cold start of the
+model locked within its 500 µs at any corner, which stands as the lock time. With arbiter 5's via
+left out, LVS of the detector failed.
 
 ## Plots
 
