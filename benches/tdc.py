@@ -429,8 +429,9 @@ def characterisation(lags, counts, previous, margins):
 # the step at each pause
 
 def judged(plan, waves):
-    """Every conversion after the first: lag, count, the count before it, branch level, and the offset
-    of its lag from the lag that its source edge set against the /5's grid."""
+    """Every judged conversion: lag, count, the count before it, branch level, the lag it was aimed at
+    and the offset of its lag from the lag that its source edge set against the /5's grid; and for
+    every conversion run, the reference path's delay and that offset."""
     sources = np.asarray(plan["sources"], float)
     edges, lags, counts = conversions(waves, plan["vdd"], sources)
     levels = branch_levels(waves["time"], waves["v(vdd_filtered)"], edges)
@@ -455,7 +456,8 @@ def judged(plan, waves):
     kept = np.isclose(np.diff(slots), CONVERSION, atol=CONVERSION / 10)
     kept[:1] = False
     return {"lag": lags[1:][kept], "count": counts[1:][kept], "previous": counts[:-1][kept],
-            "level": levels[1:][kept], "delay": edges - sources, "offset": offsets, "kept": kept, "grid": grid,
+            "level": levels[1:][kept], "aim": aimed[kept], "lag_offset": offsets[1:][kept],
+            "delay": edges - sources, "offset": offsets, "kept": kept, "grid": grid,
             "last_count": int(counts[-1]), "settled": settled(levels[1:]) if levels.size > 1 else float(levels[-1]),
             "since_change": settled(since) if since.size else None}
 
@@ -492,9 +494,8 @@ def advance(plan, waves):
             plan["supply"] = plan["supply"] + [[now + 0.1e-9, source], [now + 1.1e-9, source + error]]
             plan["supply_changed"] = True
     margins = margins_of(data["level"])
-    aims = np.asarray(plan["lags"][1:], float)[data["kept"]]
     lags = next_lags(data["lag"], data["count"], data["previous"], margins, plan["round"], data["last_count"],
-                     plan["width"], aims=aims)
+                     plan["width"], aims=data["aim"])
     if not lags:
         if plan["level"] is not None and abs(plan["level"] - data["settled"]) > LEVEL_ERROR:
             raise MeasureError(f"the branch sits at {data['settled']:.4f} V, not the {plan['level']:.4f} V asked")
@@ -503,7 +504,7 @@ def advance(plan, waves):
     if plan["round"] >= ROUNDS:
         raise MeasureError(f"the search did not close every bracket to {plan['width'] * 1e12:g} ps in {ROUNDS} rounds")
     if data["lag"].size:
-        offsets = [offset_near(data["lag"], data["offset"][1:][data["kept"]], margins, lag) for lag in lags]
+        offsets = [offset_near(data["lag"], data["lag_offset"], margins, lag) for lag in lags]
     else:
         offsets = [float(data["offset"][-1])] * len(lags)
     edges = placed(data["grid"], lags, offsets, plan["sync"])
