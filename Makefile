@@ -1,13 +1,22 @@
-PYTHON ?= python3
 CORNER ?= tt
 BUILD := build
+VENV := $(BUILD)/venv
+PYTHON := $(VENV)/bin/python
+SYSTEM_PATH := $(PATH)
+# benches that signoff starts call python3, so the environment's interpreter comes first
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all requirements cosim test loop plot plot-noise bench signoff clean
 
 all: cosim
 
-requirements:
+# the system's Python refuses pip, so the packages go into a virtual environment under build/
+requirements: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	PATH='$(SYSTEM_PATH)' python3 -m venv --clear $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 cosim: $(BUILD)/cosim/stave_ctrl.vvp
 
@@ -21,10 +30,10 @@ test: requirements cosim
 loop: requirements cosim
 	$(PYTHON) benches/loop.py --corner $(CORNER) --folder $(BUILD)/loop/$(CORNER)
 
-bench:
+bench: requirements
 	$(PYTHON) benches/run_deck.py benches/$(BENCH).sp $(BUILD)/bench/$(BENCH)/$(CORNER) --corner $(CORNER)
 
-plot:
+plot: requirements
 	$(PYTHON) benches/plot_lock.py $(BUILD)/loop/$(CORNER)/lock doc/lock_transient.png \
 	  --title "whole loop on transistors, $(CORNER), from a phase error (schematic)"
 
@@ -33,7 +42,18 @@ plot-noise: requirements
 	$(PYTHON) model/budget.py --corner slow --folder $(BUILD)/budget/slow --tdc-step-ps 13.4 --coarse 63
 	$(PYTHON) model/plot_noise.py $(BUILD)/budget/slow/budget.json doc/phase_noise.png
 
-signoff: cosim layout
+# the oscillator at the crossings of process and temperature that CI's corners leave out, outside CI;
+# each run's figures go beside its folder and into doc/crossings.rst, failures too
+.PHONY: crossings
+crossings: requirements
+	mkdir -p $(BUILD)/crossings
+	status=0; for corner in slow_cold fast_hot; do \
+	  $(PYTHON) benches/dco_bands.py --corner $$corner --folder $(BUILD)/crossings/dco_bands_$$corner \
+	    > $(BUILD)/crossings/dco_bands_$$corner.txt || status=1; \
+	  cat $(BUILD)/crossings/dco_bands_$$corner.txt; \
+	done; exit $$status
+
+signoff: requirements cosim layout
 	for configuration in signoff/*.toml; do \
 	  case "$$configuration" in *.limits.toml) continue ;; esac; \
 	  signoff run "$$configuration" || exit 1; \
@@ -51,6 +71,12 @@ $(BUILD)/layout/stave_tdc.gds: layout/stave_tdc.py circuits/stave_tdc.sp
 
 layout-picture: layout
 	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -r layout/picture.py -rd gds=$(BUILD)/layout/stave_tdc.gds -rd png=doc/tdc_layout.png
+
+.PHONY: flow-timing
+
+# the logic synthesised with the kit's cells and timed at the slow and fast libraries
+flow-timing:
+	flow/timing.sh rtl/stave_ctrl.sv $(BUILD)/flow
 
 clean:
 	rm -rf $(BUILD)

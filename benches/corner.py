@@ -13,13 +13,19 @@ from measure import MeasureError  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "stave.limits.toml"
+# The corners of CI pair ss with hot and ff with cold, where process and temperature cancel. The
+# crossings pair them the other way, and run outside signoff, which knows only the locked corners.
+CROSSINGS = [
+    {"name": "slow_cold", "process": "ss", "vdd": 1.14, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs"},
+    {"name": "fast_hot", "process": "ff", "vdd": 1.14, "temp": 105, "res": "bcs", "cap": "bcs", "hbt": "bcs"},
+]
 
 
 def corner(name):
-    for entry in tomllib.loads(LIMITS.read_text())["corner"]:
+    for entry in tomllib.loads(LIMITS.read_text())["corner"] + CROSSINGS:
         if entry["name"] == name:
             return entry
-    raise SystemExit(f"corner {name} is not in {LIMITS.name}")
+    raise SystemExit(f"corner {name} is neither in {LIMITS.name} nor a crossing")
 
 
 def header(name, seed=None):

@@ -81,8 +81,8 @@ Xdco vdda vddd vss en c0 c1 c2 c3 c4 c5 c6 s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11
 Cdiv out vss 10f
 Cwire out vss 10f
 
-* brief current kick into one side starts the tank
-Ikick vss outp pulse(0 0.5m 0.2n 50p 50p 100p)
+* the tank starts from 20 mV across the coil near its common mode
+.ic v(outp)={0.6*vdd+0.01} v(outn)={0.6*vdd-0.01}
 
 .tran 5p 40n 0 16.7p
 .control

@@ -37,12 +37,24 @@ START = 16e-9
 WINDOW = 10e-9
 SETTLE = 4e-9
 PEAK_FROM = 10e-9
-# the tank's common mode rises by about 75 mV as the oscillation grows, and the off bits' plates take
-# 50 ns to settle back through their 25 kohm bias, moving the frequency by about 100 kHz, so the
-# weights run waits for most of that before its first level
-WEIGHTS_START = 60e-9
+# The tank's common mode rises by about 75 mV as the oscillation grows, and the off bits' plates settle
+# back through their 25 kohm bias. At slow the frequency still falls by 257 kHz from 60 ns on with a time
+# constant of about 70 ns, which the mean of a line's rise and fall does not cancel, so the weights run
+# waits 300 ns, where under 10 kHz of it is left.
+WEIGHTS_START = 300e-9
 WEIGHTS_WINDOW = 8e-9
 WEIGHTS_SETTLE = 3e-9
+# pushing from the frequency at the weights band and mid-scale fine code, with vdda this far either side
+# of the corner's supply, and the tone on vdda that moves clk600's edges by 1 ps peak
+PUSH_STEP = 0.03
+PUSH_FINE = 64
+TONE_HZ = 1e6
+TONE_PEAK = 1e-12
+# the tank starts from a differential initial condition, 20 mV across the coil, which drives about
+# 9 mA through its 2.3 ohm at the operating point, half the steady oscillation's peak coil current
+START_ACROSS = 0.02
+# the tail's drain current at the operating point, which the start-up gain sees
+TAIL_CURRENT = "@n.xdco.xcore.xm3.nsg13_lv_nmos[ids]"
 DEVICES = {"sg13_lv_nmos": ("d", "g", "s", "b"), "sg13_lv_pmos": ("d", "g", "s", "b"), "cap_cmim": ("plus", "minus"),
            "rppd": ("1", "2", "bn"), "rhigh": ("1", "2", "bn")}
 
@@ -97,6 +109,32 @@ def loop_gain(frequency, total_conductance, core_conductance, at):
     if not tank > 0:
         raise MeasureError(f"the tank's own conductance is {tank:g} S, not positive")
     return -float(np.interp(at, frequency, core_conductance)) / tank
+
+
+def pushing(low_hz, high_hz, low_v, high_v):
+    """The oscillator's pushing in Hz/V: the finite difference of its frequency between two supplies."""
+    values = [float(item) for item in (low_hz, high_hz, low_v, high_v)]
+    if not all(np.isfinite(values)):
+        raise MeasureError("a frequency or supply of the pushing runs is not finite")
+    if not (values[0] > 0 and values[1] > 0):
+        raise MeasureError("the pushing runs' frequencies must be positive")
+    if not values[3] > values[2]:
+        raise MeasureError("the second pushing run needs the higher supply")
+    return (values[1] - values[0]) / (values[3] - values[2])
+
+
+def tone_for_peak(push_hz_per_v, tone_hz=TONE_HZ, peak_s=TONE_PEAK, carrier_hz=TARGET_HZ):
+    """The amplitude of a supply tone that moves the oscillator's edges by peak_s at its peak, with no
+    loop to correct it: the tone frequency-modulates the carrier by pushing times amplitude, whose
+    phase deviation is that over the tone frequency, and a divider keeps the time deviation."""
+    values = [float(item) for item in (push_hz_per_v, tone_hz, peak_s, carrier_hz)]
+    if not all(np.isfinite(values)):
+        raise MeasureError("the pushing or the tone is not finite")
+    if not (values[1] > 0 and values[2] > 0 and values[3] > 0):
+        raise MeasureError("the tone frequency, peak and carrier must be positive")
+    if values[0] == 0:
+        raise MeasureError("the oscillator shows no pushing, so no tone amplitude follows")
+    return 2 * np.pi * values[1] * values[3] * values[2] / abs(values[0])
 
 
 def correction_terms(ac_hz, conductance):
@@ -157,8 +195,9 @@ def line_weights(up_hz, down_hz):
     (down_hz[0] is the top level itself). Each line's step is the mean of its rise and its fall, which
     cancels a drift that is linear in time and the slow settling that each switching leaves behind.
     Each line's weight is its step over the whole span, so the weights sum to 1, and they stay positive
-    when the bank is reversed, whose span is then negative. Returns (segment weights, unit weights,
-    span in Hz)."""
+    when the bank is reversed, whose span is then negative. A bank whose frequency does not move the
+    same way at every segment boundary, where one segment replaces the seven units, is refused.
+    Returns (segment weights, unit weights, span in Hz)."""
     up_hz, down_hz = np.asarray(up_hz, float), np.asarray(down_hz, float)
     if up_hz.shape != (len(LINES) + 1,) or down_hz.shape != up_hz.shape:
         raise MeasureError(f"the weights run needs {len(LINES) + 1} levels up and as many down")
@@ -171,7 +210,10 @@ def line_weights(up_hz, down_hz):
     if span == 0:
         raise MeasureError("the fine bank does not move the frequency")
     steps = steps / span
-    return steps[UNITS:], steps[:UNITS], span
+    segments, units = steps[UNITS:], steps[:UNITS]
+    if backwards := np.nonzero(segments <= np.sum(units))[0].tolist():
+        raise MeasureError(f"the fine bank is not monotonic where segments {backwards} replace the seven units")
+    return segments, units, span
 
 
 def swing(waves, names, windows):
@@ -213,6 +255,31 @@ def device_peak(waves, devices, start):
     if worst[0] < 0:
         raise MeasureError("no device terminals to measure")
     return worst
+
+
+def mean_over(time, value, start, stop):
+    """The mean of a waveform over a window, by the trapezoidal rule."""
+    time, value = np.asarray(time, float), np.asarray(value, float)
+    if time.shape != value.shape or not (time[0] <= start < stop <= time[-1]):
+        raise MeasureError(f"the window {start:g} to {stop:g} s is not inside the waveform")
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2 or not np.all(np.isfinite(value[inside])):
+        raise MeasureError(f"no finite waveform between {start:g} and {stop:g} s")
+    return float(np.trapezoid(value[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def logged_value(text, name):
+    """The value that a deck echoed into its log as 'name = value'."""
+    found = re.findall(rf"(?m)^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text)
+    if len(found) != 1:
+        raise MeasureError(f"the log holds {len(found)} values of {name}, not one")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{name} = {found[0]!r} in the log is not a number") from None
+    if not np.isfinite(value):
+        raise MeasureError(f"{name} in the log is not finite")
+    return value
 
 
 # netlist
@@ -264,16 +331,26 @@ def flatten(definitions, model, instance, nets):
 
 # decks
 
-def common_lines(title, header, netlist, vdd, coarse, divider=True):
+def bias_guess(instance, supply):
+    """A first guess at the bias's operating point, which spares its threshold-referenced loop a gmin
+    search at every operating point at fast (about a minute of CPU in the AC run); Newton starts from
+    it and leaves it."""
+    guess = {"threshold": 0.35, "pgate": 0.6, "drive": 0.7, "raw": 0.36}
+    return [".nodeset " + " ".join(f"v({instance}.{node})={share * supply:.4g}" for node, share in guess.items())]
+
+
+def common_lines(title, header, netlist, vdd, coarse, divider=True, analog=None):
+    analog = vdd if analog is None else analog
     lines = [title, f'.include "{header}"', f'.include "{netlist}"', f'.include "{ASSEMBLY}"', ".option method=trap",
              "",
-             "* supplies through the package, 1 nH and 0.5 ohm each",
-             f"vanalog analog_pad 0 {vdd}", "ranalog analog_pad analog_wire 0.5", "lanalog analog_wire vdda 1n",
+             "* supplies through the package, 1 nH and 0.5 ohm each, and en from vdda as the IP ties it",
+             f"vanalog analog_pad 0 {analog:g}", "ranalog analog_pad analog_wire 0.5", "lanalog analog_wire vdda 1n",
              f"vdigital digital_pad 0 {vdd}", "rdigital digital_pad digital_wire 0.5", "ldigital digital_wire vddd 1n",
-             f"ven en 0 {vdd}", "", "* coarse code, binary, through a sg13g2_buf_4 driver"]
+             f"ven en 0 {analog:g}", "", "* coarse code, binary, through a sg13g2_buf_4 driver"]
     for bit in range(7):
         level = vdd if (coarse >> bit) & 1 else 0
         lines += [f"vc{bit} c{bit}_source 0 {level}", f"rc{bit} c{bit}_source c{bit} {LINE_RESISTANCE:g}"]
+    lines += ["", *bias_guess("xdco.xbias", analog)]
     lines += ["", "* the oscillator with the /2 and its wire as the buffer's load",
               "xdco vdda vddd 0 en c0 c1 c2 c3 c4 c5 c6 " + " ".join(f"s{i}" for i in range(SEGMENTS)) + " "
               + " ".join(f"u{j}" for j in range(UNITS)) + " outp outn out stave_dco", "cwire out 0 10f"]
@@ -296,13 +373,16 @@ def ac_deck(header, netlist, vdd, names):
     lines += ["", "* differential test current", "itest outn outp dc 0 ac 1", "",
               "* the core alone at the tank's operating point, on a supply of its own",
               "vcopy copy_supply 0 1", "xcopybias copy_supply 0 copy_supply copy_vbn stave_bias",
-              "xcopycore copy_outp copy_outn copy_vbn copy_supply 0 stave_dco_core",
+              "xcopycore copy_outp copy_outn copy_vbn copy_supply 0 stave_dco_core", *bias_guess("xcopybias", vdd),
               "vholdp copy_outp 0 dc 1 ac 0.5", "vholdn copy_outn 0 dc 1 ac -0.5", "",
               ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
     for coarse, fine, name in names:
         for bit in range(7):
             lines.append(f"alter vc{bit} dc = {vdd if (coarse >> bit) & 1 else 0}")
-        lines += [f"alter vfine dc = {vdd if fine else 0}", "op", "let held_p = v(outp)", "let held_n = v(outn)",
+        lines += [f"alter vfine dc = {vdd if fine else 0}", "op"]
+        if (coarse, fine) == (BANDS - 1, 0):
+            lines += [f"let tail_current = {TAIL_CURRENT}", 'echo "tail_current_a = $&tail_current"']
+        lines += ["let held_p = v(outp)", "let held_n = v(outn)",
                   "let held_supply = v(vdda)", "alter vholdp dc = $&held_p", "alter vholdn dc = $&held_n",
                   "alter vcopy dc = $&held_supply",
                   f"ac lin {AC_POINTS} {AC_START:g} {AC_STOP:g}",
@@ -314,26 +394,34 @@ def ac_deck(header, netlist, vdd, names):
     return "\n".join(lines) + "\n"
 
 
-def transient_deck(title, header, netlist, vdd, coarse, switching, stop, nets):
-    """A transient at one coarse code from a current kick; switching maps a fine line to the times at
-    which it rises and falls in turn (a line not in it stays low)."""
-    lines = common_lines(title, header, netlist, vdd, coarse)
+def transient_deck(title, header, netlist, vdd, coarse, switching, stop, nets, high=(), analog=None):
+    """A transient at one coarse code from a differential initial condition on the tank; switching maps
+    a fine line to the times at which it rises and falls in turn, a line in high is high throughout,
+    and any other stays low. analog is vdda's source, the corner's supply unless given."""
+    lines = common_lines(title, header, netlist, vdd, coarse, analog=analog)
     lines.append("* fine lines, switching at their times through a sg13g2_buf_4 driver")
     for line in LINES:
-        points = [(0.0, 0)]
-        for index, at in enumerate(switching.get(line, [])):
-            rising = index % 2 == 0
-            points += [(at, 0 if rising else vdd), (at + EDGE, vdd if rising else 0)]
-        lines.append(f"v{line} {line}_source 0 pwl(" + " ".join(f"{at:.6g} {level:g}" for at, level in points) + ")")
+        if line in high:
+            lines.append(f"v{line} {line}_source 0 {vdd:g}")
+        else:
+            points = [(0.0, 0)]
+            for index, at in enumerate(switching.get(line, [])):
+                rising = index % 2 == 0
+                points += [(at, 0 if rising else vdd), (at + EDGE, vdd if rising else 0)]
+            lines.append(f"v{line} {line}_source 0 pwl(" + " ".join(f"{at:.6g} {level:g}" for at, level in points)
+                         + ")")
         lines.append(f"r{line} {line}_source {line} {LINE_RESISTANCE:g}")
-    lines += ["", "* a brief current kick starts the tank", "ikick 0 outp pulse(0 0.5m 0.2n 50p 50p 100p)",
+    middle = 0.6 * (vdd if analog is None else analog)
+    lines += ["", "* the tank starts from a small differential voltage near its common mode",
+              f".ic v(outp)={middle + START_ACROSS / 2:.6g} v(outn)={middle - START_ACROSS / 2:.6g}",
               "* the bias's filter bypass starts on, as it is in the first microseconds after en rises, because the",
               "* tail's drain steps up as the tank starts and through its overlap capacitance would leave the",
               "* filtered gate 0.3 to 0.5 mV high for the filter's 24 us",
-              f".ic v(xdco.xbias.release)={vdd}",
+              f".ic v(xdco.xbias.release)={vdd if analog is None else analog}",
               f".tran {STEP_LIMIT:.4g} {stop:.6g} 0 {STEP_LIMIT:.4g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run",
-              "wrdata waves.txt " + " ".join(f"v({net})" for net in nets), "rusage time", ".endc", ".end"]
+              "wrdata waves.txt " + " ".join(f"v({net})" for net in nets) + " i(vanalog)", "rusage time", ".endc",
+              ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -401,6 +489,10 @@ def characterise(folder, header, netlist, environment, weights=True):
       peak_v, peak_device, peak_terminals: the worst terminal-to-terminal voltage of any device in the
         oscillator over every transient, after the first 10 ns.
       startup_gain: the core's small-signal loop gain at coarse 127, fine 0.
+      tail_a: the tail's drain current at the operating point of coarse 127, fine 0, where the start-up
+        gain is taken.
+      analog_supply_a: the mean current from vdda while the oscillator runs at coarse 127, fine 0, the
+        core and the bias together.
       cpu_seconds: ngspice's CPU time for all runs on one thread."""
     folder, header, netlist = Path(folder).resolve(), Path(header).resolve(), Path(netlist).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -421,6 +513,7 @@ def characterise(folder, header, netlist, environment, weights=True):
                                       for run, at in zip(resonances, ac_hz[fine])])
     start = ac[BANDS - 1, 0]
     startup = loop_gain(start["frequency"], start["total_conductance"], start["core_conductance"], ac_hz[0][-1])
+    tail = logged_value((folder / "ac" / "bands.log").read_text(), "tail_current_a")
 
     # running frequency at the carries, fine 0 then 127
     windows = [(START, START + WINDOW), (START + 2 * WINDOW + SETTLE, START + 3 * WINDOW + SETTLE)]
@@ -434,9 +527,13 @@ def characterise(folder, header, netlist, environment, weights=True):
         waves = measure.read_wrdata(run / "waves.txt")
         edges = measure.crossings(waves["time"], waves["v(outp)"] - waves["v(outn)"], 0.0)
         low, high = window_frequencies(edges, windows)
-        return low, high, swing(waves, ["v(outp)", "v(outn)"], windows), device_peak(waves, devices, PEAK_FROM), seconds
+        supply = -mean_over(waves["time"], waves["i(vanalog)"], *windows[0])
+        return (low, high, swing(waves, ["v(outp)", "v(outn)"], windows), device_peak(waves, devices, PEAK_FROM),
+                seconds, supply)
 
     carried = runs.side_by_side([lambda coarse=coarse: carry(coarse) for coarse in CARRIES])
+    analog_supply = carried[CARRIES.index(BANDS - 1)][5]
+    carried = [run[:5] for run in carried]
     running = {0: [low for low, *_ in carried], TOP: [high for _, high, *_ in carried]}
     worst_swing = max(run_swing for _, _, run_swing, _, _ in carried)
     peak = max(run_peak for *_, run_peak, _ in carried)
@@ -450,7 +547,7 @@ def characterise(folder, header, netlist, environment, weights=True):
                              "low_ratio": low_ratio[list(CARRIES)].tolist(),
                              "high_ratio": high_ratio[list(CARRIES)].tolist(),
                              "low_residual_hz": low_residual.tolist(), "high_residual_hz": high_residual.tolist()},
-              "startup_gain": startup}
+              "startup_gain": startup, "tail_a": tail, "analog_supply_a": analog_supply}
     result.update({"swing_v": worst_swing, "peak_v": peak[0], "peak_device": peak[1], "peak_terminals": peak[2],
                    "cpu_seconds": cpu})
     if weights:
@@ -488,10 +585,41 @@ def add_weights(folder, header, netlist, environment, result):
     return result
 
 
+def nearest_band(low_hz, high_hz):
+    """The band whose mid-scale frequency lies nearest 1.2 GHz."""
+    return int(np.argmin(np.abs((np.asarray(low_hz) + np.asarray(high_hz)) / 2 - TARGET_HZ)))
+
+
+def pushing_runs(folder, header, netlist, environment, result):
+    """The oscillator's pushing on vdda, for a result of characterise: two transients at the band nearest
+    1.2 GHz and fine code 64, with vdda PUSH_STEP below and above the corner's supply, each measured
+    over the carries' first window. Returns the keys pushing_hz_per_v, pushing_band, pushing_supply_v,
+    pushing_level_hz and cpu_seconds, and leaves result alone."""
+    folder, header, netlist = Path(folder).resolve(), Path(header).resolve(), Path(netlist).resolve()
+    vdd = corners.supply_voltage(header, environment)
+    nets, _ = probes(netlist)
+    band = nearest_band(result["band_low_hz"], result["band_high_hz"])
+    high = set(LINES[UNITS:UNITS + PUSH_FINE // 8])
+    supplies = (vdd - PUSH_STEP, vdd + PUSH_STEP)
+
+    def run(index):
+        text = transient_deck(f"STAVE oscillator at coarse {band}, fine {PUSH_FINE}, vdda {supplies[index]:g} V",
+                              header, netlist, vdd, band, {}, START + WINDOW, nets, high=high,
+                              analog=supplies[index])
+        seconds = run_ngspice(folder / f"supply_{index}", "oscillator.sp", text, environment)
+        waves = measure.read_wrdata(folder / f"supply_{index}" / "waves.txt")
+        edges = measure.crossings(waves["time"], waves["v(outp)"] - waves["v(outn)"], 0.0)
+        return window_frequencies(edges, [(START, START + WINDOW)])[0], seconds
+
+    (low_hz, first), (high_hz, second) = runs.side_by_side([lambda: run(0), lambda: run(1)])
+    return {"pushing_hz_per_v": pushing(low_hz, high_hz, *supplies), "pushing_band": band,
+            "pushing_supply_v": list(supplies), "pushing_level_hz": [low_hz, high_hz], "cpu_seconds": first + second}
+
+
 def weights_run(folder, header, netlist, environment, vdd, nets, devices, low_hz, high_hz, result):
     """The weights run at the band nearest 1.2 GHz. Adds its keys to result and returns its CPU
     seconds, its swing and its worst device peak."""
-    band = int(np.argmin(np.abs((low_hz + high_hz) / 2 - TARGET_HZ)))
+    band = nearest_band(low_hz, high_hz)
     levels = [(WEIGHTS_START, WEIGHTS_START + WEIGHTS_WINDOW)]
     switching = {line: [] for line in LINES}
     for line in LINES + LINES[::-1]:
@@ -517,7 +645,13 @@ def main():
     arguments = corners.arguments()
     folder = Path(arguments.folder).resolve()
     header, netlist, environment = corners.cells(arguments.corner, folder, LEAVES)
-    result = characterise(folder, header, netlist, environment)
+    result = characterise(folder, header, netlist, environment, weights=False)
+    # the pushing runs go beside the weights run, which takes most of the bench's time
+    _, pushed = runs.side_by_side([lambda: add_weights(folder, header, netlist, environment, result),
+                                   lambda: pushing_runs(folder / "pushing", header, netlist, environment, result)])
+    result.update({key: value for key, value in pushed.items() if key != "cpu_seconds"})
+    result["cpu_seconds"] += pushed["cpu_seconds"]
+    (folder / "oscillator.json").write_text(json.dumps(result, indent=1) + "\n")
     low, high = np.array(result["band_low_hz"]), np.array(result["band_high_hz"])
     overlap, band, disordered = least_overlap(low, high)
     ratios = np.array(result["correction"]["low_ratio"] + result["correction"]["high_ratio"])
@@ -527,6 +661,9 @@ def main():
     figures = {"f_low_ghz": min(low.min(), high.min()) / 1e9, "f_high_ghz": max(low.max(), high.max()) / 1e9,
                "overlap_pct": overlap, "overlap_band": band, "bands_out_of_order": disordered,
                "swing_v": result["swing_v"], "peak_v": result["peak_v"], "startup_gain": result["startup_gain"],
+               "tail_ma": result["tail_a"] * 1e3, "analog_supply_ma": result["analog_supply_a"] * 1e3,
+               "pushing_mhz_per_v": result["pushing_hz_per_v"] / 1e6,
+               "vdda_tone_1ps_uv": tone_for_peak(result["pushing_hz_per_v"]) * 1e6,
                "fine_lsb_khz": result["fine_lsb_hz"] / 1e3, "weights_band": result["weights_band"],
                "correction_min_pct": (ratios.min() - 1) * 100, "correction_max_pct": (ratios.max() - 1) * 100,
                "correction_residual_khz": residuals.max() / 1e3,

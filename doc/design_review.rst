@@ -5,7 +5,8 @@ The plan was reviewed before design work by readers who had no part in it. They 
 cases through it by hand and with cycle-level loop arithmetic, and ran no circuit simulation. Each
 finding of the first two tables was fixed in the plan. The last column names the test or run that
 covers the finding, or says plainly that its test comes with a later part. The numbers of findings 1
-to 26 are those of the plan's review (Design review of the architecture).
+to 46 are those of the plan's review (Design review of the architecture). The project's own reviews
+of the build number theirs B1 to B19 and C1 and C2.
 
 Findings of the first review
 ----------------------------
@@ -48,7 +49,7 @@ Findings of the first review
      - The model bench's dj_ps and spur_dbc at every corner (dj and spur rows). The spur bench
        toggles the fine code across the segment boundary between codes 63 and 64, which switches
        eight lines, and dj_ps adds the supply bench's clk600 displacement (dj_supply_ps) to the
-       model's own figure (dj_model_ps). Findings 27 and 43 concern how these are taken.
+       model's own figure (dj_model_ps). Findings B1 and B17 concern how these are taken.
    * - 4
      - high
      - The duty budget added typical delay differences, which scale with gate delay, so at slow the
@@ -72,7 +73,7 @@ Findings of the first review
        gains before freezing.
      - Logic bench cases ``normalisation with a frozen offset`` of 0, +0.45 and −0.45 LSB, each
        giving NORM within 5% of its expected value, and the NORM check of every ``cold start``
-       case. The model bench's bandwidth row from cold starts at eight reference phases. Finding 37
+       case. The model bench's bandwidth row from cold starts at eight reference phases. Finding B11
        concerns the sweep's time-out at the slow corner.
    * - 7
      - medium
@@ -84,7 +85,7 @@ Findings of the first review
        at reference shifts of 0, 7.3, 13.9 and 19.1 ns lock within 200 µs after the /5 is aligned,
        and the case ``acquisition that cannot succeed, fine bank reversed`` checks three attempts
        and then HALT with the acquisition error in STATUS bit 7. The model bench's lock_time_us
-       (lock_time row). Findings 38 and 44 concern the phases and the time-out's length.
+       (lock_time row). Findings B12 and B18 concern the phases and the time-out's length.
    * - 8
      - medium
      - Counting fb40 over 512 cycles gave 2.34 MHz a count, ties picked a band 1.4 steps off, and
@@ -189,7 +190,7 @@ names the bench and row that will show it.
        is measured in lock with the lock gain adapting and a reference phase modulation of half the
        detector's rms noise, and the −3 dB point comes from a PI loop fitted to the eight transfers.
        Logic bench case ``lock gain``. The figures at the three corners are in the README's results
-       (finding 36).
+       (finding B10).
    * - 17
      - high
      - The deterministic-jitter budget has no term for the supply ripple that the logic's current
@@ -203,7 +204,7 @@ names the bench and row that will show it.
        (dj_supply_ps) is added to dj_ps at every corner. The logic has since moved to a supply and
        ground of its own and the detector side to a filtered branch of vddd (third section). The
        supply bench as it stands still runs the detector, /3, /5 and 200 MHz side from vddd itself
-       (finding 27).
+       (finding B1).
    * - 18
      - medium
      - The core's small-signal loop gain was 1.90 at the slow corner at coarse 64 and 1.49 at
@@ -211,7 +212,7 @@ names the bench and row that will show it.
      - A complementary pair, with the start-up gain printed at every corner in the
        highest-capacitance band.
      - The dco_bands bench's startup_gain at coarse 127 and fine 0, printed at every corner. No row
-       gates it (finding 41).
+       gates it (finding B15).
    * - 19
      - medium
      - The loop bench aimed its phase error from a typical-corner constant of the TDC bench and
@@ -230,7 +231,7 @@ names the bench and row that will show it.
        largest steps at the corner, and the model bench prints tdc_largest_step_ps. The tdc bench
        prints every inner step, the mean step and the lock point, with 10 mismatch samples at every
        corner in the tdc_step row (schematic) and in the tdc configuration's step row (extracted
-       layout). The inner steps are not yet within ±10% (finding 42).
+       layout). The inner steps are not yet within ±10% (finding B16).
    * - 21
      - medium
      - At the slow and fast corners band 64 lay 15 to 17 coarse steps from 1.2 GHz, so no preset
@@ -259,7 +260,7 @@ names the bench and row that will show it.
      - Logic bench case ``lock gain`` (unscaled gains before the flag, scaled once it is up,
        unscaled again at the first code outside 3 and 4 while the flag holds, and no dither there),
        and ``loss of lock and relock``. The model bench's lock_time_us and the loop bench's
-       judgement. The flag itself drops later than the plan says (third section, finding 40).
+       judgement. The flag itself drops later than the plan says (third section, finding B14).
    * - 24
      - high
      - One lock gain for every corner gave 656 kHz at slow and 370 kHz at fast, and 968 or 283 kHz
@@ -270,7 +271,7 @@ names the bench and row that will show it.
        (bandwidth_half_sigma_khz and bandwidth_twice_sigma_khz), each printed again as
        bandwidth_khz and judged by the bandwidth row at every corner. The first ``cold start`` case
        of the logic bench checks that the lock gain adapts to 0.25 to 0.38 at 1 ps of noise on the
-       nominal set. The figures at the three corners are in the README's results (finding 47).
+       nominal set. The figures at the three corners are in the README's results (finding C2).
    * - 25
      - medium
      - With 10 fractional bits the integral step in lock at the scaled gains (0.47 to 0.81 of 2⁻¹⁰
@@ -302,7 +303,7 @@ arithmetic where they allow it (the KP and KI reset values, the filter corners, 
 and the lock gain's bounds). No simulation was run for this review. Figures quoted here name the
 run that made them, and come from schematic benches unless said otherwise. The corner runs of the
 loop, step, settle, cycles and model benches on the present tree came after this section was
-written, and findings 46 and 47 below record what they showed.
+written, and findings C1 and C2 below record what they showed.
 
 .. list-table::
    :header-rows: 1
@@ -318,12 +319,12 @@ written, and findings 46 and 47 below record what they showed.
        swing about 0.7 V in the top bands.
      - The plan's block table allows a complementary pair, and the start-up gain is 3.36 at slow at
        coarse 127 with a swing of 0.434 V in the dco_bands bench. The specification describes a
-       cross-coupled NMOS pair, so the datasheet must state the departure (finding 34). The tank
+       cross-coupled NMOS pair, so the datasheet must state the departure (finding B8). The tank
        now runs partly voltage-limited, so its frequency follows the tail current (−38 kHz/µA) and
        vdda (−105 MHz/V at tt, against +0.2 MHz/V before). This made the bias cell's flicker the
        largest noise source (next row), and it makes vdda noise a jitter source that no budget
-       carries (finding 30). The added capacitance also lowered the fine LSB to about 57 kHz at tt
-       and 52 kHz at slow, which NORM absorbs, and the fine span with it (finding 39).
+       carries (finding B4). The added capacitance also lowered the fine LSB to about 57 kHz at tt
+       and 52 kHz at slow, which NORM absorbs, and the fine span with it (finding B13).
      - dco_bands at every corner (dco_low, dco_high and dco_overlap rows, with startup_gain and
        swing_v printed). The phase-noise estimate in the model bench (jitter row).
    * - Filtered tail bias with a start-up bypass. The tail's gate is filtered by 500 kΩ of rhigh
@@ -335,7 +336,7 @@ written, and findings 46 and 47 below record what they showed.
        estimate falls to 1.27 ps at slow. The bypass needs en to rise after vdda with an edge well
        under a microsecond (the bias cell's own comment). Otherwise the tail settles with the
        filter's 24 µs time constant and stays more than 10 µA short, over 380 kHz off, for 170 to
-       220 µs, through the whole band search (finding 31). The one-shot's length follows rhigh's
+       220 µs, through the whole band search (finding B5). The one-shot's length follows rhigh's
        spread at the corners. A deck that starts from its operating point begins with the one-shot
        released, so the tank's start kicks the filtered gate and the frequency relaxes over 24 µs.
        The loop decks hold the one-shot's node at the supply, so the bypass stays on as in the IP's
@@ -363,9 +364,9 @@ written, and findings 46 and 47 below record what they showed.
      - The split holds up, and it is the only remedy short of about 30 nF of decoupling. It moves
        the problem to the logic's own rail, which with its own cells as decoupling droops by about
        180 mV (15%) each cycle in the supply bench's runs, beyond the ±5% that the logic's timing
-       will be closed against, and the bank lines' high level follows it (finding 32). The split is
+       will be closed against, and the bank lines' high level follows it (finding B6). The split is
        not part of the IP's netlist, so the pads and the ground join on the board are a requirement
-       on the chip that the datasheet must carry (finding 34). Substrate coupling is not modelled.
+       on the chip that the datasheet must carry (finding B8). Substrate coupling is not modelled.
      - The supply bench with separate grounds, which is the design's case, inside the model bench's
        dj and spur rows.
    * - Filtered vddd branch. The reference buffer, the clock inverter, the TDC, the /3, the /5 and
@@ -376,9 +377,9 @@ written, and findings 46 and 47 below record what they showed.
      - The sizes give 99 Ω and 39.9 pF, a corner at 40 MHz, so the branch mainly keeps the
        conversion's fast edges off vddd. The branch sits about 10 mV low and ripples by the same
        pattern every cycle. That drop moves the TDC's lock point by about −1.6 ps, which the TDC
-       characterisation sees only through its own copy of the branch (finding 29). The /3 at
+       characterisation sees only through its own copy of the branch (finding B3). The /3 at
        600 MHz on the lowered branch at slow is shown only by the whole-loop decks. The supply bench
-       now models the branch (finding 27) and gives 0.72 ps at tt, 1.03 ps at slow and 0.65 ps at
+       now models the branch (finding B1) and gives 0.72 ps at tt, 1.03 ps at slow and 0.65 ps at
        fast inside the model bench.
      - The loop, step and cycles decks, which include the IP's netlist, and the supply bench, which
        copies the branch from it. The TDC characterisation and the settle deck carry copies.
@@ -388,8 +389,8 @@ written, and findings 46 and 47 below record what they showed.
      - The change is sound, because it keeps the /3's pattern off the clk600 path. q600_b comes from
        a 1.2/0.6 µm inverter after q600, so the /3 now sees slower clock edges one inverter later,
        on the lowered branch, which at slow only the whole-loop decks show. The /2's comments still
-       describe the old loads (finding 45). The duty bench to come must load q600_b, not q600, with
-       the /3. The timing deck that fits the model still clocks the /3 from q600 (finding 29).
+       describe the old loads (finding B19). The duty bench to come must load q600_b, not q600, with
+       the /3. The timing deck that fits the model still clocks the /3 from q600 (finding B3).
      - The loop, step and cycles decks. The supply bench reads the /3's clock from the IP's
        netlist.
    * - The TDC's arbiters. Each StrongARM compares slow tap k+1 with a fixed reference at three
@@ -405,7 +406,7 @@ written, and findings 46 and 47 below record what they showed.
        makes the lock point follow the slow tap's slew and the supply (about −0.16 ps per mV), and
        it lies at +0.14 ps at tt, −12.1 ps at slow and +4.3 to +5.6 ps at fast in the TDC
        characterisation, up to 0.9 of a step off the boundary. The inner steps still run from 9.3 to
-       12.0 ps at tt (finding 42). The eight arbiters' kickback on one 290 fF node within a
+       12.0 ps at tt (finding B16). The eight arbiters' kickback on one 290 fF node within a
        conversion is not separated from the step figures.
      - The TDC characterisation at every corner inside the loop, model and settle benches, which
        reports the memory as hysteresis and fails on a fall wider than a quarter of the mean step
@@ -428,7 +429,7 @@ written, and findings 46 and 47 below record what they showed.
      - The gains still leave the lock gain at the first code outside 3 and 4, exactly as the fix of
        finding 23 asks. The flag is looser than the plan, because a phase one step off (codes 2 or
        5) for up to seven cycles keeps it up. The transistor benches judge lock on the codes, so
-       their rows are not eased, but the model's lock time reads the flag (finding 40). The
+       their rows are not eased, but the model's lock time reads the flag (finding B14). The
        datasheet must say what the flag promises.
      - Logic bench case ``lock flag``.
    * - HALT state and STATUS bit 7. State 6 is entered on NO_BAND and after the third failed
@@ -462,7 +463,7 @@ written, and findings 46 and 47 below record what they showed.
        carried in every dj and jitter figure of a run at the product's settings, as the plan asks.
      - The model bench's bandwidth_khz at three noise levels at every corner. With T = 16/64 it
        gives 510, 437 and 497 kHz at tt, 479, 545 and 513 kHz at slow, and 518 and 536 kHz at fast
-       at the budget's noise and half; at fast with twice the noise no lock holds (finding 47).
+       at the budget's noise and half; at fast with twice the noise no lock holds (finding C2).
    * - The loop bench's start 25 ps early. The deck runs until the model under the same settings is
        judged locked, plus 15 cycles, at most 80 cycles after the release. The 25 ps late case is
        left to the settle bench, which runs for up to 240 cycles.
@@ -472,7 +473,7 @@ written, and findings 46 and 47 below record what they showed.
      - The specification asks for a phase error without a sign, so no row is eased, and a
        transistor loop more than 15 cycles slower than the model is judged unlocked. The whole
        transistor loop is shown settling only from the easier side, and the harder side only with
-       a behavioural oscillator, /2 and /3 around the transistor /5 and TDC (finding 35). At 76
+       a behavioural oscillator, /2 and /3 around the transistor /5 and TDC (finding B9). At 76
        cycles the deck runs about 2.2 µs, over the plan's 1.5 µs and 27 minutes.
      - The loop bench (lock_typical, lock_every_corner and agree_phase rows), which prints
        start_error_ps, model_locked_cycles and run_cycles. The settle bench (settle row), which
@@ -494,7 +495,7 @@ written, and findings 46 and 47 below record what they showed.
        −14 MHz/V.
      - It makes the decks agree with one another, and so makes the oscillator depend on the logic's
        output cells. Nothing in the logic or its flow yet holds those cells to a sg13g2_buf_4, and
-       the supply and spur benches drive the lines with a sg13g2_buf_2 (finding 33). The line
+       the supply and spur benches drive the lines with a sg13g2_buf_2 (finding B7). The line
        sources in the decks hold ideal levels, while the logic's own rail droops each cycle, which
        only the supply bench shows.
      - The loop, step, cycles and dco_bands benches.
@@ -508,14 +509,15 @@ written, and findings 46 and 47 below record what they showed.
        own dj plus the supply term, and the plan's 4.4 ps limit-cycle term assumed a 20 ps step
        where the slow step is now about 13.5 ps. So the row can hold, and the model bench gives
        2.88 ps at slow with a supply term of 1.03 ps. The bench's figure moves by about 20% with
-       where the logic's burst falls (finding 28).
+       where the logic's burst falls (finding B2).
      - The model bench's dj_ps, with dj_model_ps and dj_supply_ps printed, at every corner.
 
 Findings of the review of the build
 -----------------------------------
 
-These findings continue the numbering of the plan's review. The last column says what now covers
-each finding that was fixed, and what would cover each that stays open. The open ones stand in
+These findings are numbered B1 to B19, apart from the plan's review, whose third table takes the
+numbers 27 to 46. The last column says what now covers each finding that was fixed, and what would
+cover each that stays open. The open ones stand in
 signoff/pending as rows of their own.
 
 .. list-table::
@@ -526,7 +528,7 @@ signoff/pending as rows of their own.
      - Severity
      - Finding
      - What would cover it
-   * - 27
+   * - B1
      - high
      - The supply bench does not model the filtered branch. benches/supply.sp lines 50 to 72 run the
        /5, the 200 MHz buffer, the reference buffer, the clock inverter and the TDC from vddd,
@@ -541,7 +543,7 @@ signoff/pending as rows of their own.
        the /3, /5, clk200 buffer, reference side and TDC from it, and fails when its wiring differs
        from the IP's supplies (tests/test_supply.py). With the settled TDC it gives 0.685 ps at tt and
        0.965 ps at slow (schematic), and the model bench adds its figure to dj_ps at every corner.
-   * - 28
+   * - B2
      - medium
      - The supply bench places the logic's current burst and the detector's conversion against the
        clk600 edges at a fixed, open-loop phase. In its runs before the branch, moving both by
@@ -549,7 +551,7 @@ signoff/pending as rows of their own.
        phase is set by the loop's own delays.
      - Place the reference at the locked phase from the model's timing fit, or sweep it over one
        600 MHz period and take the worst.
-   * - 29
+   * - B3
      - medium
      - Decks that wire the clock side themselves still follow the old design.
        benches/model_timing.sp lines 24 and 25 and benches/divider.sp lines 21 and 22 clock the /3
@@ -562,7 +564,7 @@ signoff/pending as rows of their own.
        branch side behind the same rppd and cap_cmim; the timing deck's schedule starts 25 ns later,
        after the branch has settled. Open for the tdc bench and the settle deck, whose branch copies
        still lack the /3's and clk200 buffer's loads.
-   * - 30
+   * - B4
      - high
      - The complementary core's frequency follows vdda at about −105 MHz/V at tt in the DCO bench,
        against the +0.2 MHz/V that the plan's budgets assumed, and no budget has a term for vdda
@@ -573,7 +575,7 @@ signoff/pending as rows of their own.
      - A pushing bench at every corner that applies a tone on vdda through the package at 0.1, 1
        and 10 MHz and measures the clk600 displacement, and a vdda noise requirement in the
        datasheet derived from it.
-   * - 31
+   * - B5
      - medium
      - The bias filter's bypass fires only when en rises after vdda with a fast edge
        (circuits/stave_bias.sp line 25). The loop deck ties en to vdda (benches/loop.sp line 21),
@@ -583,7 +585,7 @@ signoff/pending as rows of their own.
      - A start-up bench at every corner with en rising after vdda and with en tied to vdda, giving
        the frequency over 200 µs, whose drift the model's cold start then carries. en's timing in
        the datasheet.
-   * - 32
+   * - B6
      - medium
      - With its own cells as decoupling the logic's rail droops by about 180 mV (15%) each
        reference cycle in the supply bench's runs. The logic's timing will be closed at ±5%, and
@@ -592,7 +594,7 @@ signoff/pending as rows of their own.
      - Decoupling on the logic's rail or clock gating of the registers that stand idle in TRACK,
        the droop printed by the supply bench against a stated limit, and the flow's timing derated
        for it.
-   * - 33
+   * - B7
      - medium
      - The decks and the oscillator's characterisation assume bank-line drivers of 460 Ω (a
        sg13g2_buf_4), but nothing in the logic or its flow fixes the output cells, and the supply
@@ -601,7 +603,7 @@ signoff/pending as rows of their own.
        7.66 units.
      - A fixed output cell of at least sg13g2_buf_4 on coarse[6:0], fine[21:0] and fb_rst in the
        flow, and the same cell in the supply and spur benches.
-   * - 34
+   * - B8
      - medium
      - Requirements on the chip that the IP now relies on are written only in Design failures and
        in a bench's description. These are the logic's own supply and ground pads with the grounds
@@ -610,23 +612,23 @@ signoff/pending as rows of their own.
      - Fixed in the README's supplies and integration section and its block table, which state the
        supplies and pads, en's timing, the drivers, the vdda pushing and the complementary core with
        the failure that it came from.
-   * - 35
+   * - B9
      - medium
      - The whole loop on transistors is shown settling only from the feedback edge 25 ps early. The
        late side, where the integrator's overshoot takes about 80 cycles to bleed off, runs only in
        the settle bench with a behavioural oscillator, /2 and /3.
      - The late start on the transistor deck once at tt, as a make target outside CI (about 3.3 µs
        and 51 CPU minutes), with its result recorded.
-   * - 36
+   * - B10
      - medium
      - ADAPT_TARGET 15 rests on figures for 17 scaled by 0.89 (rtl/stave_ctrl.sv lines 119 to 121),
        about 455 kHz at tt at the budget's noise, and no run with 15 is recorded at slow or fast.
        The bench's window of about 7,000 cycles reads one bandwidth to about ±10 to 25 kHz, so
        455 kHz stands two to five of those from the row's 400 kHz.
      - Fixed by the model bench at the three corners with T = 16/64 (Changes, adaptation constants),
-       except at fast with twice the noise (finding 47). A longer window, or two runs a modulation
+       except at fast with twice the noise (finding C2). A longer window, or two runs a modulation
        frequency, would make the figure depend less on the seed.
-   * - 37
+   * - B11
      - medium
      - NORMALISE gives CAL_FAIL when a sweep passes 255 cycles (rtl/stave_ctrl.sv lines 87 and 342).
        At slow the six codes between thresholds 1 and 7 span 81.4 ps and one LSB moves the edge by
@@ -639,7 +641,7 @@ signoff/pending as rows of their own.
        start that raised NO_BAND, CAL_FAIL or ACQUIRE_FAIL as not locked
        (tests/test_model_bench.py). Open is a logic bench case at slow's step and LSB with a
        0.68 LSB offset.
-   * - 38
+   * - B12
      - medium
      - The model bench's eight reference phases span one oscillator period (model/bench.py line 31),
        and the oscillator's path through the band search is nearly the same in every run. The
@@ -647,7 +649,7 @@ signoff/pending as rows of their own.
        one oscillator period of the six in which it can fall, so the worst lock time of eight may
        miss the worst acquisition.
      - Fixed. The eight phases now step through one reference period.
-   * - 39
+   * - B13
      - medium
      - The least band overlap at slow is 102.9% in the dco_bands bench, against the plan's target of
        150% (the row's 50% is met). Near 1.2 GHz at slow the DCO bench gives an MSB carry of 3.25
@@ -656,19 +658,19 @@ signoff/pending as rows of their own.
        of what the plan allowed.
      - A model case that ramps the oscillator's frequency as temperature would after lock, with the
        drift at which loss of lock and relock occur stated in the datasheet.
-   * - 40
+   * - B14
      - low
      - The looser lock flag (rtl/stave_ctrl.sv lines 820 to 857) eases the model's lock time, which
        reads the flag held for 24 cycles, because a lock that visits codes 2 or 5 for up to seven
        cycles still counts.
      - The model bench judging its cold starts on the codes, as the transistor benches do.
-   * - 41
+   * - B15
      - low
      - The start-up gain is printed by dco_bands but gated by no row, so a core change that took it
        under 3 at slow would pass CI.
      - Fixed. dco_bands fails plainly when startup_gain is under 3 at any corner
        (tests/test_dco_bands.py).
-   * - 42
+   * - B16
      - low
      - In the TDC characterisation the lock point lies at −12.1 ps at slow and +4.3 to +5.6 ps at
        fast, and the inner steps run 9.3 to 12.0 ps at tt and 4.2 to 11.6 ps at fast, outside the
@@ -678,7 +680,7 @@ signoff/pending as rows of their own.
        jitter budget. Partly done: the detector is drawn and symmetric, and its tdc bench runs with
        mismatch at every corner, but its inner steps and lock point still miss the plan
        (signoff/pending, tdc_linearity), and the budget has no supply term for the lock point.
-   * - 43
+   * - B17
      - low
      - dj_model_ps comes from a noiseless run with the adaptation on, where no noise sets the
        one-bit detector's gain, and the run's lock gain is not printed, so whether it sat at a
@@ -686,13 +688,13 @@ signoff/pending as rows of their own.
        not at a segment boundary, where eight lines switch.
      - Partly fixed. The model bench prints the noiseless run's lock gain and fine codes. Open is dj
        taken at a segment boundary.
-   * - 44
+   * - B18
      - low
      - No case checks the length of ACQUIRE's time-out. The case ``acquisition that cannot
        succeed`` counts three attempts before HALT within 16,000 cycles, which a time-out of
        another length would also pass.
      - Check that each attempt lasts 1,600 cycles in that case.
-   * - 45
+   * - B19
      - low
      - Comments claim the old wiring. circuits/stave_div2.sp lines 16 and 17 say q drives the /3
        and lines 18 and 19 call q_b lightly loaded, and circuits/stave_pll.sp line 35 says the
@@ -704,10 +706,11 @@ Findings of the corner runs
 ---------------------------
 
 The corner runs of the loop, step, settle, cycles and model benches on the built design came after
-the review above, and their figures are in the README's results. Two findings came from them.
+the review above, and their figures are in the README's results. Two findings came from them,
+numbered C1 and C2.
 Since then the detector with StrongARM arbiters, which the review's rows on the arbiters describe,
 has been replaced by the symmetric detector with mutex arbiters and drawn (Design failures,
-Detector and Layout), and the sweep bench that finding 29 names by the tdc bench.
+Detector and Layout), and the sweep bench that finding B3 names by the tdc bench.
 
 .. list-table::
    :header-rows: 1
@@ -717,7 +720,7 @@ Detector and Layout), and the sweep bench that finding 29 names by the tdc bench
      - Severity
      - Finding
      - What would cover it
-   * - 46
+   * - C1
      - high
      - The transistor decks start the loop 0.13 µs after the oscillator starts, while it still
        moves. In the loop bench the frequency less what the fine word explains lay 20 to 35 kHz
@@ -732,7 +735,7 @@ Detector and Layout), and the sweep bench that finding 29 names by the tdc bench
        locked at tt, slow and fast after 48, 55 and 45 cycles, and the cycles bench was
        correct at every corner. The agreement rows still fail, on the per-cycle frequency and the
        settling time, and stand in signoff/pending.
-   * - 47
+   * - C2
      - medium
      - At fast with twice the budget's detector noise, 2.9 ps against a 7.2 ps step, the lock flag
        drops and rises for the whole of a 1 ms model run, so the bandwidth at that noise cannot be
@@ -746,5 +749,140 @@ What was read and what was not run
 This review read the circuits, the logic, the real-number models, the benches, the tests, the
 signoff configuration and its pending list, Design failures, the specification, the plan and the
 plan's review. It ran no simulator and no bench, and the figures in its cells come from the runs
-they name. The figures in findings 46 and 47 and in the fixed cells come from the corner runs that
+they name. The figures in findings C1 and C2 and in the fixed cells come from the corner runs that
 followed it.
+
+Findings of the review of the loop at every corner
+--------------------------------------------------
+
+The plan's review (third table) read the landed design's netlists, logic and model, ran short
+decks, the Icarus model and a pre-layout timing run, and reported findings 27 to 46. Each row below
+names the test or run that now covers the finding, or says that it stays open and where it stands.
+The model's agreement, its jitter budget and its deterministic-jitter run are reworked after the
+decks and the logic that they measure, so their findings stay open here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 44 44
+
+   * - No.
+     - Severity
+     - Finding
+     - Covered by
+   * - 27
+     - high
+     - The agreement figure mixed whole-cycle times and the per-cycle frequency, which the
+       sigma-delta's state sets.
+     - Open. The comparison on lag trajectories, the phase gain K, the latency share and the
+       detector's step is not built yet, and agree_phase and agree_frequency stand in
+       signoff/pending.
+   * - 28
+     - high
+     - The loop, step and cycles decks held the bias filter's bypass on with an ideal source inside
+       the bias.
+     - DECKS_28
+   * - 29
+     - high
+     - dj was taken from a noiseless run whose adapted lock gain sat at its floor.
+     - Open. CTRL bit 6 now holds the lock gain with the dither running (logic bench case
+       ``dither with the lock gain held``), but the model bench's dj run does not use it yet
+       (signoff/pending, dj_operating_point).
+   * - 30
+     - high
+     - The whole filter lay in the half cycle from the code to the fine lines, −5.4 ns at the slow
+       library.
+     - Fixed. The nine results are computed in the cycle before. ``make flow-timing`` (flow/timing.sh,
+       synthesis and OpenSTA at the slow and fast libraries with a 5% derate, the code constrained at
+       half a period less 1.5 ns) gives a setup slack of +1.341 ns and a hold slack of +0.041 ns
+       before layout, and +1.353 ns from the code to the registers, against −9.209 ns for the old
+       logic under the same constraints. ``test_flow_times_the_logic`` runs it. Routed timing comes
+       with the flow (logic_setup, logic_hold).
+   * - 31
+     - high
+     - Arbiters against a fixed 0.75 × supply gave 25 to 30 ps at 3σ.
+     - Fixed by the symmetric detector with mutex arbiters, drawn. The tdc configuration's step row
+       with 10 mismatch samples at every corner on the extracted layout gives 18.3 ps at slow.
+   * - 32
+     - medium
+     - At ss, −40 °C, 1.14 V with wcs passives the constant-gm tail fell to 1.70 mA and the start-up
+       gain to 2.86.
+     - Fixed. The bias is a threshold-referenced current with a cascoded copy of the tail, which
+       holds the tail within −9% to −4% of its tt value at ss and 1.14 V from −40 to 105 °C.
+       dco_bands gives a start-up gain of 4.24, 3.18 and 5.48 at tt, slow and fast and 4.50 and 3.52
+       at the two crossings (doc/crossings.rst, ``make crossings``). The swing at ss and −40 °C is
+       0.489 V against the plan's 0.45 V (signoff/pending, swing_slow_cold).
+   * - 33
+     - medium
+     - Loss of lock judged from the first TRACK cycle undid a preset with auto relock.
+     - Fixed. Logic bench case ``preset with auto relock``, which must stay in TRACK with the loss-of-lock bit clear.
+   * - 34
+     - medium
+     - Logic bench cases that could not fail.
+     - Fixed. Cases ``lock gain adapts from LOCK_GAIN 10`` and ``from LOCK_GAIN 40``, and
+       ``acquisition one band off``, which checks the acquisition time and the 64 settle cycles, and
+       ``acquisition that cannot succeed``, which checks that each attempt lasts 1,600 cycles. The three slips are patches that
+       ``test_adaptation_removed_fails``, ``test_saturated_gain_cut_fails`` and
+       ``test_settle_skipped_fails`` apply to a copy, and the bench catches each.
+   * - 35
+     - medium
+     - A manual-band write inside a counting window left it open.
+     - Fixed. Every exit from BAND closes the window, and logic bench case ``manual band written inside a
+       counting window, then a search`` finds the right band.
+   * - 36
+     - medium
+     - The fine bank's weights were fitted while the oscillator still settled.
+     - Fixed. The weights run starts at 300 ns, where under 10 kHz of the start-up drift is left, and
+       the fit refuses a bank that is not monotonic at any of the 15 segment boundaries
+       (``test_line_weights_refuse_a_bank_that_falls_at_a_segment_boundary``). At slow the units now
+       read 0.96 to 1.02 LSB and the segments 7.94 to 8.16 (model bench at slow, schematic), where
+       the earlier start had read units of 1.08 to 1.36 LSB and sent the model's normalisation into
+       CAL_FAIL.
+   * - 37
+     - medium
+     - The jitter budget used the plan's gains, and three factor-of-2 slips passed its tests.
+     - Open (signoff/pending, budget_gains).
+   * - 38
+     - low
+     - The spur bench read 40 MHz from one toggle pattern.
+     - Open (signoff/pending, spur_window).
+   * - 39
+     - medium
+     - The Python packages installed only through a user-level Python, and numpy was not pinned.
+     - Fixed. The Makefile builds a virtual environment under build/ from the system's Python with
+       numpy 2 or later, and .ci/run runs with the system's paths first.
+   * - 40
+     - low
+     - The detector's zero was set by an inverter length trimmed at tt.
+     - Partly fixed. Both inputs now pass the same buffer, PFD half and line head, but the lock point
+       still lies at −11.8 to −1.5 ps at tt with mismatch (signoff/pending, tdc_linearity).
+   * - 41
+     - medium
+     - The core pushed −105 MHz/V on vdda, and no budget or bench covered vdda noise.
+     - Fixed at the corners of CI. dco_bands prints the pushing at every corner: −1.7, +6.3 and
+       −17.9 MHz/V at tt, slow and fast with the new bias, and the README states the vdda noise that
+       it allows. At ss and −40 °C it is +242 MHz/V (signoff/pending, swing_slow_cold).
+   * - 42
+     - high
+     - A deck that raises en fires the one-shot and keeps the bypass on for its whole run.
+     - DECKS_42
+   * - 43
+     - high
+     - A drift of one LSB a run would shift the fitted K by 24 to 38%.
+     - DECKS_43
+   * - 44
+     - high
+     - The agreement figure could not see latency or the detector's step.
+     - Open with finding 27.
+   * - 45
+     - high
+     - No register setting held the lock gain with the dither running.
+     - Fixed in the logic. CTRL bit 6 holds the lock gain at LOCK_GAIN with the dither running,
+       which logic bench case ``dither with the lock gain held`` checks (gain constant, dither 0.505 LSB).
+       The model's dj run does not use it yet (finding 29).
+   * - 46
+     - medium
+     - Arming loss of lock only after the lock flag left a preset out of reach at a saturated code
+       for ever.
+     - Fixed. Loss of lock is also armed after 1,600 cycles in TRACK. Logic bench case ``preset four
+       bands off with auto relock`` raises it at cycle 1,602 and returns to BAND. The case also showed
+       that the loss-of-lock filter's compare wrapped at 255 (Design failures, Logic and d_cosim).

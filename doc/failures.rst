@@ -95,6 +95,40 @@ Supply ringing at power-up in the loop deck
    A 1 ns supply ramp into 1 nH and the IP's 200 pF rang up to 1.87 V. The loop deck ramps over
    10 ns, about three periods of the package resonance.
 
+Constant-gm tail too low at ss and cold
+   A constant-gm current rises with temperature, so at ss, −40 °C and 1.14 V with wcs passives it
+   fell to 1.41 mA at the operating point and the start-up gain at coarse 127 to 2.86 (dco_bands at
+   that crossing). The tail there also had only 0.08 to 0.11 V across it under the complementary
+   pair and left saturation. The bias is now a threshold-referenced current, which rises where the
+   core needs more gate drive, and a copy of the tail with its drain held at the tail's own drain
+   voltage by a cascode sets raw. At ss and 1.14 V the tail now stays within −9% to −4% of its tt
+   value from −40 to 105 °C, and the start-up gain at that crossing is 4.50.
+
+Copy of the tail inside the constant-gm loop latched
+   Putting the cascoded tail copy in place of the constant-gm cell's diode weakened the diode's
+   transconductance, and the loop found a second state with raw at 0.79 V and 15 mA of tail at tt and
+   −40 °C. A mix of rppd and rsil resistors flattened the temperature drift but left ss 22 to 29% low
+   and ff 39% high from the resistor spread. The copy now sits in an output branch of its own, and
+   the reference is a threshold voltage across a resistor.
+
+Filter bypass too short at the cold crossing
+   With raw at 0.52 V at ss and −40 °C, the bypass switch had under 60 mV of overdrive, so with
+   1 MΩ the one-shot let it conduct for only 0.53 µs and vbn ended 1.5 mV under raw. The one-shot's
+   resistor is now 3 MΩ, so the switch conducts for 1.2 µs there and vbn comes within 0.1 mV of raw
+   in 1.14 µs (bias bench).
+
+Swing over the plan at ss and −40 °C
+   The bias holds the tail's current at the resting operating point, where the tail is squeezed.
+   Once the tank swings, the tail's drain rises and the same gate voltage carries about 4 mA, so at
+   the slow_cold crossing the swing reaches 0.489 V against the plan's 0.45 V, the least overlap
+   falls to 65% and the pushing on vdda to +242 MHz/V. This is not fixed. A tail copy that sees the
+   running tail voltage would address it, and it stands in signoff/pending (swing_slow_cold).
+
+Operating point by gmin stepping at fast
+   With the new bias, Newton did not converge directly at fast, and every operating point of the
+   oscillator's AC run fell back to gmin stepping, about a minute of CPU in all. A ``.nodeset`` first
+   guess on four bias nodes in the oscillator decks removes it.
+
 Detector
 --------
 
@@ -367,6 +401,22 @@ Icarus limits in the models
    their files with if-chains, test each net on its own, and disable a named wait when a bank line
    switches.
 
+Filter in the half cycle
+   The whole filter (popcount, multiply, 32-bit adds, clamps, sigma-delta and decode) lay between
+   the code and the fine register. Its setup slack at the kit's slow library was −9.2 ns with the
+   code constrained at half a period less 1.5 ns of conversion and a 5% derate (flow/timing.sh). The
+   nine results, one for each code, are now computed from registered state in the cycle before, and
+   the code only selects among them. The slack became +1.35 ns at slow, with the fine word
+   bit-identical to the old logic's over 800,000 cycles of random lockstep and in a closed-loop
+   model run. The logic grew from 8,653 to 11,054 cells.
+
+Loss-of-lock filter that wrapped
+   The test of the saturated-cycle count against LOL_COUNT was taken in 8 bits. Once the count
+   saturated at 255 the sum wrapped to 0, and loss of lock could never rise. It went unseen while
+   the flag was armed from the first cycle, but arming after 1,600 cycles in TRACK showed it: a
+   preset out of reach stayed in TRACK for ever. The compare is now 9 bits wide, and the logic bench's
+   out-of-reach preset case covers it.
+
 Loop bench
 ----------
 
@@ -554,3 +604,13 @@ Raw files of single-frequency noise runs
 Edges too coarse for spur and jitter
    CMOS edges read at 50 steps a cycle carry about 0.8 ps of interpolation error, a floor of −50 dBc.
    The spur is read at the tank's zero crossings and the supply bench runs at 200 steps a cycle.
+
+Set-up
+------
+
+Python packages refused by the system's Python
+   The system's Python refuses pip as an externally managed environment, so the packages installed
+   only through a user-level Python, and numpy was not pinned though the code uses numpy 2. The
+   Makefile now builds a virtual environment under build/ from the system's Python and installs
+   requirements.txt there (numpy 2 or later), and .ci/run puts it first on PATH after the system's
+   paths have found every tool.

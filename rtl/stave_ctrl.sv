@@ -127,7 +127,7 @@ module stave_ctrl (
   localparam int GAIN_BITS      = 5 + GAIN_FRACTION;
 
   // registers
-  logic [5:0] ctrl;
+  logic [6:0] ctrl;
   logic [7:0] window;
   logic [7:0] kp;
   logic [7:0] ki;
@@ -137,13 +137,14 @@ module stave_ctrl (
   logic [7:0] norm;
   logic [7:0] lock_gain_start;
 
-  logic enable, auto_relock, manual_band, freeze, preset, adapt;
+  logic enable, auto_relock, manual_band, freeze, preset, adapt, hold_gain;
   assign enable      = ctrl[0];
   assign auto_relock = ctrl[1];
   assign manual_band = ctrl[2];
   assign freeze      = ctrl[3];
   assign preset      = ctrl[4];
   assign adapt       = ctrl[5];
+  assign hold_gain   = ctrl[6];
 
   logic [2:0] state;
   logic [3:0] last_count;
@@ -159,9 +160,6 @@ module stave_ctrl (
     count = 4'd0;
     for (int i = 0; i < 8; i++) count = count + {3'd0, code[i]};
   end
-
-  logic signed [4:0] error;
-  assign error = $signed({count, 1'b0}) - 5'sd7;
 
   logic in_window, saturated;
   assign in_window = count == 4'd3 || count == 4'd4;
@@ -182,7 +180,7 @@ module stave_ctrl (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      ctrl            <= 6'h21;
+      ctrl            <= 7'h21;
       window          <= 8'd8;
       kp              <= KP_NOMINAL;
       ki              <= KI_NOMINAL;
@@ -194,7 +192,7 @@ module stave_ctrl (
     end else begin
       if (we) begin
         case (addr)
-          ADDR_CTRL:       ctrl            <= wdata[5:0];
+          ADDR_CTRL:       ctrl            <= wdata[6:0];
           ADDR_WINDOW:     window          <= wdata;
           ADDR_KP:         kp              <= wdata;
           ADDR_KI:         ki              <= wdata;
@@ -212,13 +210,18 @@ module stave_ctrl (
     end
   end
 
-  // read port, registered
+  // Read port, registered. Each cycle that addr selects FINE_HI also keeps
+  // the integrator's fractional byte, and FINE_LO reads that copy, so a read
+  // of FINE_HI and then FINE_LO gives one value of a moving integrator.
+  logic [7:0] fine_low_read;
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      rdata <= 8'd0;
+      rdata         <= 8'd0;
+      fine_low_read <= 8'd0;
     end else begin
+      if (addr == ADDR_FINE_HI) fine_low_read <= integrator[FRACTION-1:FRACTION-8];
       case (addr)
-        ADDR_CTRL:       rdata <= {2'd0, ctrl};
+        ADDR_CTRL:       rdata <= {1'b0, ctrl};
         ADDR_WINDOW:     rdata <= window;
         ADDR_KP:         rdata <= kp;
         ADDR_KI:         rdata <= ki;
@@ -226,7 +229,7 @@ module stave_ctrl (
         ADDR_LOL_COUNT:  rdata <= lol_count;
         ADDR_BAND:       rdata <= {1'b0, band};
         ADDR_FINE_HI:    rdata <= {1'b0, integrator[WORD_BITS-1:FRACTION]};
-        ADDR_FINE_LO:    rdata <= integrator[FRACTION-1:FRACTION-8];
+        ADDR_FINE_LO:    rdata <= fine_low_read;
         ADDR_NORM:       rdata <= norm;
         ADDR_STATUS:     rdata <= {acquire_fail, cal_fail, no_band, loss_of_lock, lock, state};
         ADDR_CODE:       rdata <= {4'd0, last_count};
@@ -282,7 +285,7 @@ module stave_ctrl (
   assign window_bits   = window > 8'd12 ? 4'd12 : window[3:0];
   assign window_cycles = 13'd1 << window_bits;
   assign target        = 16'd5 << window_bits;
-  assign margin        = target >> 8;
+  assign margin        = 16'((19'(target) * 19'd5) >> 11);
 
   // sequencer
   logic [1:0]  band_step, acquire_step;
@@ -297,6 +300,8 @@ module stave_ctrl (
   logic [7:0]  sweep_cycles;
   logic [3:0]  sweeps_done;
   logic [7:0]  saturated_cycles;
+  logic        lock_seen, loss_armed;
+  logic [10:0] track_cycles;
   logic        done_cleared;
   logic [7:0]  sweep_count [0:SWEEPS-1];
   logic        divide_busy, divide_final, divide_done;
@@ -333,8 +338,10 @@ module stave_ctrl (
   assign too_fast = measured > target;
 
   // No band is found when the slowest band is still too fast, or the fastest
-  // still too slow, by more than the margin, which is about the fine bank's
-  // half span (one part in 256, 4.7 MHz).
+  // still too slow, by more than the margin. The margin of 5 / 2048 of the
+  // target (3 counts, 2.8 MHz, at WINDOW 8) lies under the fine bank's least
+  // half span of 3.3 MHz at slow, so an edge band that the search lets
+  // through is within the fine bank's reach.
   logic out_of_reach;
   assign out_of_reach = best_band == 7'd127 && best_edges > target + margin
                      || best_band == 7'd0 && best_edges + margin < target;
@@ -417,14 +424,16 @@ module stave_ctrl (
             fb_rst <= 1'b1;
             if (manual_band) begin
               state         <= STATE_ACQUIRE;
+              measure       <= 1'b0;
               acquire_step  <= ACQUIRE_ALIGN;
               coarse        <= band;
               timer         <= 13'd0;
               acquire_timer <= 11'd0;
             end else if (trial == 4'd10) begin
               // the band above the search's result is counted or skipped
-              coarse <= best_band;
-              timer  <= 13'd0;
+              coarse  <= best_band;
+              measure <= 1'b0;
+              timer   <= 13'd0;
               if (out_of_reach) begin
                 state   <= STATE_HALT;
                 no_band <= 1'b1;
@@ -481,45 +490,11 @@ module stave_ctrl (
 
           STATE_ACQUIRE: begin
             acquire_timer <= acquire_timer + 11'd1;
-            case (acquire_step)
-              ACQUIRE_ALIGN: begin
-                fb_rst <= 1'b1;
-                if (timer + 13'd1 >= 13'(ALIGN_CYCLES)) begin
-                  acquire_step <= ACQUIRE_RELEASE;
-                  fb_rst       <= 1'b0;
-                  timer        <= 13'd0;
-                end
-              end
 
-              ACQUIRE_RELEASE: if (timer + 13'd1 >= 13'(RELEASE_CYCLES)) begin
-                acquire_step <= ACQUIRE_PULL;
-                calm         <= 7'd0;
-              end
-
-              ACQUIRE_PULL: begin
-                calm <= saturated ? 7'd0 : calm + 7'd1;
-                if (!saturated && calm + 7'd1 >= 7'(CALM_CYCLES)) begin
-                  acquire_step <= ACQUIRE_SETTLE;
-                  calm         <= 7'd0;
-                end
-              end
-
-              default: begin
-                calm <= calm + 7'd1;
-                if (saturated) begin
-                  acquire_step <= ACQUIRE_PULL;
-                  calm         <= 7'd0;
-                end else if (calm + 7'd1 >= 7'(CALM_CYCLES)) begin
-                  state        <= STATE_NORMALISE;
-                  cal_fail     <= 1'b0;
-                  sweep_step   <= SWEEP_POSITION;
-                  sweep_cycles <= 8'd0;
-                  sweeps_done  <= 4'd0;
-                end
-              end
-            endcase
-
-            if (acquire_timer + 11'd1 >= 11'(ACQUIRE_TIMEOUT) && state == STATE_ACQUIRE) begin
+            // The time-out is judged on the registered timer ahead of the
+            // attempt's steps and wins over a step that ends in the same cycle,
+            // so every attempt lasts exactly ACQUIRE_TIMEOUT cycles.
+            if (acquire_timer + 11'd1 >= 11'(ACQUIRE_TIMEOUT)) begin
               timer <= 13'd0;
               if (retries == 2'(ACQUIRE_RETRIES)) begin
                 state        <= STATE_HALT;
@@ -533,6 +508,44 @@ module stave_ctrl (
                 trial       <= 4'd0;
                 search_band <= 7'd0;
               end
+            end else begin
+              case (acquire_step)
+                ACQUIRE_ALIGN: begin
+                  fb_rst <= 1'b1;
+                  if (timer + 13'd1 >= 13'(ALIGN_CYCLES)) begin
+                    acquire_step <= ACQUIRE_RELEASE;
+                    fb_rst       <= 1'b0;
+                    timer        <= 13'd0;
+                  end
+                end
+
+                ACQUIRE_RELEASE: if (timer + 13'd1 >= 13'(RELEASE_CYCLES)) begin
+                  acquire_step <= ACQUIRE_PULL;
+                  calm         <= 7'd0;
+                end
+
+                ACQUIRE_PULL: begin
+                  calm <= saturated ? 7'd0 : calm + 7'd1;
+                  if (!saturated && calm + 7'd1 >= 7'(CALM_CYCLES)) begin
+                    acquire_step <= ACQUIRE_SETTLE;
+                    calm         <= 7'd0;
+                  end
+                end
+
+                default: begin
+                  calm <= calm + 7'd1;
+                  if (saturated) begin
+                    acquire_step <= ACQUIRE_PULL;
+                    calm         <= 7'd0;
+                  end else if (calm + 7'd1 >= 7'(CALM_CYCLES)) begin
+                    state        <= STATE_NORMALISE;
+                    cal_fail     <= 1'b0;
+                    sweep_step   <= SWEEP_POSITION;
+                    sweep_cycles <= 8'd0;
+                    sweeps_done  <= 4'd0;
+                  end
+                end
+              endcase
             end
           end
 
@@ -591,7 +604,8 @@ module stave_ctrl (
           end
 
           STATE_TRACK: begin
-            if (saturated && saturated_cycles + 8'd1 >= lol_count) begin
+            // nine bits, because the filter stays at 255 while loss of lock waits to be armed
+            if (loss_armed && saturated && {1'b0, saturated_cycles} + 9'd1 >= {1'b0, lol_count}) begin
               loss_of_lock <= 1'b1;
               if (auto_relock) begin
                 state       <= STATE_BAND;
@@ -616,6 +630,25 @@ module stave_ctrl (
     if (!rst_n) saturated_cycles <= 8'd0;
     else if (tracking && saturated) saturated_cycles <= saturated_cycles == 8'hff ? 8'hff : saturated_cycles + 8'd1;
     else saturated_cycles <= 8'd0;
+  end
+
+  // Loss of lock is armed once the lock flag has been up in this visit to
+  // TRACK, or after ACQUIRE_TIMEOUT cycles in TRACK when it never was, so
+  // that a preset or a CAL_FAIL entry at a saturated code is not taken for a
+  // lost lock while a lock that never comes is still flagged.
+  assign loss_armed = lock || lock_seen || track_cycles == 11'(ACQUIRE_TIMEOUT);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      lock_seen    <= 1'b0;
+      track_cycles <= 11'd0;
+    end else if (!tracking || enter_track) begin
+      lock_seen    <= 1'b0;
+      track_cycles <= 11'd0;
+    end else begin
+      if (lock) lock_seen <= 1'b1;
+      if (track_cycles != 11'(ACQUIRE_TIMEOUT)) track_cycles <= track_cycles + 11'd1;
+    end
   end
 
   // serial divider for the normalisation: the reciprocal of each sweep count
@@ -703,7 +736,7 @@ module stave_ctrl (
                                    || state == STATE_ACQUIRE && acquire_step >= ACQUIRE_PULL);
   assign acquisition = state == STATE_ACQUIRE && acquire_step == ACQUIRE_PULL;
   assign scaled      = tracking && lock && in_window;
-  assign dithering   = scaled && adapt && !freeze;
+  assign dithering   = scaled && (adapt || hold_gain) && !freeze;
 
   always_comb begin
     offset = 32'sd0;
@@ -716,58 +749,112 @@ module stave_ctrl (
     end
   end
 
-  // Gains for this edge in 2^-22 LSB per half step. Acquisition runs at a x 4
-  // and b x 16, and at a x 16 while the detector is saturated: from a phase
-  // error of several ns the integrator alone overshoots and rings for up to
-  // 55 us, while the larger proportional step holds the phase at the edge of
-  // the detector's range as the integrator comes down. a x 32 oversteps the
-  // range at the fast corner before normalisation.
-  logic signed [31:0] proportional_gain, integral_gain, proportional_locked, integral_locked;
-  assign proportional_locked = $signed({6'd0, kp_scaled[29:4]});
-  assign integral_locked     = $signed({12'd0, ki_scaled[29:10]});
+  // Gains in 2^-22 LSB per half step, one pair for each class of code: the
+  // saturated codes 0 and 8, the lock window's 3 and 4, and the rest.
+  // Acquisition runs at a x 4 and b x 16, and at a x 16 while the detector is
+  // saturated: from a phase error of several ns the integrator alone
+  // overshoots and rings for up to 55 us, while the larger proportional step
+  // holds the phase at the edge of the detector's range as the integrator
+  // comes down. a x 32 oversteps the range at the fast corner before
+  // normalisation. Each pair depends on registered state alone.
+  logic signed [31:0] proportional_locked, integral_locked, proportional_unscaled, integral_unscaled;
+  logic signed [31:0] proportional_saturated, integral_saturated, proportional_window, integral_window;
+  logic signed [31:0] proportional_middle, integral_middle;
+  logic               locked_gains;
+  assign proportional_locked   = $signed({6'd0, kp_scaled[29:4]});
+  assign integral_locked       = $signed({12'd0, ki_scaled[29:10]});
+  assign proportional_unscaled = $signed({10'd0, kp_gain, 6'd0});
+  assign integral_unscaled     = $signed({16'd0, ki_gain});
+  assign locked_gains          = tracking && lock;
 
   always_comb begin
-    if (acquisition && saturated) begin
-      proportional_gain = $signed({6'd0, kp_gain, 10'd0});
-      integral_gain     = $signed({12'd0, ki_gain, 4'd0});
-    end else if (acquisition) begin
-      proportional_gain = $signed({8'd0, kp_gain, 8'd0});
-      integral_gain     = $signed({12'd0, ki_gain, 4'd0});
-    end else if (scaled) begin
-      proportional_gain = proportional_locked;
-      integral_gain     = integral_locked;
+    if (acquisition) begin
+      proportional_saturated = $signed({6'd0, kp_gain, 10'd0});
+      proportional_middle    = $signed({8'd0, kp_gain, 8'd0});
+      integral_middle        = $signed({12'd0, ki_gain, 4'd0});
+      proportional_window    = proportional_middle;
+      integral_window        = integral_middle;
     end else begin
-      proportional_gain = $signed({10'd0, kp_gain, 6'd0});
-      integral_gain     = $signed({16'd0, ki_gain});
+      proportional_saturated = proportional_unscaled;
+      proportional_middle    = proportional_unscaled;
+      integral_middle        = integral_unscaled;
+      proportional_window    = locked_gains ? proportional_locked : proportional_unscaled;
+      integral_window        = locked_gains ? integral_locked : integral_unscaled;
+    end
+    integral_saturated = integral_middle;
+  end
+
+  // dither of period four cycles, positive in the first two, carried by the
+  // window's codes alone
+  logic [1:0] dither_phase;
+  logic       dither_positive, dither_armed;
+  logic signed [31:0] dither;
+  assign dither_positive = !dither_phase[1];
+  assign dither_armed    = locked_gains && (adapt || hold_gain) && !freeze;
+  assign dither = !dither_armed ? 32'sd0
+                : dither_positive ? proportional_locked * DITHER_SCALE : -(proportional_locked * DITHER_SCALE);
+
+  // Nine candidate results, one for each count, from registered state in the
+  // cycle before the code arrives. Error e = 2 count - 7 times a class's gain
+  // is built from shifts, and a negative error is subtracted.
+  function automatic logic signed [31:0] times(input int magnitude, input logic signed [31:0] gain);
+    case (magnitude)
+      1:       times = gain;
+      3:       times = (gain <<< 1) + gain;
+      5:       times = (gain <<< 2) + gain;
+      7:       times = (gain <<< 3) - gain;
+      default: times = (gain <<< 3) + gain;
+    endcase
+  endfunction
+
+  logic signed [31:0] proportional_step [0:8];
+  logic signed [31:0] integral_step [0:8];
+  logic signed [31:0] moved [0:8];
+  logic signed [31:0] trial_word [0:8];
+  logic signed [31:0] integrator_candidate [0:8];
+  logic [16:0]        word_candidate [0:8];
+  logic               held_high [0:8];
+  logic               held_low [0:8];
+
+  always_comb begin : candidates
+    logic signed [31:0] sum;
+    int size;
+    for (int c = 0; c <= 8; c++) begin
+      size = c < 4 ? 7 - 2 * c : 2 * c - 7;
+      if (c == 0 || c == 8) begin
+        proportional_step[c] = times(size, proportional_saturated);
+        integral_step[c]     = times(size, integral_saturated);
+      end else if (c == 3 || c == 4) begin
+        proportional_step[c] = proportional_window;
+        integral_step[c]     = integral_window;
+      end else begin
+        proportional_step[c] = times(size, proportional_middle);
+        integral_step[c]     = times(size, integral_middle);
+      end
+      if (c < 4) begin
+        moved[c]      = $signed({3'd0, integrator}) - integral_step[c];
+        trial_word[c] = moved[c] - proportional_step[c];
+      end else begin
+        moved[c]      = $signed({3'd0, integrator}) + integral_step[c];
+        trial_word[c] = moved[c] + proportional_step[c];
+      end
+
+      // the integrator stops at a rail that the sum has reached
+      held_high[c] = trial_word[c] > WORD_MAX;
+      held_low[c]  = trial_word[c] < 0;
+      if (c >= 4 ? held_high[c] : held_low[c]) integrator_candidate[c] = $signed({3'd0, integrator});
+      else if (moved[c] > WORD_MAX) integrator_candidate[c] = WORD_MAX;
+      else if (moved[c] < 0) integrator_candidate[c] = 32'sd0;
+      else integrator_candidate[c] = moved[c];
+
+      sum = c == 3 || c == 4 ? trial_word[c] + dither : trial_word[c];
+      if (sum > WORD_MAX) word_candidate[c] = WORD_MAX[FRACTION+6:FRACTION-10];
+      else if (sum < 0) word_candidate[c] = 17'd0;
+      else word_candidate[c] = sum[FRACTION+6:FRACTION-10];
     end
   end
 
-  // dither of period four cycles, positive in the first two
-  logic [1:0] dither_phase;
-  logic       dither_positive;
-  logic signed [31:0] dither;
-  assign dither_positive = !dither_phase[1];
-  assign dither = !dithering ? 32'sd0
-                : dither_positive ? proportional_gain * DITHER_SCALE : -(proportional_gain * DITHER_SCALE);
-
-  // PI filter in 2^-22 LSB
-  logic signed [31:0] proportional, increment, trial_word, integrator_next, word_sum, integrator_load;
-  logic held_high, held_low;
-  assign proportional = run_loop ? 32'(error) * proportional_gain : 32'sd0;
-  assign increment    = run_loop ? 32'(error) * integral_gain : 32'sd0;
-  assign trial_word   = $signed({3'd0, integrator}) + increment + proportional;
-  assign held_high    = trial_word > WORD_MAX;
-  assign held_low     = trial_word < 0;
-
-  always_comb begin : integrate
-    logic signed [31:0] moved;
-    moved = $signed({3'd0, integrator}) + increment;
-    if ((held_high && increment > 0) || (held_low && increment < 0)) integrator_next = $signed({3'd0, integrator});
-    else if (moved > WORD_MAX) integrator_next = WORD_MAX;
-    else if (moved < 0) integrator_next = 32'sd0;
-    else integrator_next = moved;
-  end
-
+  logic signed [31:0] integrator_load, word_held, word_sum;
   assign integrator_load = $signed({3'd0, write_fine_hi ? wdata[6:0] : integrator[WORD_BITS-1:FRACTION],
                                     write_fine_lo ? wdata : integrator[FRACTION-1:FRACTION-8], 14'd0});
 
@@ -775,23 +862,23 @@ module stave_ctrl (
     if (!rst_n) integrator <= WORD_BITS'(WORD_MID);
     else if (load_integrator) integrator <= WORD_BITS'(integrator_load);
     else if (state == STATE_BAND) integrator <= WORD_BITS'(WORD_MID);
-    else if (run_loop) integrator <= WORD_BITS'(integrator_next);
+    else if (run_loop) integrator <= WORD_BITS'(integrator_candidate[count]);
   end
 
   // fine word for this edge: mid-scale until acquisition, the held integrator
-  // with the normalisation's offset, or the loop's sum with the dither
-  logic signed [31:0] word_full;
-  logic [16:0] word;
+  // with the normalisation's offset, or the loop's candidate for the count
   always_comb begin
     if (hold_mid && !enter_track) word_sum = WORD_MID;
     else if (load_integrator) word_sum = integrator_load;
-    else if (run_loop) word_sum = trial_word + dither;
     else word_sum = $signed({3'd0, integrator}) + offset;
-    if (word_sum > WORD_MAX) word_full = WORD_MAX;
-    else if (word_sum < 0) word_full = 32'sd0;
-    else word_full = word_sum;
+    if (word_sum > WORD_MAX) word_held = WORD_MAX;
+    else if (word_sum < 0) word_held = 32'sd0;
+    else word_held = word_sum;
   end
-  assign word = word_full[FRACTION+6:FRACTION-10];
+
+  logic [16:0] word;
+  assign word = run_loop && !load_integrator && !(hold_mid && !enter_track)
+              ? word_candidate[count] : word_held[FRACTION+6:FRACTION-10];
 
   // first-order sigma-delta on the 10 fractional bits
   logic [9:0]  sd_accumulator;
@@ -857,7 +944,8 @@ module stave_ctrl (
     end
   end
 
-  // lock gain: starts at LOCK_GAIN on entering TRACK and adapts while scaled
+  // lock gain: starts at LOCK_GAIN on entering TRACK and adapts while scaled,
+  // unless CTRL holds it there with the dither running
   logic [GAIN_BITS-1:0] gain_start, gain_low, gain_high, gain_next;
   logic [GAIN_BITS+6:0] gain_down, gain_up;
   logic agree;
@@ -868,12 +956,17 @@ module stave_ctrl (
   assign gain_down  = ((GAIN_BITS+7)'(lock_gain) * (GAIN_BITS+7)'(64 - ADAPT_TARGET)) >> (ADAPT_SHIFT + 6);
   assign gain_up    = ((GAIN_BITS+7)'(lock_gain) * (GAIN_BITS+7)'(64 + ADAPT_TARGET)) >> (ADAPT_SHIFT + 6);
 
+  // both results are bounded before the code chooses one
+  logic [GAIN_BITS-1:0] gain_lowered, gain_raised;
   always_comb begin
-    if (agree) gain_next = lock_gain - GAIN_BITS'(gain_down);
-    else gain_next = lock_gain + GAIN_BITS'(gain_up);
-    if (gain_next < gain_low) gain_next = gain_low;
-    if (gain_next > gain_high) gain_next = gain_high;
+    gain_lowered = lock_gain - GAIN_BITS'(gain_down);
+    if (gain_lowered < gain_low) gain_lowered = gain_low;
+    if (gain_lowered > gain_high) gain_lowered = gain_high;
+    gain_raised = lock_gain + GAIN_BITS'(gain_up);
+    if (gain_raised < gain_low) gain_raised = gain_low;
+    if (gain_raised > gain_high) gain_raised = gain_high;
   end
+  assign gain_next = agree ? gain_lowered : gain_raised;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -881,7 +974,7 @@ module stave_ctrl (
       dither_phase <= 2'd0;
     end else begin
       dither_phase <= dither_phase + 2'd1;
-      if (!tracking || enter_track || !adapt) lock_gain <= gain_start;
+      if (!tracking || enter_track || !adapt || hold_gain) lock_gain <= gain_start;
       else if (dithering) lock_gain <= gain_next;
     end
   end

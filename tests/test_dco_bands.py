@@ -205,8 +205,8 @@ def test_overlap_fails_on_garbled_bands():
 
 def steps(unit_hz=60e3):
     values = np.array([unit_hz] * dco_bands.UNITS + [8 * unit_hz] * dco_bands.SEGMENTS)
-    values[2] = 2 * unit_hz
-    values[dco_bands.UNITS + 4] = 4 * unit_hz
+    values[2] = 1.5 * unit_hz
+    values[dco_bands.UNITS + 4] = 9 * unit_hz
     return values
 
 
@@ -220,12 +220,12 @@ def run_levels(values, start=1.2e9, drift=0.0):
 
 def test_line_weights_of_a_known_bank():
     segment, unit, span = dco_bands.line_weights(*run_levels(steps()))
-    total = 60e3 * (6 + 2 + 8 * 14 + 4)
+    total = 60e3 * (6 + 1.5 + 8 * 14 + 9)
     assert span == pytest.approx(total)
     assert unit[0] == pytest.approx(60e3 / total)
-    assert unit[2] == pytest.approx(2 * 60e3 / total)
+    assert unit[2] == pytest.approx(1.5 * 60e3 / total)
     assert segment[0] == pytest.approx(8 * 60e3 / total)
-    assert segment[4] == pytest.approx(4 * 60e3 / total)
+    assert segment[4] == pytest.approx(9 * 60e3 / total)
     assert np.sum(segment) + np.sum(unit) == pytest.approx(1.0)
 
 
@@ -235,6 +235,26 @@ def test_line_weights_cancel_a_linear_drift():
     assert drifting[0] == pytest.approx(plain[0], rel=1e-9)
     assert drifting[1] == pytest.approx(plain[1], rel=1e-9)
     assert drifting[2] == pytest.approx(plain[2], rel=1e-9)
+
+
+@pytest.mark.parametrize("segment", [0, 9, 14])
+def test_line_weights_refuse_a_bank_that_falls_at_a_segment_boundary(segment):
+    values = steps()
+    values[dco_bands.UNITS + segment] = 7.4 * 60e3
+    with pytest.raises(MeasureError, match=rf"\[{segment}\]"):
+        dco_bands.line_weights(*run_levels(values))
+    values[dco_bands.UNITS + segment] = 7.6 * 60e3
+    dco_bands.line_weights(*run_levels(values))
+
+
+def test_line_weights_refuse_units_that_outweigh_a_segment():
+    values = steps()
+    values[:dco_bands.UNITS] *= 1.2
+    with pytest.raises(MeasureError):
+        dco_bands.line_weights(*run_levels(values))
+    reversed_values = -values
+    with pytest.raises(MeasureError):
+        dco_bands.line_weights(*run_levels(reversed_values))
 
 
 def test_line_weights_of_a_reversed_bank_keep_their_sign():
@@ -382,18 +402,147 @@ def start_up_result(gain):
     return {"band_low_hz": low.tolist(), "band_high_hz": (low + 7e6).tolist(),
             "correction": {"low_ratio": [1.0], "high_ratio": [1.0], "low_residual_hz": [0.0], "high_residual_hz": [0.0]},
             "peak_device": "xm1", "peak_terminals": "d-s", "swing_v": 0.43, "peak_v": 1.3, "startup_gain": gain,
+            "tail_a": 2.8e-3, "analog_supply_a": 3.5e-3,
             "fine_lsb_hz": 55e3, "weights_band": 64, "cpu_seconds": 120.0}
+
+
+def pushed(push_hz_per_v=-105e6):
+    return {"pushing_hz_per_v": push_hz_per_v, "pushing_band": 64, "pushing_supply_v": [1.17, 1.23],
+            "pushing_level_hz": [1.2e9, 1.2e9 + 0.06 * push_hz_per_v], "cpu_seconds": 6.0}
+
+
+def run_main(monkeypatch, tmp_path, gain, push_hz_per_v=-105e6):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setattr(sys, "argv", ["dco_bands.py", "--folder", str(tmp_path)])
+    monkeypatch.setattr(dco_bands, "characterise", lambda *arguments, **options: start_up_result(gain))
+    monkeypatch.setattr(dco_bands, "add_weights", lambda folder, header, netlist, environment, result: result)
+    monkeypatch.setattr(dco_bands, "pushing_runs", lambda *arguments: pushed(push_hz_per_v))
+    return dco_bands.main()
 
 
 @pytest.mark.parametrize("gain, fails", [(3.36, False), (2.9, True), (float("nan"), True)])
 def test_the_bench_holds_the_start_up_gain(monkeypatch, tmp_path, capsys, gain, fails):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setattr(sys, "argv", ["dco_bands.py", "--folder", str(tmp_path)])
-    monkeypatch.setattr(dco_bands, "characterise", lambda *arguments: start_up_result(gain))
     if fails:
         with pytest.raises(MeasureError):
-            dco_bands.main()
+            run_main(monkeypatch, tmp_path, gain)
     else:
-        assert dco_bands.main() == 0
+        assert run_main(monkeypatch, tmp_path, gain) == 0
     assert "swing_v = " in capsys.readouterr().out
+
+
+def test_the_bench_prints_pushing_tail_and_tone(monkeypatch, tmp_path, capsys):
+    assert run_main(monkeypatch, tmp_path, 3.36) == 0
+    found = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n"))
+    assert float(found["pushing_mhz_per_v"]) == pytest.approx(-105)
+    assert float(found["vdda_tone_1ps_uv"]) == pytest.approx(71.81, rel=1e-3)
+    assert float(found["tail_ma"]) == pytest.approx(2.8)
+    assert float(found["analog_supply_ma"]) == pytest.approx(3.5)
+    assert float(found["cpu_minutes"]) == pytest.approx(2.1)
+
+
+def test_the_bench_fails_without_pushing(monkeypatch, tmp_path):
+    with pytest.raises(MeasureError):
+        run_main(monkeypatch, tmp_path, 3.36, push_hz_per_v=0.0)
+
+
+# pushing and the supply tone
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pushing_is_the_slope_of_either_sign(sign):
+    assert dco_bands.pushing(1.2e9, 1.2e9 + sign * 6.3e6, 1.17, 1.23) == pytest.approx(sign * 105e6)
+
+
+def test_pushing_halves_over_twice_the_supply_step():
+    one = dco_bands.pushing(1.2e9, 1.2e9 - 6.3e6, 1.17, 1.23)
+    two = dco_bands.pushing(1.2e9, 1.2e9 - 6.3e6, 1.14, 1.26)
+    assert two / one == pytest.approx(0.5)
+
+
+def test_pushing_fails_on_garbled_runs():
+    with pytest.raises(MeasureError):
+        dco_bands.pushing(1.2e9, 1.2e9 - 6.3e6, 1.23, 1.17)
+    with pytest.raises(MeasureError):
+        dco_bands.pushing(float("nan"), 1.2e9, 1.17, 1.23)
+    with pytest.raises(MeasureError):
+        dco_bands.pushing(0.0, 1.2e9, 1.17, 1.23)
+
+
+def test_tone_for_one_picosecond_at_the_finding_s_pushing():
+    # 1 mV at 1 MHz on -105 MHz/V moves the edges by 13.9 ps peak, so 1 ps takes 71.8 uV
+    assert dco_bands.tone_for_peak(-105e6) == pytest.approx(71.81e-6, rel=1e-3)
+    assert dco_bands.tone_for_peak(105e6) == pytest.approx(71.81e-6, rel=1e-3)
+    assert dco_bands.tone_for_peak(-210e6) == pytest.approx(35.90e-6, rel=1e-3)
+    assert dco_bands.tone_for_peak(-105e6, tone_hz=2e6) == pytest.approx(143.6e-6, rel=1e-3)
+
+
+def test_tone_fails_without_pushing_or_with_garbled_input():
+    with pytest.raises(MeasureError):
+        dco_bands.tone_for_peak(0.0)
+    with pytest.raises(MeasureError):
+        dco_bands.tone_for_peak(float("nan"))
+    with pytest.raises(MeasureError):
+        dco_bands.tone_for_peak(-105e6, tone_hz=0.0)
+
+
+# supply current and logged values
+
+def test_mean_over_a_window_of_whole_cycles():
+    time = np.linspace(0, 20e-9, 20001)
+    current = -3.5e-3 + 1e-3 * np.sin(2 * np.pi * 1.2e9 * time)
+    assert dco_bands.mean_over(time, current, 5e-9, 5e-9 + 12 / 1.2e9) == pytest.approx(-3.5e-3, rel=1e-4)
+    assert dco_bands.mean_over(time, 2 * current, 5e-9, 5e-9 + 12 / 1.2e9) == pytest.approx(-7e-3, rel=1e-4)
+
+
+def test_mean_over_fails_outside_the_run_or_on_garbled_input():
+    time = np.linspace(0, 20e-9, 2001)
+    with pytest.raises(MeasureError):
+        dco_bands.mean_over(time, np.zeros(time.shape), 10e-9, 30e-9)
+    with pytest.raises(MeasureError):
+        dco_bands.mean_over(time, np.full(time.shape, np.nan), 5e-9, 15e-9)
+
+
+def test_logged_value_reads_one_echoed_value():
+    log = "Doing analysis\ntail_current_a = 2.812e-03\nNo. of Data Rows : 1\n"
+    assert dco_bands.logged_value(log, "tail_current_a") == pytest.approx(2.812e-3)
+
+
+def test_logged_value_fails_when_missing_repeated_or_garbled():
+    with pytest.raises(MeasureError):
+        dco_bands.logged_value("nothing here\n", "tail_current_a")
+    with pytest.raises(MeasureError):
+        dco_bands.logged_value("tail_current_a = 1e-3\ntail_current_a = 2e-3\n", "tail_current_a")
+    with pytest.raises(MeasureError):
+        dco_bands.logged_value("tail_current_a = abc\n", "tail_current_a")
+    with pytest.raises(MeasureError):
+        dco_bands.logged_value("tail_current_a = nan\n", "tail_current_a")
+
+
+# decks
+
+def test_the_transient_starts_the_tank_without_a_source_inside_the_ip(tmp_path):
+    text = dco_bands.transient_deck("title", tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, 127, {}, 20e-9,
+                                    ["outp", "outn"])
+    lines = [line.lower() for line in text.split("\n")]
+    assert not [line for line in lines if line.startswith("i")]
+    starts = [line for line in lines if line.startswith(".ic v(outp)")]
+    assert len(starts) == 1
+    values = dict(part.split("=") for part in starts[0].split()[1:])
+    assert float(values["v(outp)"]) - float(values["v(outn)"]) == pytest.approx(dco_bands.START_ACROSS)
+
+
+def test_the_pushing_deck_moves_vdda_and_en_alone(tmp_path):
+    text = dco_bands.transient_deck("title", tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, 64, {}, 20e-9,
+                                    ["outp", "outn"], high={"s0", "s1"}, analog=1.23)
+    lines = text.split("\n")
+    assert "vanalog analog_pad 0 1.23" in lines
+    assert "ven en 0 1.23" in lines
+    assert "vdigital digital_pad 0 1.2" in lines
+    assert "vs0 s0_source 0 1.2" in lines
+    assert [line for line in lines if line.startswith("vs2 ")][0].startswith("vs2 s2_source 0 pwl(")
+
+
+def test_the_ac_deck_echoes_the_tail_current_once(tmp_path):
+    names = [(coarse, fine, f"ac_{coarse}_{fine}.txt") for coarse in (126, 127) for fine in (0, 127)]
+    text = dco_bands.ac_deck(tmp_path / "header.spice", tmp_path / "cells.spice", 1.2, names)
+    assert text.count('echo "tail_current_a = $&tail_current"') == 1

@@ -1,6 +1,8 @@
+import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import pytest
@@ -26,7 +28,7 @@ def patched_rtl(folder, fault):
 
 def test_logic_bench_passes(tmp_path):
     totals, outputs = logic.run(tmp_path)
-    assert totals["cases"] >= 29, outputs
+    assert totals["cases"] >= 40, outputs
     assert totals["failures"] == 0, outputs
     assert totals["unknown_outputs"] == 0, outputs["reset"]
     assert not any(line.startswith("FAIL") for output in outputs.values() for line in output.splitlines())
@@ -40,13 +42,44 @@ def test_swapped_error_sign_fails(tmp_path):
     assert "FAIL count 8 gives e = -9" in output
 
 
-def test_band_search_slip_fails(tmp_path):
-    rtl = patched_rtl(tmp_path, "band_search_slip.patch")
-    found, output = logic.run_bench("loop", tmp_path / "loop", rtl)
+LOOP_SLIPS = ["band_search_slip.patch", "adaptation_removed.patch", "saturated_gain_cut.patch", "settle_skipped.patch"]
+
+
+@pytest.fixture(scope="module")
+def slipped(tmp_path_factory):
+    """The loop bench on a copy with each slip, run side by side, because each takes most of a minute."""
+    def run(fault):
+        folder = tmp_path_factory.mktemp(fault.split(".")[0])
+        return logic.run_bench("loop", folder / "loop", patched_rtl(folder, fault))
+    with ThreadPoolExecutor(len(LOOP_SLIPS)) as pool:
+        return dict(zip(LOOP_SLIPS, pool.map(run, LOOP_SLIPS)))
+
+
+def test_band_search_slip_fails(slipped):
+    found, output = slipped["band_search_slip.patch"]
     assert found["cases"] >= 20, output
     assert found["failures"] > 0, output
     assert "FAIL the search's own band 70 wins the tie" in output
     assert "FAIL NO_BAND and HALT" in output
+
+
+def test_adaptation_removed_fails(slipped):
+    found, output = slipped["adaptation_removed.patch"]
+    assert found["failures"] > 0, output
+    assert "FAIL lock gain adapts from 0.156 to 0.156" in output
+    assert "FAIL lock gain adapts from 0.625 to 0.625" in output
+
+
+def test_saturated_gain_cut_fails(slipped):
+    found, output = slipped["saturated_gain_cut.patch"]
+    assert found["failures"] > 0, output
+    assert "FAIL leaves ACQUIRE for NORMALISE within 920 cycles" in output
+
+
+def test_settle_skipped_fails(slipped):
+    found, output = slipped["settle_skipped.patch"]
+    assert found["failures"] > 0, output
+    assert "FAIL the last 64 cycles before NORMALISE settle at the tracking gains (1," in output
 
 
 def test_figures_are_read_once_each():
@@ -119,3 +152,54 @@ def test_model_refuses_a_bad_stimulus(model, stimulus, writes, message):
     done = simulate(model, NOMINAL.read_text(), stimulus, writes)
     assert done.returncode != 0
     assert message in done.stdout
+
+
+FLOW = ROOT / "flow" / "timing.sh"
+
+
+def flow_figures(output):
+    """The figures `name = value` that the flow script printed."""
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (-?[0-9.]+)$", output)}
+
+
+def test_flow_times_the_logic(tmp_path):
+    assert shutil.which("yosys") and shutil.which("sta") and shutil.which("openroad"), "the flow's tools are required"
+    done = subprocess.run([str(FLOW), str(ROOT / "rtl" / "stave_ctrl.sv"), str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    figures = flow_figures(done.stdout)
+    assert set(figures) >= {"cells", "area_um2", "output_buffers", "setup_slack_ns", "hold_slack_ns", "code_slack_ns"}
+    # one sg13g2_buf_4 behind each of the 39 output bits
+    assert figures["output_buffers"] == 39
+    assert figures["setup_slack_ns"] <= figures["code_slack_ns"]
+    assert "slow: setup slack" in done.stdout and "fast: setup slack" in done.stdout
+
+
+def test_flow_fails_without_its_input(tmp_path):
+    done = subprocess.run([str(FLOW), str(tmp_path / "missing.sv"), str(tmp_path)], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "setup_slack_ns" not in done.stdout
+
+
+def test_flow_fails_when_the_code_reaches_no_register(tmp_path):
+    """A logic whose code input drives nothing leaves the half-cycle path untimed, which must fail."""
+    assert shutil.which("yosys") and shutil.which("sta") and shutil.which("openroad"), "the flow's tools are required"
+    rtl = tmp_path / "stave_ctrl.sv"
+    rtl.write_text("""module stave_ctrl (
+    input  logic clk, clk200, rst_n,
+    input  logic [7:0] code,
+    input  logic [3:0] addr,
+    input  logic [7:0] wdata,
+    input  logic we,
+    output logic [7:0] rdata,
+    output logic [6:0] coarse,
+    output logic [21:0] fine,
+    output logic fb_rst, lock
+);
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) {rdata, coarse, fine, fb_rst, lock} <= '0;
+    else {rdata, coarse, fine, fb_rst, lock} <= {wdata, addr, we, 27'd0, 2'd0};
+endmodule
+""")
+    done = subprocess.run([str(FLOW), str(rtl), str(tmp_path / "flow")], capture_output=True, text=True)
+    assert done.returncode != 0, done.stdout
+    assert "setup_slack_ns" not in done.stdout

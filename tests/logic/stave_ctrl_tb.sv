@@ -107,14 +107,17 @@ module stave_ctrl_tb;
     bit zero_seen = 0;
     $display("case 1: error mapping");
     cases++;
+    // each count's candidate moves the word by e = 2 count - 7 proportional steps of its class
+    preset(7'd64, 7'd64, 8'd0, 8'd64, 0);
     for (int count = 0; count <= 8; count++) begin
-      code = code_of(count);
-      #1;
-      if (dut.error == 0) zero_seen = 1;
-      check(dut.error == 2 * count - 7, $sformatf("count %0d gives e = %0d", count, dut.error));
+      int steps;
+      steps = (dut.trial_word[count] - dut.moved[count]) / (count == 0 || count == 8 ? dut.proportional_saturated
+                                                              : count == 3 || count == 4 ? dut.proportional_window
+                                                              : dut.proportional_middle);
+      if (steps == 0) zero_seen = 1;
+      check(steps == 2 * count - 7, $sformatf("count %0d gives e = %0d", count, steps));
     end
     check(!zero_seen, "no count gives zero error");
-    preset(7'd64, 7'd64, 8'd0, 8'd64, 0);
     start = dut.fine_word;
     cycle(4);
     check(dut.fine_word > start, $sformatf("count 4 moves the word up (%0d to %0d)", start, dut.fine_word));
@@ -281,8 +284,8 @@ module stave_ctrl_tb;
     expected = '{8'h07, 8'd5, 8'd11, 8'd22, 8'd33, 8'd44, 8'd55, 8'd66, 8'd77, 8'd88};
     for (int a = 1; a < 10; a++) write(a[3:0], expected[a]);
     write(4'd12, 8'd99);
-    write(4'd0, 8'h26);
-    expected[0] = 8'h26;
+    write(4'd0, 8'h66);
+    expected[0] = 8'h66;
     for (int a = 0; a < 10; a++) begin
       read(a[3:0], value);
       check(value == expected[a], $sformatf("register %0d reads back %0d (%0d)", a, expected[a], value));
@@ -313,6 +316,16 @@ module stave_ctrl_tb;
   endtask
 
 
+  // the proportional step that the present count's candidate takes, in 2^-22 LSB
+  function automatic int proportional();
+    return dut.trial_word[dut.count] - dut.moved[dut.count];
+  endfunction
+
+  // whether the word chosen for the present count differs from its sum without the dither
+  function automatic bit dithered();
+    return dut.word != 17'(dut.trial_word[dut.count] >>> 12);
+  endfunction
+
   // proportional step of one half step at NORM 1.0 is 207 x 64 x 2^-16 LSB, here in 2^-22 LSB
   task automatic case_lock_gain();
     int unscaled;
@@ -324,30 +337,60 @@ module stave_ctrl_tb;
     write(4'd4, 8'd10);
     write(4'd12, 8'd32);
     cycle(4);
-    check(!lock && dut.proportional == unscaled, $sformatf("unscaled before lock (%0d)", dut.proportional));
+    check(!lock && proportional() == unscaled, $sformatf("unscaled before lock (%0d)", proportional()));
     for (int i = 0; i < 10; i++) cycle(i % 2 ? 3 : 4);
     code = code_of(4);
     #1;
-    check(lock && dut.proportional == unscaled / 2 && dut.dither == 0,
-          $sformatf("half once locked at LOCK_GAIN 0.5, no dither without adaptation (%0d)", dut.proportional));
+    check(lock && proportional() == unscaled / 2 && dut.dither == 0,
+          $sformatf("half once locked at LOCK_GAIN 0.5, no dither without adaptation (%0d)", proportional()));
     code = code_of(5);
     #1;
-    check(dut.proportional == 3 * unscaled,
-          $sformatf("unscaled at the first code outside 3 and 4 (%0d)", dut.proportional));
+    check(proportional() == 3 * unscaled,
+          $sformatf("unscaled at the first code outside 3 and 4 (%0d)", proportional()));
     cycle(5);
     code = code_of(4);
     #1;
-    check(lock && dut.proportional == unscaled / 2, "scaled again at the next code 4 while the flag holds");
+    check(lock && proportional() == unscaled / 2, "scaled again at the next code 4 while the flag holds");
     repeat (8) cycle(5);
     check(!lock, "eight codes of 5 drop the lock flag");
     write(4'd0, 8'h31);
     for (int i = 0; i < 12; i++) cycle(i % 2 ? 3 : 4);
-    check(lock && dut.dither != 0, $sformatf("adaptation dithers the word in lock (%0d)", dut.dither));
+    check(lock && dut.dithering && dut.dither != 0 && dithered(),
+          $sformatf("adaptation dithers the word in lock (%0d)", dut.dither));
     cycle(5);
-    check(lock && dut.dither == 0, "and stops at the first code outside 3 and 4, the flag still up");
+    check(lock && !dut.dithering && !dithered(), "and stops at the first code outside 3 and 4, the flag still up");
     write(4'd0, 8'h00);
     cycle(4);
     check(dut.lock_gain == 32'd32 << 16, "leaving TRACK restores the lock gain to LOCK_GAIN");
+  endtask
+
+  // The integrator moves every cycle at count 8. A read of FINE_HI and then
+  // FINE_LO must give the word of one instant, and a FINE_LO read taken a
+  // cycle later than its FINE_HI must not mix in the later fraction.
+  task automatic case_fine_read();
+    logic [7:0] high, low;
+    logic [28:0] held;
+    int torn;
+    $display("case 10: FINE_HI and FINE_LO read as one word");
+    cases++;
+    preset(7'd64, 7'd20, 8'hf0, 8'd64, 0);
+    torn = 0;
+    for (int i = 0; i < 40; i++) begin
+      code = code_of(8);
+      addr = 4'd7;
+      held = dut.integrator;
+      @(posedge clk);
+      #1;
+      high = rdata;
+      repeat (1 + i % 3) begin
+        addr = 4'd8;
+        @(posedge clk);
+        #1;
+      end
+      low = rdata;
+      if ({1'b0, high[6:0], low} != held[28:14] || dut.integrator[28:14] == held[28:14]) torn++;
+    end
+    check(torn == 0, $sformatf("40 reads give the word of the FINE_HI read while it moves (%0d torn)", torn));
   endtask
 
   initial begin
@@ -363,6 +406,7 @@ module stave_ctrl_tb;
     case_registers();
     case_freeze();
     case_lock_gain();
+    case_fine_read();
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
     $finish;

@@ -21,6 +21,10 @@ module stave_loop_tb;
   localparam logic [7:0] MANUAL_BAND = 8'h04;
   localparam logic [7:0] PRESET = 8'h10;
   localparam logic [7:0] ADAPT = 8'h20;
+  localparam logic [7:0] HOLD_GAIN = 8'h40;
+  localparam int ACQUIRE_TIMEOUT = 1600;
+  localparam int CALM_CYCLES = 64;
+  localparam int ACQUIRE_SETTLE = 3;
   localparam int STATE_BAND = 2;
   localparam int STATE_ACQUIRE = 3;
   localparam int STATE_NORMALISE = 4;
@@ -143,6 +147,25 @@ module stave_loop_tb;
 
   function automatic real lag_s();
     return loop.detector.feedback_s - loop.detector.reference_s;
+  endfunction
+
+  // the fine word that holds 1.2 GHz in band k
+  function automatic real locking_word(input int k);
+    return (1.2e9 - loop.oscillator.band_low_hz[k]) / (loop.oscillator.band_high_hz[k] - loop.oscillator.band_low_hz[k])
+           * 127.0;
+  endfunction
+
+  // BAND, FINE_HI, FINE_LO and NORM as a preset writes them, then CTRL
+  task automatic write_preset(input int band, input real word, input logic [7:0] control);
+    write(BAND, 8'(band));
+    write(FINE_HI, 8'($rtoi(word)));
+    write(FINE_LO, 8'($rtoi((word - $floor(word)) * 256.0)));
+    write(NORM, 8'($rtoi(expected_norm(band) + 0.5)));
+    write(CTRL, control);
+  endtask
+
+  function automatic real lock_gain_now();
+    return real'(loop.logic_core.lock_gain) / real'(1 << loop.logic_core.GAIN_FRACTION);
   endfunction
 
   // Over a window in lock: the lock flag never drops, the code stays at 3 or
@@ -373,11 +396,13 @@ module stave_loop_tb;
   task automatic case_acquire_fail();
     logic [7:0] status;
     int attempts;
+    int lengths [0:2];
     bit in_acquire;
     real low;
     $display("case %0d: acquisition that cannot succeed, fine bank reversed", cases + 1);
     cases++;
     restart(3.9e-9, 1e-12);
+    lengths = '{0, 0, 0};
     for (int k = 0; k < 128; k++) begin
       low = loop.oscillator.band_low_hz[k];
       loop.oscillator.band_low_hz[k] = loop.oscillator.band_high_hz[k];
@@ -391,12 +416,18 @@ module stave_loop_tb;
     while (loop.logic_core.state != STATE_HALT && waited < 16000) begin
       cycle(1);
       waited++;
-      if (loop.logic_core.state == STATE_ACQUIRE && !in_acquire) attempts++;
+      if (loop.logic_core.state == STATE_ACQUIRE) begin
+        if (!in_acquire) attempts++;
+        if (attempts <= 3) lengths[attempts - 1]++;
+      end
       in_acquire = loop.logic_core.state == STATE_ACQUIRE;
     end
     read(STATUS, status);
     check(attempts == 3 && status[2:0] == STATE_HALT && status[7],
           $sformatf("three attempts, then the error flag and HALT (%0d attempts, STATUS %h)", attempts, status));
+    check(lengths[0] == ACQUIRE_TIMEOUT && lengths[1] == ACQUIRE_TIMEOUT && lengths[2] == ACQUIRE_TIMEOUT,
+          $sformatf("each attempt lasts %0d cycles (%0d, %0d and %0d)", ACQUIRE_TIMEOUT, lengths[0], lengths[1],
+                    lengths[2]));
   endtask
 
   // The transistor decks' settings: preset at the right band and fine word,
@@ -462,8 +493,8 @@ module stave_loop_tb;
     wait_lock(4000);
     check(lock, $sformatf("locks at NORM %0d", loop.logic_core.norm));
     cycle(4);
-    step_units = loop.logic_core.integral_gain;
-    check(loop.logic_core.scaled && step_units > 0 && step_units < 4096,
+    step_units = loop.logic_core.integral_window;
+    check(loop.logic_core.locked_gains && step_units > 0 && step_units < 4096,
           $sformatf("scaled integral step %0d x 2^-22 LSB, above 0 and below 2^-10 LSB", step_units));
     held_word = real'(loop.logic_core.integrator) / real'(1 << loop.logic_core.FRACTION);
     // 0.1 LSB of frequency, which the scaled proportional step alone cannot hold
@@ -486,6 +517,234 @@ module stave_loop_tb;
           $sformatf("the integrator takes up the step (%.3f LSB of %.3f)", moved_word - held_word, expected));
   endtask
 
+
+  // From a LOCK_GAIN well below and well above where the budget's noise
+  // settles it, the lock gain must reach 0.25 to 0.38 within 10,000 cycles.
+  task automatic case_adaptation(input int start);
+    int band;
+    real gain;
+    $display("case %0d: lock gain adapts from LOCK_GAIN %0d (%.3f)", cases + 1, start, start / 64.0);
+    cases++;
+    restart(0.0, 1e-12);
+    band = nearest_band();
+    write(LOCK_GAIN, 8'(start));
+    write(BAND, 8'(band));
+    write(CTRL, ENABLE | MANUAL_BAND | ADAPT);
+    wait_lock(4000);
+    check(lock, $sformatf("locks in %0d cycles", waited));
+    for (int i = 1; i <= 8; i++) begin
+      cycle(1000);
+      $display("lock gain %.3f after %0d cycles", lock_gain_now(), 1000 * i);
+    end
+    gain = 0.0;
+    for (int i = 0; i < 2000; i++) begin
+      cycle(1);
+      gain += lock_gain_now() / 2000.0;
+    end
+    check(gain > 0.25 && gain < 0.38, $sformatf("lock gain adapts from %.3f to %.3f, 0.25 to 0.38", start / 64.0, gain));
+    check(lock, "still locked after 10000 cycles of adaptation");
+  endtask
+
+  // Manual band one step from the nearest, so the fine bank starts about a
+  // coarse step off: the saturated detector's a x 16 must bring the loop
+  // through ACQUIRE within ACQUIRE_BOUND cycles, and the last 64 cycles before
+  // NORMALISE run unsaturated at the tracking gains.
+  localparam int ACQUIRE_BOUND = 920;
+  task automatic case_acquire_time(input int offset, input real phase_s);
+    int band, entered, settle_run, settle_scaled, longest_saturated, saturated_run;
+    $display("case %0d: acquisition one band off (%0d), reference shifted by %.1f ns", cases + 1, offset, phase_s * 1e9);
+    cases++;
+    restart(phase_s, 1e-12);
+    band = nearest_band() + offset;
+    write(BAND, 8'(band));
+    write(CTRL, ENABLE | MANUAL_BAND | ADAPT);
+    wait_state(STATE_ACQUIRE, 200);
+    entered = waited;
+    waited = 0;
+    settle_run = 0;
+    settle_scaled = 0;
+    saturated_run = 0;
+    longest_saturated = 0;
+    while (loop.logic_core.state == STATE_ACQUIRE && waited < 2 * ACQUIRE_TIMEOUT) begin
+      cycle(1);
+      waited++;
+      if (loop.logic_core.state == STATE_ACQUIRE) begin
+        if (loop.logic_core.acquire_step == ACQUIRE_SETTLE) begin
+          settle_run++;
+          if (loop.logic_core.acquisition) settle_scaled++;
+        end else begin
+          settle_run = 0;
+          settle_scaled = 0;
+        end
+      end
+      if (loop.logic_core.saturated) saturated_run++;
+      else saturated_run = 0;
+      if (saturated_run > longest_saturated) longest_saturated = saturated_run;
+    end
+    $display("ACQUIRE took %0d cycles, the detector saturated for up to %0d in a row", waited, longest_saturated);
+    check(loop.logic_core.state == STATE_NORMALISE && waited <= ACQUIRE_BOUND,
+          $sformatf("leaves ACQUIRE for NORMALISE within %0d cycles (%0d)", ACQUIRE_BOUND, waited));
+    check(longest_saturated >= 20, $sformatf("the case starts saturated (%0d cycles in a row)", longest_saturated));
+    check(settle_run == CALM_CYCLES && settle_scaled == 0,
+          $sformatf("the last %0d cycles before NORMALISE settle at the tracking gains (%0d, %0d at acquisition gains)",
+                    CALM_CYCLES, settle_run, settle_scaled));
+  endtask
+
+  // A preset releases the /5 at entry, so its phase starts several ns off and
+  // the detector saturates for far more than LOL_COUNT cycles, which with
+  // auto relock must not be taken for a lost lock: the loop stays in TRACK
+  // at its band and locks.
+  task automatic case_preset_relock(input real phase_s);
+    int band, saturated_cycles;
+    bit left;
+    logic [7:0] status;
+    $display("case %0d: preset with auto relock, reference shifted by %.1f ns", cases + 1, phase_s * 1e9);
+    cases++;
+    restart(phase_s, 1e-12);
+    band = nearest_band();
+    write(LOCK_COUNT, 8'd16);
+    write(LOCK_GAIN, 8'd64);
+    write_preset(band, locking_word(band), ENABLE | PRESET | AUTO_RELOCK);
+    saturated_cycles = 0;
+    left = 1'b0;
+    waited = 0;
+    while (!lock && waited < 3 * ACQUIRE_TIMEOUT) begin
+      cycle(1);
+      waited++;
+      if (loop.logic_core.saturated) saturated_cycles++;
+      if (loop.logic_core.state != STATE_TRACK) left = 1'b1;
+    end
+    check(saturated_cycles > 8, $sformatf("the detector starts saturated (%0d cycles, LOL_COUNT 8)", saturated_cycles));
+    cycle(200);
+    read(STATUS, status);
+    check(!left && lock && status[2:0] == STATE_TRACK && !status[4] && loop.logic_core.coarse == band,
+          $sformatf("stays in TRACK at band %0d and locks with loss of lock clear (STATUS %h, locked after %0d cycles)",
+                    band, status, waited));
+  endtask
+
+  // A preset into a band beyond the fine bank's reach never locks: with auto
+  // relock, loss of lock is armed by the ACQUIRE time-out, rises then, and the
+  // search runs again and relocks at the nearest band.
+  task automatic case_preset_out_of_reach();
+    int band, raised;
+    bit searched;
+    logic [7:0] status;
+    $display("case %0d: preset four bands off with auto relock", cases + 1);
+    cases++;
+    restart(0.0, 1e-12);
+    band = nearest_band() + 4;
+    write_preset(band, 64.0, ENABLE | PRESET | AUTO_RELOCK | ADAPT);
+    waited = 0;
+    while (!loop.logic_core.loss_of_lock && waited < 3 * ACQUIRE_TIMEOUT) begin
+      cycle(1);
+      waited++;
+      if (lock) break;
+    end
+    raised = waited;
+    check(loop.logic_core.loss_of_lock && raised >= ACQUIRE_TIMEOUT && raised <= ACQUIRE_TIMEOUT + 10,
+          $sformatf("loss of lock rises %0d cycles after the preset, 1600 to 1610", raised));
+    cycle(1);
+    read(STATUS, status);
+    check(loop.logic_core.state == STATE_BAND || status[2:0] == STATE_BAND,
+          $sformatf("and the search runs again (STATUS %h)", status));
+    waited = 0;
+    while (!lock && waited < 8000) begin
+      cycle(1);
+      waited++;
+    end
+    check(lock && loop.logic_core.coarse == nearest_band(),
+          $sformatf("relocks at band %0d, the nearest (%0d), %0d cycles later", loop.logic_core.coarse, nearest_band(),
+                    waited));
+  endtask
+
+  // CTRL bit 6 runs the dither with the lock gain held at LOCK_GAIN: the
+  // dither is 8 scaled proportional steps, about 0.5 LSB at LOCK_GAIN 20.
+  task automatic case_dither_held();
+    int band, locked, dithered, moved;
+    real amplitude, expected, unscaled_lsb, high, low, offset;
+    int highs, lows;
+    bit positive;
+    $display("case %0d: dither with the lock gain held", cases + 1);
+    cases++;
+    restart(0.0, 1e-12);
+    band = nearest_band();
+    write(LOCK_GAIN, 8'd20);
+    write(BAND, 8'(band));
+    write(CTRL, ENABLE | MANUAL_BAND | HOLD_GAIN);
+    wait_lock(4000);
+    check(lock, $sformatf("locks in %0d cycles", waited));
+    unscaled_lsb = real'(loop.logic_core.proportional_unscaled) / real'(1 << loop.logic_core.FRACTION);
+    expected = 8.0 * 20.0 / 64.0 * unscaled_lsb;
+    locked = 0;
+    dithered = 0;
+    moved = 0;
+    amplitude = 0.0;
+    high = 0.0;
+    low = 0.0;
+    highs = 0;
+    lows = 0;
+    for (int i = 0; i < 3000; i++) begin
+      positive = loop.logic_core.dither_positive;
+      cycle(1);
+      if (loop.logic_core.lock_gain != 20 << (loop.logic_core.GAIN_FRACTION - 6)) moved++;
+      if (lock) begin
+        locked++;
+        if (loop.logic_core.dithering) begin
+          dithered++;
+          amplitude += (loop.logic_core.dither < 0 ? -loop.logic_core.dither : loop.logic_core.dither);
+        end
+      end
+      // the word less the integrator, by the dither's sign at the edge that took it
+      offset = real'(loop.logic_core.fine_word) / 1024.0
+               - real'(loop.logic_core.integrator) / real'(1 << loop.logic_core.FRACTION);
+      if (positive) begin
+        high += offset;
+        highs++;
+      end else begin
+        low += offset;
+        lows++;
+      end
+    end
+    amplitude = dithered > 0 ? amplitude / dithered / real'(1 << loop.logic_core.FRACTION) : 0.0;
+    check(moved == 0, $sformatf("the lock gain stays at LOCK_GAIN 20 (%0d cycles off it)", moved));
+    check(locked > 2900 && dithered > 0.8 * locked,
+          $sformatf("the dither runs on %0d of %0d locked cycles", dithered, locked));
+    check(amplitude > 0.99 * expected && amplitude < 1.01 * expected,
+          $sformatf("dither amplitude %.3f LSB (%.3f)", amplitude, expected));
+    $display("word less integrator: %.3f LSB after a positive dither, %.3f after a negative one", high / highs, low / lows);
+    check(high / highs - low / lows > expected,
+          $sformatf("the fine word carries the dither (%.3f LSB between its halves)", high / highs - low / lows));
+  endtask
+
+  // A manual-band write in the middle of a counting window, then a search:
+  // the window must have closed, or the first trial counts on from it.
+  task automatic case_manual_in_window();
+    int band;
+    $display("case %0d: manual band written inside a counting window, then a search", cases + 1);
+    cases++;
+    restart(2.7e-9, 1e-12);
+    // every band 6% slower puts the nearest below 64, where a first trial
+    // read too fast would confine the search to the wrong half
+    shift_bands(-0.06);
+    band = nearest_band();
+    check(band < 64, $sformatf("the nearest band %0d lies below 64", band));
+    wait_state(STATE_BAND, 200);
+    while (loop.logic_core.band_step != 1 || loop.logic_core.timer < 100) cycle(1);
+    write(BAND, 8'(band - 20));
+    write(CTRL, ENABLE | MANUAL_BAND | ADAPT);
+    wait_state(STATE_ACQUIRE, 10);
+    check(loop.logic_core.state == STATE_ACQUIRE && !loop.logic_core.measure,
+          $sformatf("leaves BAND with its window closed (measure %0d)", loop.logic_core.measure));
+    write(CTRL, ENABLE | ADAPT);
+    // band - 20 is out of reach, so the attempt times out and the search runs
+    wait_state(STATE_BAND, 2 * ACQUIRE_TIMEOUT);
+    wait_state(STATE_ACQUIRE, 4000);
+    check(loop.logic_core.coarse == band,
+          $sformatf("the search finds band %0d, the nearest (%0d)", loop.logic_core.coarse, band));
+    wait_lock(4000);
+    check(lock, $sformatf("and locks %0d cycles later", waited));
+  endtask
+
   initial begin
     if (!$value$plusargs("parameters=%s", parameters)) $fatal(1, "+parameters=FILE is required");
     rst_n = 1'b0;
@@ -500,8 +759,10 @@ module stave_loop_tb;
     case_band_tie();
     case_no_band(1300.0, 127, 1'b1, "no band: every band too fast");
     case_no_band(1260.0, 0, 1'b1, "no band: every band too slow");
-    case_no_band(1283.0, 127, 1'b0, "slowest band too fast by less than the margin");
-    case_no_band(1277.0, 0, 1'b0, "fastest band too slow by less than the margin");
+    case_no_band(1282.5, 127, 1'b0, "slowest band too fast by less than the margin");
+    case_no_band(1277.5, 0, 1'b0, "fastest band too slow by less than the margin");
+    case_no_band(1284.5, 127, 1'b1, "slowest band too fast by 4.2 MHz, beyond the margin");
+    case_no_band(1275.5, 0, 1'b1, "fastest band too slow by 4.2 MHz, beyond the margin");
     case_normalise_offset(0.0);
     case_normalise_offset(0.45);
     case_normalise_offset(-0.45);
@@ -512,6 +773,14 @@ module stave_loop_tb;
     case_acquire_fail();
     case_preset();
     case_fast_norm();
+    case_adaptation(10);
+    case_adaptation(40);
+    case_acquire_time(1, 3.3e-9);
+    case_acquire_time(-1, 11.9e-9);
+    case_preset_relock(0.0);
+    case_preset_out_of_reach();
+    case_dither_held();
+    case_manual_in_window();
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
     $finish;

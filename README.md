@@ -27,7 +27,7 @@ sequencer in the same logic finds the band, calibrates the detector's gain and h
 
 | Block | File | MOS | Design |
 |---|---|---|---|
-| Bias | circuits/stave_bias.sp | 11 | constant-gm cell on an rppd resistor, the tail's gate filtered by 500 kΩ and 48 pF (6.6 kHz) with a one-shot bypass for about 2 µs after en rises |
+| Bias | circuits/stave_bias.sp | 14 | threshold-referenced current on an rppd resistor, whose cascoded copy of the tail sets the tail's gate, so the tail holds within −9% to −4% of its tt value at ss from −40 to 105 °C; the gate filtered by 500 kΩ and 48 pF (6.6 kHz) with a one-shot bypass for 1 to 6 µs after en rises |
 | Oscillator core | circuits/stave_dco_core.sp | 5 | complementary cross-coupled pair, NMOS 960 µm, PMOS 1440 µm, tail 448 µm at 2.8 mA |
 | Coil | circuits/stave_coil.sp | 0 | pi model of a 3 nH centre-tapped coil, Q of 10 at 1.2 GHz, centre tap open |
 | Coarse bank | circuits/stave_coarse_bank.sp | 21 | 7-bit binary cap_cmim pairs, bottom plates biased at mid-supply by 50 kΩ to each rail |
@@ -37,9 +37,9 @@ sequencer in the same logic finds the band, calibrates the detector's gain and h
 | Detector | circuits/stave_tdc.sp | 232 | the same buffer, PFD half, drive and line head for both inputs, slow and fast lines of 8 stages timed on their rising edge with end loads, 8 mutex arbiters that compare a ref tap with an fb tap, each with an nmos hold latch; drawn by layout/stave_tdc.py |
 | Output buffer | circuits/stave_outbuf.sp | 8 | an even chain of equal stages |
 | Assemblies | circuits/stave_dco.sp, stave_pll.sp | | the oscillator with its decoupling; the whole IP with the filtered branch |
-| Logic | rtl/stave_ctrl.sv | | sequencer, PI filter, sigma-delta, lock-gain adaptation and register file |
+| Logic | rtl/stave_ctrl.sv | | sequencer, PI filter with its nine results precomputed a cycle ahead, sigma-delta, lock-gain adaptation and register file |
 
-The whole-loop deck holds 427 MOS with the serializer loads. Every size is explained beside its
+The whole-loop deck holds 430 MOS with the serializer loads. Every size is explained beside its
 device in the netlists, and doc/failures.rst gives the failure behind each change from the plan.
 
 ## Detector layout
@@ -71,16 +71,20 @@ schematic, because its 339 extracted devices would take a loop deck over the pla
 
 | Supply | Feeds | Requirement |
 |---|---|---|
-| vdda | bias, oscillator core, coil, banks | 1.2 V ±5% through its own package; the oscillator's frequency follows vdda by about −105 MHz/V at tt, so vdda must be quiet in the 10 kHz to 20 MHz band |
+| vdda | bias, oscillator core, coil, banks | 1.2 V ±5% through its own package; the oscillator's frequency follows vdda by −1.7, +6.3 and −17.9 MHz/V at tt, slow and fast (dco_bands), so a tone on vdda outside the loop's bandwidth must stay under 420 µV at 1 MHz for 1 ps peak at clk600 at the fast corner, and under 31 µV at ss and −40 °C, where the pushing is +242 MHz/V (doc/crossings.rst) |
 | vddd | DCO buffer, /2, clk600 buffer | 1.2 V ±5%, with 200 pF of cap_cmim in the IP |
 | vdd_filtered | reference buffer, clock inverter, detector, /3, /5, clk200 buffer | made inside the IP from vddd by 100 Ω of rppd and 40 pF of cap_cmim; about 14 mV low and 12 to 15 mV of ripple at each conversion |
 | logic supply | stave_ctrl | the chip's digital supply with supply and ground pads of its own, its ground joined to the IP's on the board |
 
 en must rise after vdda is up, with an edge of a few ns, so that the bias filter's bypass fires.
-Without it the tail current settles with the filter's 24 µs time constant. The logic's outputs to
+Without it the tail current settles with the filter's 24 µs time constant. The bias bench shows the
+bypass conducting for 5.2, 3.9 and 5.8 µs at tt, slow and fast after en rises, and vbn within
+0.1 mV of raw 0.58, 0.95 and 0.30 µs after en. rst_n may be asserted at any time, but it must be
+released by a flop clocked on clk (the inverted reference), so that the release meets the logic's
+recovery and removal times. The clk200 domain needs no synchroniser of its own. The logic's outputs to
 the banks and fb_rst need drivers at least as strong as a sg13g2_buf_4 (about 460 Ω), which the
-dco_bands, loop, step and cycles benches assume. The supply and spur benches still drive the lines
-from sg13g2_buf_2 cells.
+dco_bands, loop, step and cycles benches assume and flow/timing.sh places on every output. The
+supply and spur benches still drive the lines from sg13g2_buf_2 cells.
 
 ## Logic
 
@@ -96,6 +100,23 @@ from the plan, the reason is in doc/design_review.rst.
 | KP, KI reset | nominal | 207, 195 (a and b at a 10 ps step and 70 kHz LSB) |
 | LOCK_GAIN reset | from the budget | 20 (0.31) |
 | Lock-gain adaptation | sign-sign correlation with a dither | dither of 8 times the scaled proportional step, target T = 16/64 |
+| NO_BAND margin | 5 counts | 5/2048 of the target count, 3 counts (2.8 MHz) at WINDOW 8, under the fine bank's least half span of 3.3 MHz |
+| Loss of lock | judged in TRACK | armed once the lock flag has been up in the visit to TRACK, or after 1,600 cycles there |
+| FINE_HI, FINE_LO reads | | read FINE_HI first; it keeps a copy of the fractional byte, which FINE_LO then returns |
+
+The code is valid about 1.5 ns after the reference's rising edge and must reach the fine lines
+before clk rises half a cycle later. The nine proportional-plus-integral results, one for each
+code, are computed from registered state in the cycle before, so only the popcount, a 9:1 choice,
+the sigma-delta and the decode lie in that half cycle. `make flow-timing` synthesises the logic with
+the kit's standard cells, places a sg13g2_buf_4 behind every output, and times it with OpenSTA at
+the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) libraries with a 5% derate.
+
+| Figure | Value | Run |
+|---|---|---|
+| Setup slack, worst of slow and fast | +1.341 ns | `make flow-timing`, before layout, ideal clocks |
+| Slack from the code to the registers, slow | +1.353 ns (−9.209 ns for the logic before the change) | the same |
+| Hold slack, worst of slow and fast | +0.041 ns | the same |
+| Cells, area | 11,054, 133,652 µm² | the same, Yosys at the slow library |
 
 ## Results
 
@@ -231,7 +252,10 @@ The tests of the logic, the measurement code and the benches' helpers run with:
 
     make test
 
-Both install the Python packages of requirements.txt first. `signoff sim signoff/stave.toml BENCH
+Both first install the Python packages of requirements.txt (numpy 2 or later) into a virtual
+environment under build/venv, made from the system's Python, which refuses pip itself. `make
+flow-timing` runs the logic's synthesis and timing before layout, and `make crossings` runs the
+oscillator's bench at the two crossings of doc/crossings.rst, both outside CI. `signoff sim signoff/stave.toml BENCH
 --corner tt` runs one bench at one corner as CI does, and `signoff run signoff/stave.toml` runs every
 bench at the three corners and the three faults. `make layout` builds the detector's GDS, and
 `signoff run signoff/tdc.toml` runs its DRC, LVS and extraction, its step row on the extracted
@@ -248,7 +272,8 @@ netlist with 10 mismatch samples at every corner, and the arbiter_open fault.
 | signoff | the two configurations (stave and the detector's tdc), their locked limits and the pending list |
 | layout | the detector's layout script and the script that draws its picture |
 | tests | tests of the logic and of the measurement code, the logic's test cases, and the deliberate test bugs that the faults apply |
-| doc | the design review, the design failures and the plots |
+| flow | the logic's synthesis and static timing script with its constraints |
+| doc | the design review, the design failures, the crossings and the plots |
 
 Icarus Verilog 13 from the machine's tools serves as the d_cosim simulator, because the ivlng
 library that ngspice ships was built against it. The supply bench counts the logic's cells with
