@@ -780,7 +780,12 @@ decks and the logic that they measure, so their findings stay open here.
      - high
      - The loop, step and cycles decks held the bias filter's bypass on with an ideal source inside
        the bias.
-     - DECKS_28
+     - Open. The loop, step and cycles decks still hold the bypass on with a source on the one-shot's
+       node (signoff/pending, ideal_source_in_decks). A version that holds en high through 1 kΩ,
+       starts the one-shot's node at 0 V and the tail gate, the plates and the tank from initial
+       conditions that its own passes measure, with no element on a node inside the IP, ran at tt
+       only and was not judged locked: the free-running oscillator fell by about 0.6 LSB over a run
+       (Design failures, Loop bench).
    * - 29
      - high
      - dj was taken from a noiseless run whose adapted lock gain sat at its floor.
@@ -864,11 +869,17 @@ decks and the logic that they measure, so their findings stay open here.
    * - 42
      - high
      - A deck that raises en fires the one-shot and keeps the bypass on for its whole run.
-     - DECKS_42
+     - Partly covered. The bias bench (``signoff sim signoff/stave.toml bias``) raises en through
+       1 kΩ after vdda at every corner and shows the one-shot firing and releasing after 5.2, 3.9 and
+       5.8 µs at tt, slow and fast, and a second case with en high from the start and the one-shot's
+       node at 0 V, where the filter alone carries raw to vbn. The decks still hold the bypass on
+       (finding 28).
    * - 43
      - high
      - A drift of one LSB a run would shift the fitted K by 24 to 38%.
-     - DECKS_43
+     - Open. The decks do not yet print their drift in LSB with the bypass off, and the one version
+       that did read −0.6 LSB a run at tt (finding 28). K with a term linear in time comes with the
+       agreement (finding 27).
    * - 44
      - high
      - The agreement figure could not see latency or the detector's step.

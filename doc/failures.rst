@@ -524,6 +524,21 @@ Oscillator still settling when the loop starts
    45, and the cycles bench was correct at every corner (loop, step and cycles runs of
    the committed code at the three corners).
 
+Decks started from initial conditions drifted
+   A version of the loop, step and cycles decks held en high through 1 kΩ, started the one-shot's
+   node at 0 V, so that the bias filter stays unbypassed, and started the tail gate, the coarse
+   plates and the tank from initial conditions that three short frozen passes measure at the corner.
+   Three causes of drift came to light. The logic drives its reset band on the coarse lines until its
+   first clk edge, about 8 ns in, so every other band switched bits and settled for 100 to 300 ns,
+   by up to 130 kHz at slow. The plates follow their side of the tank through their capacitors and
+   started 31 mV off their charge. The tank's start couples 0.4 to 0.5 mV into the filtered tail
+   gate, which then returns with the filter's 24 µs. The passes now measure the plates' share of the
+   swing and the tail gate's rate from settled plates, but the coarse lines needed 10 nF against the
+   reset pulse, whose 2 mV dip recovers over microseconds, and at tt the free-running oscillator
+   still fell by about 0.6 LSB over a run. The loop then parked at code 4 and was not judged
+   locked, so the decks keep the bypass source until the register loader brings the preset onto the
+   banks before the first clk edge (signoff/pending, ideal_source_in_decks).
+
 Settle bench
 ------------
 
