@@ -331,14 +331,6 @@ def flatten(definitions, model, instance, nets):
 
 # decks
 
-def bias_guess(instance, supply):
-    """A first guess at the bias's operating point, which spares its threshold-referenced loop a gmin
-    search at every operating point at fast (about a minute of CPU in the AC run); Newton starts from
-    it and leaves it."""
-    guess = {"threshold": 0.35, "pgate": 0.6, "drive": 0.7, "raw": 0.36}
-    return [".nodeset " + " ".join(f"v({instance}.{node})={share * supply:.4g}" for node, share in guess.items())]
-
-
 def common_lines(title, header, netlist, vdd, coarse, divider=True, analog=None):
     analog = vdd if analog is None else analog
     lines = [title, f'.include "{header}"', f'.include "{netlist}"', f'.include "{ASSEMBLY}"', ".option method=trap",
@@ -350,7 +342,6 @@ def common_lines(title, header, netlist, vdd, coarse, divider=True, analog=None)
     for bit in range(7):
         level = vdd if (coarse >> bit) & 1 else 0
         lines += [f"vc{bit} c{bit}_source 0 {level}", f"rc{bit} c{bit}_source c{bit} {LINE_RESISTANCE:g}"]
-    lines += ["", *bias_guess("xdco.xbias", analog)]
     lines += ["", "* the oscillator with the /2 and its wire as the buffer's load",
               "xdco vdda vddd 0 en c0 c1 c2 c3 c4 c5 c6 " + " ".join(f"s{i}" for i in range(SEGMENTS)) + " "
               + " ".join(f"u{j}" for j in range(UNITS)) + " outp outn out stave_dco", "cwire out 0 10f"]
@@ -373,7 +364,7 @@ def ac_deck(header, netlist, vdd, names):
     lines += ["", "* differential test current", "itest outn outp dc 0 ac 1", "",
               "* the core alone at the tank's operating point, on a supply of its own",
               "vcopy copy_supply 0 1", "xcopybias copy_supply 0 copy_supply copy_vbn stave_bias",
-              "xcopycore copy_outp copy_outn copy_vbn copy_supply 0 stave_dco_core", *bias_guess("xcopybias", vdd),
+              "xcopycore copy_outp copy_outn copy_vbn copy_supply 0 stave_dco_core",
               "vholdp copy_outp 0 dc 1 ac 0.5", "vholdn copy_outn 0 dc 1 ac -0.5", "",
               ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12"]
     for coarse, fine, name in names:

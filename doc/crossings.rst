@@ -33,7 +33,8 @@ Oscillator
 
 Made by ``make crossings``, which runs
 ``python3 benches/dco_bands.py --corner slow_cold --folder build/crossings/dco_bands_slow_cold`` and the
-same for fast_hot, and writes each run's figures to ``build/crossings/dco_bands_CROSSING.txt``.
+same for fast_hot, and writes each run's figures to ``build/crossings/dco_bands_CROSSING.txt``. The
+figures below come from those two commands on the constant-gm bias of circuits/stave_bias.sp.
 
 .. list-table:: dco_bands at the crossings
    :header-rows: 1
@@ -43,60 +44,53 @@ same for fast_hot, and writes each run's figures to ``build/crossings/dco_bands_
      - fast_hot
      - Limit
    * - Lowest frequency, lowest band
-     - 1.045 GHz
-     - 1.078 GHz
+     - 1.056 GHz
+     - 1.042 GHz
      - 1.17 GHz or less
    * - Highest frequency, highest band
-     - 1.389 GHz
-     - 1.368 GHz
+     - 1.479 GHz
+     - 1.313 GHz
      - 1.23 GHz or more
    * - Least band overlap
-     - 65%
-     - 236%
+     - 106%
+     - 195%
      - 50% or more
    * - Start-up gain, coarse 127, fine 0
-     - 4.50
-     - 3.52
+     - **2.86**
+     - 5.22
      - 3 or more (plan)
    * - Single-ended swing
-     - **0.489 V**
-     - 0.363 V
+     - 0.393 V
+     - 0.434 V
      - 0.45 V or less (plan)
    * - Worst device peak
-     - 1.22 V
-     - 1.22 V
+     - 1.21 V
+     - 1.26 V
      - 1.5 V (plan)
    * - Pushing on vdda, band nearest 1.2 GHz, fine 64
-     - +242 MHz/V
-     - −35 MHz/V
+     - −0.06 MHz/V
+     - −89 MHz/V
      - none
    * - vdda tone at 1 MHz for 1 ps peak at clk600
-     - 31 µV
-     - 213 µV
+     - 120 mV
+     - 85 µV
      - none
    * - Tail current at the operating point of coarse 127
-     - 2.55 mA
-     - 2.71 mA
-     - within 15% of tt's 2.83 mA at ss
-   * - vdda current while running at coarse 127
-     - 4.21 mA
-     - 3.37 mA
-     - none
+     - 1.41 mA
+     - 4.42 mA
+     - within 15% of tt's 2.81 mA at ss (plan)
    * - Fine LSB near 1.2 GHz
-     - 43.0 kHz
-     - 59.7 kHz
+     - 60.4 kHz
+     - 59.5 kHz
      - 90 kHz or less (plan)
 
-The tail current at the operating point is the one that the start-up gain sees, with the core
-balanced and the tank at rest. The vdda current is the mean over a 10 ns window of the running
-oscillator, core and bias together.
+The bench fails at slow_cold, because the start-up gain is under the plan's 3. A constant-gm current
+rises with temperature, so at ss and −40 °C it sets the tail 50% under its tt value, and the tail is
+also squeezed to about 0.1 V under the complementary pair. The case stands in signoff/pending
+(bias_cold). A threshold-referenced bias that held the tail within −9% to −4% of tt at ss over
+temperature, with a start-up gain of 4.50 at slow_cold, was not kept (Design failures, Oscillator).
 
-At slow_cold the swing passes the plan's 0.45 V. The bias holds the tail's current at the resting
-operating point, where the tail has under 0.1 V across it, and raises its gate to 0.52 V to do so.
-Once the tank swings, the tail's drain rises and the same gate voltage carries about 4 mA, which
-also shrinks the fine bank's range (the overlap falls to 65%) and gives the large positive pushing.
-
-For comparison, the same figures at the three corners of CI on the same schematic are:
+For comparison, the same bench at the three corners of CI on the same schematic gives:
 
 .. list-table:: dco_bands at the corners of CI
    :header-rows: 1
@@ -106,30 +100,32 @@ For comparison, the same figures at the three corners of CI on the same schemati
      - slow
      - fast
    * - Lowest and highest frequency
-     - 1.064, 1.383 GHz
-     - 1.053, 1.410 GHz
-     - 1.072, 1.353 GHz
+     - 1.065, 1.384 GHz
+     - 1.050, 1.400 GHz
+     - 1.071, 1.351 GHz
    * - Least band overlap
-     - 187%
-     - 109%
-     - 257%
+     - 186%
+     - 103%
+     - 250%
    * - Start-up gain
-     - 4.24
-     - 3.18
-     - 5.48
+     - 4.22
+     - 3.36
+     - 5.55
    * - Single-ended swing, worst device peak
-     - 0.430 V, 1.26 V
-     - 0.421 V, 1.20 V
-     - 0.436 V, 1.36 V
+     - 0.428 V, 1.27 V
+     - 0.434 V, 1.20 V
+     - 0.446 V, 1.36 V
    * - Pushing on vdda
-     - −1.7 MHz/V
-     - +6.3 MHz/V
-     - −17.9 MHz/V
+     - −94 MHz/V
+     - −89 MHz/V
+     - −125 MHz/V
    * - vdda tone at 1 MHz for 1 ps peak at clk600
-     - 4.3 mV
-     - 1.2 mV
-     - 421 µV
-   * - Tail current at the operating point, vdda current running
-     - 2.83 mA, 3.69 mA
-     - 2.57 mA, 3.34 mA
-     - 3.11 mA, 4.04 mA
+     - 80 µV
+     - 85 µV
+     - 60 µV
+   * - Tail current at the operating point
+     - 2.81 mA
+     - 2.76 mA
+     - 3.16 mA
+
+Those figures come from ``signoff sim signoff/stave.toml dco_bands --corner C`` on the same tree.

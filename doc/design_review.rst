@@ -811,11 +811,11 @@ decks and the logic that they measure, so their findings stay open here.
      - medium
      - At ss, −40 °C, 1.14 V with wcs passives the constant-gm tail fell to 1.70 mA and the start-up
        gain to 2.86.
-     - Fixed. The bias is a threshold-referenced current with a cascoded copy of the tail, which
-       holds the tail within −9% to −4% of its tt value at ss and 1.14 V from −40 to 105 °C.
-       dco_bands gives a start-up gain of 4.24, 3.18 and 5.48 at tt, slow and fast and 4.50 and 3.52
-       at the two crossings (doc/crossings.rst, ``make crossings``). The swing at ss and −40 °C is
-       0.489 V against the plan's 0.45 V (signoff/pending, swing_slow_cold).
+     - Open. ``make crossings`` runs dco_bands at both crossings (doc/crossings.rst): at slow_cold
+       the tail is 1.41 mA at the operating point and the start-up gain 2.86, and the bench fails
+       there. A threshold-referenced bias held the tail within −9% to −4% of tt at ss over
+       temperature with a gain of 4.50, but with it the loop deck at fast was not judged locked, so it
+       was not kept (Design failures, Oscillator; signoff/pending, bias_cold).
    * - 33
      - medium
      - Loss of lock judged from the first TRACK cycle undid a preset with auto relock.
@@ -863,15 +863,16 @@ decks and the logic that they measure, so their findings stay open here.
    * - 41
      - medium
      - The core pushed −105 MHz/V on vdda, and no budget or bench covered vdda noise.
-     - Fixed at the corners of CI. dco_bands prints the pushing at every corner: −1.7, +6.3 and
-       −17.9 MHz/V at tt, slow and fast with the new bias, and the README states the vdda noise that
-       it allows. At ss and −40 °C it is +242 MHz/V (signoff/pending, swing_slow_cold).
+     - dco_bands prints the pushing at every corner, −94, −89 and −125 MHz/V at tt, slow and fast,
+       with the vdda tone at 1 MHz that moves clk600 by 1 ps peak (80, 85 and 60 µV), and the README
+       states the vdda requirement that follows. A core regulator or biases referred to the tank's
+       common mode stay later work.
    * - 42
      - high
      - A deck that raises en fires the one-shot and keeps the bypass on for its whole run.
      - Partly covered. The bias bench (``signoff sim signoff/stave.toml bias``) raises en through
-       1 kΩ after vdda at every corner and shows the one-shot firing and releasing after 5.2, 3.9 and
-       5.8 µs at tt, slow and fast, and a second case with en high from the start and the one-shot's
+       1 kΩ after vdda at every corner and shows the one-shot firing and releasing after 1.7, 1.2 and
+       1.9 µs at tt, slow and fast, and a second case with en high from the start and the one-shot's
        node at 0 V, where the filter alone carries raw to vbn. The decks still hold the bypass on
        (finding 28).
    * - 43

@@ -95,39 +95,31 @@ Supply ringing at power-up in the loop deck
    A 1 ns supply ramp into 1 nH and the IP's 200 pF rang up to 1.87 V. The loop deck ramps over
    10 ns, about three periods of the package resonance.
 
-Constant-gm tail too low at ss and cold
+Constant-gm tail too low at ss and cold (open)
    A constant-gm current rises with temperature, so at ss, −40 °C and 1.14 V with wcs passives it
-   fell to 1.41 mA at the operating point and the start-up gain at coarse 127 to 2.86 (dco_bands at
-   that crossing). The tail there also had only 0.08 to 0.11 V across it under the complementary
-   pair and left saturation. The bias is now a threshold-referenced current, which rises where the
-   core needs more gate drive, and a copy of the tail with its drain held at the tail's own drain
-   voltage by a cascode sets raw. At ss and 1.14 V the tail now stays within −9% to −4% of its tt
-   value from −40 to 105 °C, and the start-up gain at that crossing is 4.50.
+   falls to 1.41 mA at the operating point and the start-up gain at coarse 127 to 2.86 (dco_bands at
+   that crossing, doc/crossings.rst). A threshold-referenced bias with a cascoded copy of the tail
+   setting raw held the tail within −9% to −4% of its tt value at ss from −40 to 105 °C and gave a
+   start-up gain of 4.50 there. A first form with the copy inside the constant-gm loop latched at
+   15 mA, and a mix of rppd and rsil resistors left ss 22 to 29% low. The kept form needed a 3 MΩ
+   one-shot, because raw at 0.52 V left the bypass switch under 60 mV of overdrive at the cold
+   crossing, and it swung 0.489 V with +242 MHz/V of pushing there. In a stopped CI rehearsal with
+   it, the loop decks showed the free-running oscillator falling by about 6.5 kHz/µs, which the
+   integrator at one half step of error only just follows, so at fast the loop parked at code 4 and
+   was not judged locked. The constant-gm bias is back until that drift is understood
+   (signoff/pending, bias_cold). With it the loop deck locked at tt in 49 cycles at 4.99 mW; slow
+   and fast were not rerun with it before the session ended, and the shared review measured 7 to
+   10 kHz/µs of drift on those decks with this bias too.
 
-Copy of the tail inside the constant-gm loop latched
-   Putting the cascoded tail copy in place of the constant-gm cell's diode weakened the diode's
-   transconductance, and the loop found a second state with raw at 0.79 V and 15 mA of tail at tt and
-   −40 °C. A mix of rppd and rsil resistors flattened the temperature drift but left ss 22 to 29% low
-   and ff 39% high from the resistor spread. The copy now sits in an output branch of its own, and
-   the reference is a threshold voltage across a resistor.
-
-Filter bypass too short at the cold crossing
-   With raw at 0.52 V at ss and −40 °C, the bypass switch had under 60 mV of overdrive, so with
-   1 MΩ the one-shot let it conduct for only 0.53 µs and vbn ended 1.5 mV under raw. The one-shot's
-   resistor is now 3 MΩ, so the switch conducts for 1.2 µs there and vbn comes within 0.1 mV of raw
-   in 1.14 µs (bias bench).
-
-Swing over the plan at ss and −40 °C
-   The bias holds the tail's current at the resting operating point, where the tail is squeezed.
-   Once the tank swings, the tail's drain rises and the same gate voltage carries about 4 mA, so at
-   the slow_cold crossing the swing reaches 0.489 V against the plan's 0.45 V, the least overlap
-   falls to 65% and the pushing on vdda to +242 MHz/V. This is not fixed. A tail copy that sees the
-   running tail voltage would address it, and it stands in signoff/pending (swing_slow_cold).
-
-Operating point by gmin stepping at fast
-   With the new bias, Newton did not converge directly at fast, and every operating point of the
-   oscillator's AC run fell back to gmin stepping, about a minute of CPU in all. A ``.nodeset`` first
-   guess on four bias nodes in the oscillator decks removes it.
+Fine-bank weights fitted while the oscillator settled
+   The weights run switched the fine lines one by one from 60 ns, while the tank's common mode and the
+   off bits' plates still settled, with a time constant of about 70 ns and 257 kHz still to go at
+   slow. The mean of each line's rise and fall cancels a linear drift but not that one, so the units
+   read 1.08 to 1.36 LSB, seven units outweighed a segment, and the model's frequency fell at every
+   segment boundary. With the lock near code 48 at slow, the normalisation's ±1 LSB sweep then moved
+   the frequency by almost nothing, timed out, and every cold start of the model ended in CAL_FAIL.
+   The weights run now starts at 300 ns, the units read 0.95 to 1.07 LSB and the segments 7.91 to
+   8.22 at the three corners, and the fit refuses a bank that is not monotonic at a segment boundary.
 
 Detector
 --------

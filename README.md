@@ -27,7 +27,7 @@ sequencer in the same logic finds the band, calibrates the detector's gain and h
 
 | Block | File | MOS | Design |
 |---|---|---|---|
-| Bias | circuits/stave_bias.sp | 14 | threshold-referenced current on an rppd resistor, whose cascoded copy of the tail sets the tail's gate, so the tail holds within −9% to −4% of its tt value at ss from −40 to 105 °C; the gate filtered by 500 kΩ and 48 pF (6.6 kHz) with a one-shot bypass for 1 to 6 µs after en rises |
+| Bias | circuits/stave_bias.sp | 11 | constant-gm cell on an rppd resistor, the tail's gate filtered by 500 kΩ and 48 pF (6.6 kHz) with a one-shot bypass for about 2 µs after en rises |
 | Oscillator core | circuits/stave_dco_core.sp | 5 | complementary cross-coupled pair, NMOS 960 µm, PMOS 1440 µm, tail 448 µm at 2.8 mA |
 | Coil | circuits/stave_coil.sp | 0 | pi model of a 3 nH centre-tapped coil, Q of 10 at 1.2 GHz, centre tap open |
 | Coarse bank | circuits/stave_coarse_bank.sp | 21 | 7-bit binary cap_cmim pairs, bottom plates biased at mid-supply by 50 kΩ to each rail |
@@ -39,7 +39,7 @@ sequencer in the same logic finds the band, calibrates the detector's gain and h
 | Assemblies | circuits/stave_dco.sp, stave_pll.sp | | the oscillator with its decoupling; the whole IP with the filtered branch |
 | Logic | rtl/stave_ctrl.sv | | sequencer, PI filter with its nine results precomputed a cycle ahead, sigma-delta, lock-gain adaptation and register file |
 
-The whole-loop deck holds 430 MOS with the serializer loads. Every size is explained beside its
+The whole-loop deck holds 427 MOS with the serializer loads. Every size is explained beside its
 device in the netlists, and doc/failures.rst gives the failure behind each change from the plan.
 
 ## Detector layout
@@ -71,15 +71,17 @@ schematic, because its 339 extracted devices would take a loop deck over the pla
 
 | Supply | Feeds | Requirement |
 |---|---|---|
-| vdda | bias, oscillator core, coil, banks | 1.2 V ±5% through its own package; the oscillator's frequency follows vdda by −1.7, +6.3 and −17.9 MHz/V at tt, slow and fast (dco_bands), so a tone on vdda outside the loop's bandwidth must stay under 420 µV at 1 MHz for 1 ps peak at clk600 at the fast corner, and under 31 µV at ss and −40 °C, where the pushing is +242 MHz/V (doc/crossings.rst) |
+| vdda | bias, oscillator core, coil, banks | 1.2 V ±5% through its own package; the oscillator's frequency follows vdda by −94, −89 and −125 MHz/V at tt, slow and fast (dco_bands), so a tone on vdda outside the loop's bandwidth must stay under 60 µV at 1 MHz for 1 ps peak at clk600 (80 and 85 µV at tt and slow), and vdda's noise from 10 kHz to 20 MHz must be budgeted against that |
 | vddd | DCO buffer, /2, clk600 buffer | 1.2 V ±5%, with 200 pF of cap_cmim in the IP |
 | vdd_filtered | reference buffer, clock inverter, detector, /3, /5, clk200 buffer | made inside the IP from vddd by 100 Ω of rppd and 40 pF of cap_cmim; about 14 mV low and 12 to 15 mV of ripple at each conversion |
 | logic supply | stave_ctrl | the chip's digital supply with supply and ground pads of its own, its ground joined to the IP's on the board |
 
 en must rise after vdda is up, with an edge of a few ns, so that the bias filter's bypass fires.
 Without it the tail current settles with the filter's 24 µs time constant. The bias bench shows the
-bypass conducting for 5.2, 3.9 and 5.8 µs at tt, slow and fast after en rises, and vbn within
-0.1 mV of raw 0.58, 0.95 and 0.30 µs after en. rst_n may be asserted at any time, but it must be
+bypass conducting for 1.7, 1.2 and 1.9 µs at tt, slow and fast after en rises, with vbn within 1 mV
+of raw 0.21, 0.49 and 0.10 µs after en, and within 0.1 mV at tt after 1.67 µs. At slow and fast the
+tail's gate leakage through the filter leaves vbn 0.10 and 0.19 mV under raw once the bypass has
+released. rst_n may be asserted at any time, but it must be
 released by a flop clocked on clk (the inverted reference), so that the release meets the logic's
 recovery and removal times. The clk200 domain needs no synchroniser of its own. The logic's outputs to
 the banks and fb_rst need drivers at least as strong as a sg13g2_buf_4 (about 460 Ω), which the
