@@ -407,7 +407,7 @@ def transient_deck(title, header, netlist, vdd, coarse, switching, stop, nets, h
               f".ic v(outp)={middle + START_ACROSS / 2:.6g} v(outn)={middle - START_ACROSS / 2:.6g}",
               "* the bias's filter bypass starts on, as it is in the first microseconds after en rises, because the",
               "* tail's drain steps up as the tank starts and through its overlap capacitance would leave the",
-              "* filtered gate 0.3 to 0.5 mV high for the filter's 24 us",
+              "* filtered gate 0.7 to 0.9 mV high for the filter's 24 us",
               f".ic v(xdco.xbias.release)={vdd if analog is None else analog}",
               f".tran {STEP_LIMIT:.4g} {stop:.6g} 0 {STEP_LIMIT:.4g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run",
