@@ -63,8 +63,11 @@ FREE_SETTLE = 445e-9
 FREE_EDGES = 3
 PROBE_SPAN = 8
 PROBE_GAP = 3
-# a pass whose first and last whole reference cycles differ by more than this many fine codes is
-# still settling, and its frequency would set the preset that far off
+# A pass whose frequency over the later half of its whole reference cycles after DRIFT_FROM differs
+# from that over the earlier half by more than DRIFT_LIMIT fine codes is still settling, and its
+# frequency would set the preset that far off. Halves of four cycles keep an edge's interpolation
+# error of about 1 ps at the step limit to about 0.2 LSB, where two single cycles read up to 1.4 LSB.
+DRIFT_FROM = 300e-9
 DRIFT_LIMIT = 1.0
 HELD_CYCLES = 24
 # The feedback edge starts 25 ps early. The deck runs until the model under the same settings is
@@ -369,6 +372,18 @@ def choose_band(low, high, target=TARGET_HZ):
 
 # free-running passes and the preset
 
+def halves_drift(launches):
+    """The frequency over the later half of the whole reference cycles between the given launching
+    oscillator edges less that over the earlier half, in Hz."""
+    launches = np.asarray(launches, float)
+    half = (launches.size - 1) // 2
+    if half < 2:
+        raise MeasureError(f"the drift needs at least five feedback edges after {DRIFT_FROM:g} s, got {launches.size}")
+    if not np.all(np.diff(launches) > 0):
+        raise MeasureError("the launching edges are not in order")
+    return 30 * half / (launches[-1] - launches[-1 - half]) - 30 * half / (launches[half] - launches[0])
+
+
 def free_passes(deck, band, fine, lsb_estimate):
     """Two short passes, frozen from time zero: the first at the code that the oscillator's
     characterisation expects, the second at the code that the first pass and the characterisation's
@@ -390,7 +405,7 @@ def free_passes(deck, band, fine, lsb_estimate):
         passes.append(free)
         codes.append(code)
         frequencies.append(30 / periods.mean())
-        drifts.append(30 / periods[-1] - 30 / periods[0])
+        drifts.append(halves_drift(free.launches(free.feedback[free.feedback > DRIFT_FROM])))
 
     free_pass("free_a", int(np.clip(round(fine), 0, 127)))
     if not lsb_estimate > 0:

@@ -563,8 +563,19 @@ Loop at fast held code 4 past the run's end
    judged locked after 81 cycles, one past the cap, and the model with the logic of commit ce31d23
    gave the same per-cycle log. The run on ce31d23 had locked at fast after 47 cycles from another
    preset. The cap is now 100 cycles, so the deck runs the model's 81 and the 15 cycles after them.
+   A rerun of the loop bench at fast with that cap, still on the constant-gm bias, ran 96 cycles and
+   was judged locked after 86, in 47.6 CPU minutes.
    With the threshold-referenced bias the loop at fast had also parked at code 4, in a stopped CI
    rehearsal, which was then put down to that bias's drift. Whether it was this dwell was not checked.
+
+Free-running pass read an edge's interpolation as drift
+   In the CI rehearsal on commit c68443b the loop and step benches at fast stopped on a drift of 1.42
+   fine codes within a free-running pass. The pass compared the last two whole reference cycles, and
+   one launching oscillator edge in between lay about 0.9 ps off the others, within the interpolation
+   error of an edge read at the step limit, while the frequency over the cycles from 300 ns held
+   within 10 kHz. The drift is now the frequency over the later half of the whole cycles after 300 ns
+   less that over the earlier half, four cycles each, which reads that pass as 0.04 codes, and its
+   tests include a ramp of known size and one displaced edge.
 
 Settle bench
 ------------

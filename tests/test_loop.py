@@ -180,14 +180,38 @@ def test_free_passes_measure_the_last_edges_whatever_the_divider_phase():
         def run(self, name, writes, rising, stop):
             free = super().run(name, writes, rising, stop)
             period = free.feedback[1] - free.feedback[0]
-            # the /5 released late: a short first cycle, then three edges after the settling
+            # the /5 released late: a short first cycle long before, then whole cycles, the last three after
+            # the settling
             first = SETTLED - 11.5e-9
-            free.feedback = np.array([first - 20e-9, first, first + period, first + 2 * period, first + 3 * period])
-            free.delay = np.full(5, 330e-12)
+            whole = first + period * np.arange(-6, 4)
+            free.feedback = np.concatenate([[whole[0] - 20e-9], whole])
+            free.delay = np.full(free.feedback.size, 330e-12)
             return free
     free = loop.free_passes(LatePhaseDeck(), 64, 50.0, 50e3)
     assert free["preset"] == pytest.approx(5e6 / 60e3, abs=1e-6)
     assert free["drift"] < 1e-6
+
+
+def test_halves_drift_reads_a_frequency_ramp():
+    # the frequency rises by 2 kHz a cycle, and the halves of four cycles lie four cycles apart
+    frequency = 1.2e9 + 2e3 * np.arange(9)
+    launches = np.concatenate([[0.0], np.cumsum(30 / frequency[:8])])
+    assert loop.halves_drift(launches) == pytest.approx(8e3, rel=0.01)
+    assert loop.halves_drift(launches[::-1] * -1 + launches[-1]) == pytest.approx(-8e3, rel=0.01)
+
+
+def test_halves_drift_reads_one_displaced_edge_as_little():
+    launches = 25e-9 * np.arange(10)
+    launches[4] += 0.9e-12
+    # two single cycles around the edge would read 86 kHz, the halves of four cycles read 10.8 kHz
+    assert loop.halves_drift(launches) == pytest.approx(10.8e3, rel=0.02)
+
+
+def test_halves_drift_fails_on_few_or_unordered_edges():
+    with pytest.raises(MeasureError):
+        loop.halves_drift(25e-9 * np.arange(4))
+    with pytest.raises(MeasureError):
+        loop.halves_drift(25e-9 * np.array([0, 1, 3, 2, 4, 5]))
 
 
 def test_free_passes_fail_with_two_edges_after_the_settling():
