@@ -51,6 +51,8 @@ crossings: requirements
 	  $(PYTHON) benches/dco_bands.py --corner $$corner --folder $(BUILD)/crossings/dco_bands_$$corner \
 	    > $(BUILD)/crossings/dco_bands_$$corner.txt || status=1; \
 	  cat $(BUILD)/crossings/dco_bands_$$corner.txt; \
+	  awk '$$1 == "startup_gain" { found = 1; if (!($$3 >= 3)) { print "start-up gain under 3"; exit 1 } } \
+	    END { if (!found) { print "no start-up gain"; exit 1 } }' $(BUILD)/crossings/dco_bands_$$corner.txt || status=1; \
 	done; exit $$status
 
 signoff: requirements cosim layout

@@ -407,7 +407,7 @@ def transient_deck(title, header, netlist, vdd, coarse, switching, stop, nets, h
               f".ic v(outp)={middle + START_ACROSS / 2:.6g} v(outn)={middle - START_ACROSS / 2:.6g}",
               "* the bias's filter bypass starts on, as it is in the first microseconds after en rises, because the",
               "* tail's drain steps up as the tank starts and through its overlap capacitance would leave the",
-              "* filtered gate 0.7 to 0.9 mV high for the filter's 24 us",
+              "* filtered gate 0.3 to 0.5 mV high for the filter's 24 us",
               f".ic v(xdco.xbias.release)={vdd if analog is None else analog}",
               f".tran {STEP_LIMIT:.4g} {stop:.6g} 0 {STEP_LIMIT:.4g}",
               ".control", "set wr_singlescale", "set wr_vecnames", "set numdgt=12", "run",
@@ -661,10 +661,10 @@ def main():
                "cpu_minutes": result["cpu_seconds"] / 60}
     for name, value in figures.items():
         print(f"{name} = {measure.fmt(value if isinstance(value, int) else float(value))}")
-    # no row reads the start-up gain, so the bench itself holds it to the plan's margin
-    if not result["startup_gain"] >= STARTUP_GAIN_MIN:
-        raise MeasureError(f"the core's start-up gain is {result['startup_gain']:.2f} in the highest-capacitance "
-                           f"band, under the plan's {STARTUP_GAIN_MIN:g}")
+    # the project's startup_gain row holds the gain to the plan's margin, so a low gain is printed and
+    # judged there, and only a gain that was not measured stops the bench
+    if not np.isfinite(result["startup_gain"]):
+        raise MeasureError("the core's start-up gain in the highest-capacitance band was not measured")
     return 0
 
 

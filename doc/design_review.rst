@@ -668,8 +668,9 @@ signoff/pending as rows of their own.
      - low
      - The start-up gain is printed by dco_bands but gated by no row, so a core change that took it
        under 3 at slow would pass CI.
-     - Fixed. dco_bands fails plainly when startup_gain is under 3 at any corner
-       (tests/test_dco_bands.py).
+     - Fixed. The project's startup_gain row in signoff/stave.toml holds the gain to 3 or more at
+       every corner, and dco_bands prints it and stops only when it was not measured
+       (tests/test_dco_bands.py). ``make crossings`` fails a crossing whose gain is under 3.
    * - B16
      - low
      - In the TDC characterisation the lock point lies at −12.1 ps at slow and +4.3 to +5.6 ps at
@@ -811,12 +812,13 @@ decks and the logic that they measure, so their findings stay open here.
      - medium
      - At ss, −40 °C, 1.14 V with wcs passives the constant-gm tail fell to 1.70 mA and the start-up
        gain to 2.86.
-     - Partly fixed. The bias is threshold-referenced, mirrored into a diode of twice the tail's
-       length. ``make crossings`` runs dco_bands at both crossings (doc/crossings.rst), and with the
-       three corners the start-up gain is 3.09 to 5.22 and the swing 0.39 to 0.44 V. The bias's own
-       current stays within −13.7% to −4.1% of tt at ss over temperature, but the tail at rest is 32%
-       under tt at slow_cold, which stays open with its analysis (Design failures, Oscillator;
-       signoff/pending, tail_at_ss_cold).
+     - Open. ``make crossings`` runs dco_bands at both crossings (doc/crossings.rst): at slow_cold
+       the tail is 1.41 mA at the operating point and the start-up gain 2.86, and the bench fails
+       there. A threshold-referenced bias held the tail within −9% to −4% of tt at ss over
+       temperature with a gain of 4.50, and a form mirrored into a diode of twice the tail's length gave
+       gains of 3.09 to 5.22 and swings under 0.44 V at the corners and both crossings, but with it
+       the loop deck at fast held code 4 to the end of its run and was not judged locked, so neither
+       was kept (Design failures, Oscillator; signoff/pending, bias_cold).
    * - 33
      - medium
      - Loss of lock judged from the first TRACK cycle undid a preset with auto relock.
@@ -864,17 +866,16 @@ decks and the logic that they measure, so their findings stay open here.
    * - 41
      - medium
      - The core pushed −105 MHz/V on vdda, and no budget or bench covered vdda noise.
-     - dco_bands prints the pushing at every corner, −47, −38 and −52 MHz/V at tt, slow and fast
-       with the threshold-referenced bias (−94, −89 and −125 MHz/V with the constant-gm one), with
-       the vdda tone at 1 MHz that moves clk600 by 1 ps peak (160, 200 and 146 µV), and the README
+     - dco_bands prints the pushing at every corner, −94, −89 and −125 MHz/V at tt, slow and fast,
+       with the vdda tone at 1 MHz that moves clk600 by 1 ps peak (80, 85 and 60 µV), and the README
        states the vdda requirement that follows. A core regulator or biases referred to the tank's
        common mode stay later work.
    * - 42
      - high
      - A deck that raises en fires the one-shot and keeps the bypass on for its whole run.
      - Partly covered. The bias bench (``signoff sim signoff/stave.toml bias``) raises en through
-       1 kΩ after vdda at every corner and shows the one-shot firing and releasing after 5.1, 3.8 and
-       5.8 µs at tt, slow and fast, and a second case with en high from the start and the one-shot's
+       1 kΩ after vdda at every corner and shows the one-shot firing and releasing after 1.7, 1.2 and
+       1.9 µs at tt, slow and fast, and a second case with en high from the start and the one-shot's
        node at 0 V, where the filter alone carries raw to vbn. The decks still hold the bypass on
        (finding 28).
    * - 43

@@ -95,44 +95,42 @@ Supply ringing at power-up in the loop deck
    A 1 ns supply ramp into 1 nH and the IP's 200 pF rang up to 1.87 V. The loop deck ramps over
    10 ns, about three periods of the package resonance.
 
-Constant-gm tail too low at ss and cold
+Constant-gm tail too low at ss and cold (open)
    A constant-gm current rises with temperature, so at ss, −40 °C and 1.14 V with wcs passives it
-   fell to 1.41 mA at the operating point and the start-up gain at coarse 127 to 2.86 (dco_bands at
-   that crossing). A threshold-referenced bias with a cascoded copy of the tail setting raw held the
-   tail within −9% to −4% of its tt value at ss, but the copy held the tail's squeezed resting current,
-   so once the tank swung the tail carried about 4 mA at slow_cold and swung 0.489 V there. With it
-   the loop at fast was seen parked at code 4 in a stopped CI rehearsal, which was put down to the
-   bias, and the constant-gm bias came back for one commit (see Loop at fast held code 4 past the
-   run's end, under Loop bench). The bias now mirrors the threshold-referenced current into a plain
-   diode that sets raw. At the tail's own length of 0.5 µm that diode let the tail's saturated current
-   at ss fall 9% from −40 to 105 °C, and no level met both the start-up gain at slow and the swing at
-   slow_cold. At 1 µm, twice the tail's length, the current rises 11% over that range instead, and
-   dco_bands passes at the three corners and both crossings with gains of 3.09 to 5.22 and swings of
-   0.39 to 0.44 V.
-
-Tail current at rest 32% low at ss and cold (open)
-   The plan holds the tail within 15% of its tt value at ss over temperature. The bias's own current,
-   on a copy of the tail with its drain at 0.5 V, stays within −13.7% to −4.1% of tt there, but at
-   the operating point of coarse 127 the tail is 1.82 mA at slow_cold against 2.68 mA at tt. With an
-   ideal source on the tail's gate, a start-up gain of 3 at slow needs at least 2.41 mA at rest and a
-   swing of 0.45 V at slow_cold allows at most 1.98 mA. Both within 15% of one tt value need the
-   reference at ss and 105 °C 7% or more above tt, while every kit resistor is 10 to 25% higher at wcs.
-   The attempts: a narrower reference device (2 and 1 µm) lowered ss by 12 to 21% for 5 to 7% more
-   slope; an rhigh reference resistor gave 33% of slope but left ss at −40 °C 26% under tt; diodes of
-   1.5 and 2 µm gave 23 to 31% of slope but left ss at −40 °C 20 to 25% under tt; a sum of the
-   constant-gm and threshold-referenced currents reached about +2% at ss and 105 °C. The row stands
-   in signoff/pending (tail_at_ss_cold).
+   falls to 1.41 mA at the operating point and the start-up gain at coarse 127 to 2.86 (dco_bands at
+   that crossing, doc/crossings.rst). A threshold-referenced bias with a cascoded copy of the tail
+   setting raw held the tail within −9% to −4% of its tt value at ss, but the copy held the tail's
+   squeezed resting current, so once the tank swung the tail carried about 4 mA at slow_cold and
+   swung 0.489 V there. With it the loop at fast was seen parked at code 4 in a stopped CI rehearsal.
+   A second form mirrored the threshold-referenced current into a plain diode that set raw. At the
+   tail's own length of 0.5 µm that diode let the tail's saturated current at ss fall 9% from −40 to
+   105 °C, and no level met both the start-up gain at slow and the swing at slow_cold. At 1 µm, twice
+   the tail's length, the current rose 11% over that range instead, and dco_bands passed at the three
+   corners and both crossings with gains of 3.09 to 5.22 and swings of 0.39 to 0.44 V. Its own
+   current, on a copy of the tail with its drain at 0.5 V, stayed within −13.7% to −4.1% of tt at ss,
+   but the tail at rest was still 1.82 mA at slow_cold against 2.68 mA at tt. With an ideal source on
+   the tail's gate, a start-up gain of 3 at slow needs at least 2.41 mA at rest and a swing of 0.45 V
+   at slow_cold allows at most 1.98 mA, so both within 15% of one tt value need the reference at ss
+   and 105 °C 7% or more above tt, while every kit resistor is 10 to 25% higher at wcs. A narrower
+   reference device, an rhigh reference resistor, diodes of 1.5 and 2 µm and a sum of constant-gm and
+   threshold-referenced currents each missed that. In the CI rehearsal on commit c68443b this form
+   locked the loop deck at tt after 51 cycles and at slow after 49, but at fast the deck held code 4
+   for the last 55 of its 89 cycles and was not judged locked, while the model under the same
+   settings locked after 74 (Loop at fast held code 4 past the run's end). The constant-gm bias is
+   kept until the loop decks lock at fast with a bias held over temperature (signoff/pending,
+   bias_cold), and the mirrored form is in the history at commit c68443b.
 
 Start-up kick that never released
-   The threshold-referenced cell's release device was 0.13 µm long, and its threshold of 0.42 to
+   In the threshold-referenced forms the cell's release device was 0.13 µm long, and its threshold of 0.42 to
    0.52 V lay at or above the cell's threshold node of 0.40 to 0.49 V. The kick node stayed at 0.68
-   to 0.97 V, and the start-up device fed 54 nA at tt and 2.9 µA at fast into the reference. It is
-   now 4 µm by 0.5 µm, and the kick falls under 50 mV at every corner.
+   to 0.97 V, and the start-up device fed 54 nA at tt and 2.9 µA at fast into the reference. In the
+   mirrored form it was 4 µm by 0.5 µm, and the kick fell under 50 mV at every corner.
 
 Filter bypass too short at the cold crossing
-   With the one-shot's resistor at 1 MΩ and raw at 0.48 V at slow_cold, the bypass conducted for
-   0.82 µs and vbn never came within 0.1 mV of raw before it released. With 3 MΩ it conducts for
-   2.09 µs there and vbn is within 0.1 mV after 1.05 µs (bias bench).
+   In the mirrored threshold-referenced form, with the one-shot's resistor at 1 MΩ and raw at 0.48 V
+   at slow_cold, the bypass conducted for
+   0.82 µs and vbn never came within 0.1 mV of raw before it released. With 3 MΩ it conducted for
+   2.09 µs there and vbn came within 0.1 mV after 1.05 µs (bias bench).
 
 Fine-bank weights fitted while the oscillator settled
    The weights run switched the fine lines one by one from 60 ns, while the tank's common mode and the
@@ -567,6 +565,14 @@ Loop at fast held code 4 past the run's end
    was judged locked after 86, in 47.6 CPU minutes.
    With the threshold-referenced bias the loop at fast had also parked at code 4, in a stopped CI
    rehearsal, which was then put down to that bias's drift. Whether it was this dwell was not checked.
+   With the mirrored threshold-referenced bias, in the CI rehearsal on commit c68443b and in a rerun
+   of the loop bench at fast with the drift read over halves, the model locked after 74 cycles, but
+   the deck held code 4 for the last 55 of its 89 cycles and was not judged locked. The proportional
+   step at codes 3 and 4 moves the phase by about 0.23 ps a cycle against a step of 7.6 ps at fast,
+   so crossing a code takes about 30 cycles, and where the lag comes to rest inside code 4 only the
+   integrator's creep of 0.0026 LSB a cycle brings it out. How long the deck dwells there depends on
+   where its start leaves the integrator, which no bench yet controls (signoff/pending,
+   fast_code_dwell).
 
 Free-running pass read an edge's interpolation as drift
    In the CI rehearsal on commit c68443b the loop and step benches at fast stopped on a drift of 1.42
@@ -665,6 +671,13 @@ Reversed fine bank caught as a crash
    the fit kept the reversed bank and the model did not lock within 500 µs. The fault now runs the
    oscillator bench at tt as its own test, which passes on a clean copy and prints the refusal on
    the faulty one, and it no longer reruns the model bench at three corners.
+
+Coarse bank's fault stopped by the start-up gain
+   In the CI rehearsal on commit c68443b the coarse_msb_gap fault, whose larger MSB capacitors also
+   load the highest-capacitance band, took the start-up gain at slow to 2.99 with the new bias.
+   dco_bands then exited at slow, which signoff counts as a crash, so the least overlap, which the
+   fault had made fail at tt and fast, did not count as a catch. The start-up gain is now a row of
+   the project's own, startup_gain, and the bench prints it and exits only when it was not measured.
 
 Set-up
 ------

@@ -421,14 +421,17 @@ def run_main(monkeypatch, tmp_path, gain, push_hz_per_v=-105e6):
     return dco_bands.main()
 
 
-@pytest.mark.parametrize("gain, fails", [(3.36, False), (2.9, True), (float("nan"), True)])
-def test_the_bench_holds_the_start_up_gain(monkeypatch, tmp_path, capsys, gain, fails):
+@pytest.mark.parametrize("gain, fails", [(3.36, False), (2.9, False), (float("nan"), True)])
+def test_the_bench_prints_the_start_up_gain_for_its_row(monkeypatch, tmp_path, capsys, gain, fails):
     if fails:
         with pytest.raises(MeasureError):
             run_main(monkeypatch, tmp_path, gain)
     else:
         assert run_main(monkeypatch, tmp_path, gain) == 0
-    assert "swing_v = " in capsys.readouterr().out
+    out = capsys.readouterr().out
+    assert "swing_v = " in out
+    if not fails:
+        assert f"startup_gain = {gain:g}" in out
 
 
 def test_the_bench_prints_pushing_tail_and_tone(monkeypatch, tmp_path, capsys):

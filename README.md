@@ -14,7 +14,7 @@ sequencer in the same logic finds the band, calibrates the detector's gain and h
                    └─► inverter ─► clk ─┼─────────────► stave_ctrl (SystemVerilog) ◄───┤
                    (vdd_filtered)       │      coarse[6:0] │  fine[21:0]  │  fb_rst    │
                                         │                  ▼              ▼    │       │
- bias (threshold-referenced tail) ──► DCO core (complementary) + coil + banks  │       │
+ bias (constant-gm, filtered tail) ─► DCO core (complementary) + coil + banks  │       │
                                         │                      │ 1.2 GHz       │       │
                                         │                 DCO buffer (vddd)    │       │
                                         │                      ▼               │       │
@@ -27,8 +27,8 @@ sequencer in the same logic finds the band, calibrates the detector's gain and h
 
 | Block | File | MOS | Design |
 |---|---|---|---|
-| Bias | circuits/stave_bias.sp | 13 | threshold-referenced current, an nmos gate-source voltage across rppd, mirrored into a diode of twice the tail's length that sets the tail's gate, filtered by 500 kΩ and 48 pF (6.6 kHz) with a one-shot bypass for 2 to 6 µs after en rises |
-| Oscillator core | circuits/stave_dco_core.sp | 5 | complementary cross-coupled pair, NMOS 960 µm, PMOS 1440 µm, tail 448 µm at 2.7 mA |
+| Bias | circuits/stave_bias.sp | 11 | constant-gm cell on an rppd resistor, the tail's gate filtered by 500 kΩ and 48 pF (6.6 kHz) with a one-shot bypass for about 2 µs after en rises |
+| Oscillator core | circuits/stave_dco_core.sp | 5 | complementary cross-coupled pair, NMOS 960 µm, PMOS 1440 µm, tail 448 µm at 2.8 mA |
 | Coil | circuits/stave_coil.sp | 0 | pi model of a 3 nH centre-tapped coil, Q of 10 at 1.2 GHz, centre tap open |
 | Coarse bank | circuits/stave_coarse_bank.sp | 21 | 7-bit binary cap_cmim pairs, bottom plates biased at mid-supply by 50 kΩ to each rail |
 | Fine bank | circuits/stave_fine_bank.sp | 44 | 15 segments of 8 LSB and 7 single units of MOS varactors |
@@ -39,7 +39,7 @@ sequencer in the same logic finds the band, calibrates the detector's gain and h
 | Assemblies | circuits/stave_dco.sp, stave_pll.sp | | the oscillator with its decoupling; the whole IP with the filtered branch |
 | Logic | rtl/stave_ctrl.sv | | sequencer, PI filter with its nine results precomputed a cycle ahead, sigma-delta, lock-gain adaptation and register file |
 
-The whole-loop deck holds 429 MOS with the serializer loads. Every size is explained beside its
+The whole-loop deck holds 427 MOS with the serializer loads. Every size is explained beside its
 device in the netlists, and doc/failures.rst gives the failure behind each change from the plan.
 
 ## Detector layout
@@ -71,17 +71,17 @@ schematic, because its 339 extracted devices would take a loop deck over the pla
 
 | Supply | Feeds | Requirement |
 |---|---|---|
-| vdda | bias, oscillator core, coil, banks | 1.2 V ±5% through its own package; the oscillator's frequency follows vdda by −47, −38 and −52 MHz/V at tt, slow and fast (dco_bands), so a tone on vdda outside the loop's bandwidth must stay under 146 µV at 1 MHz for 1 ps peak at clk600 (160 and 200 µV at tt and slow), and vdda's noise from 10 kHz to 20 MHz must be budgeted against that |
+| vdda | bias, oscillator core, coil, banks | 1.2 V ±5% through its own package; the oscillator's frequency follows vdda by −94, −89 and −125 MHz/V at tt, slow and fast (dco_bands), so a tone on vdda outside the loop's bandwidth must stay under 60 µV at 1 MHz for 1 ps peak at clk600 (80 and 85 µV at tt and slow), and vdda's noise from 10 kHz to 20 MHz must be budgeted against that |
 | vddd | DCO buffer, /2, clk600 buffer | 1.2 V ±5%, with 200 pF of cap_cmim in the IP |
 | vdd_filtered | reference buffer, clock inverter, detector, /3, /5, clk200 buffer | made inside the IP from vddd by 100 Ω of rppd and 40 pF of cap_cmim; about 14 mV low and 12 to 15 mV of ripple at each conversion |
 | logic supply | stave_ctrl | the chip's digital supply with supply and ground pads of its own, its ground joined to the IP's on the board |
 
 en must rise after vdda is up, with an edge of a few ns, so that the bias filter's bypass fires.
-Without it the tail current settles with the filter's 24 µs time constant. The bias bench
-(`python3 benches/bias.py` at each corner, schematic) shows the bypass conducting for 5.1, 3.8 and
-5.8 µs at tt, slow and fast after en rises, with vbn within 1 mV of raw 0.28, 0.39 and 0.19 µs after
-en, and within 0.1 mV after 1.49, 0.61 and 1.75 µs. Once the bypass has released, the tail's gate
-leakage through the filter draws vbn slowly under raw, by 40, 16 and 24 µV 10 µs after en. rst_n may be asserted at any time, but it must be
+Without it the tail current settles with the filter's 24 µs time constant. The bias bench shows the
+bypass conducting for 1.7, 1.2 and 1.9 µs at tt, slow and fast after en rises, with vbn within 1 mV
+of raw 0.21, 0.49 and 0.10 µs after en, and within 0.1 mV at tt after 1.67 µs. At slow and fast the
+tail's gate leakage through the filter leaves vbn 0.10 and 0.19 mV under raw once the bypass has
+released. rst_n may be asserted at any time, but it must be
 released by a flop clocked on clk (the inverted reference), so that the release meets the logic's
 recovery and removal times. The clk200 domain needs no synchroniser of its own. The logic's outputs to
 the banks and fb_rst need drivers at least as strong as a sg13g2_buf_4 (about 460 Ω), which the
@@ -159,7 +159,7 @@ the same corner. Jitter and phase noise are estimates.
 | Unknown outputs after reset | 0 | | | none | logic, Icarus |
 | Supply term of dj (clk600 displacement) | 0.71 ps | 1.04 ps | 0.92 ps | 0.9 ps (plan) | supply bench inside the model bench, schematic |
 
-The loop deck holds 429 MOS. The deck's oscillator settles for about half a microsecond after its
+The loop deck holds 427 MOS. The deck's oscillator settles for about half a microsecond after its
 tank starts, and its bias filter's 24 µs would leave it drifting for the whole run, so the decks
 hold the filter's bypass on, as the IP's one-shot does in its first microseconds, and switch the
 preset at clk edge 21 and release the loop at 0.53 µs. The loop is then judged locked at every
