@@ -563,6 +563,7 @@ Loop at fast held code 4 past the run's end
    preset. The cap is now 100 cycles, so the deck runs the model's 81 and the 15 cycles after them.
    A rerun of the loop bench at fast with that cap, still on the constant-gm bias, ran 96 cycles and
    was judged locked after 86, in 47.6 CPU minutes.
+   The CI rehearsal on commit 95ccbd4 gave the same, locked after 86 cycles at fast.
    With the threshold-referenced bias the loop at fast had also parked at code 4, in a stopped CI
    rehearsal, which was then put down to that bias's drift. Whether it was this dwell was not checked.
    With the mirrored threshold-referenced bias, in the CI rehearsal on commit c68443b and in a rerun

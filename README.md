@@ -122,48 +122,52 @@ the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) libraries with a 5% dera
 
 ## Results
 
-Every figure below comes from the whole `.ci/run` on commit ce31d23 in a fresh clone on this
-machine, with the machine to itself and one ngspice thread a run. Circuit figures come from
-schematic simulations with the kit's models. The detector's figures come from its extracted layout
-where the row says so, and the whole-loop decks simulate the detector's schematic (Detector
-layout). Figures marked model come from the real-number model fitted to those schematic benches at
-the same corner. Jitter and phase noise are estimates.
+Every figure below comes from a rehearsal of the whole `.ci/run` on commit 95ccbd4 in a fresh
+clone on this machine, one ngspice thread a run, while a helper's runs shared the cores, so its CPU
+minutes run higher than on an idle machine. The rows of the detector with mismatch, in the tdc
+configuration, come from the whole CI run on commit ce31d23, and the detector has not changed since.
+Circuit figures come from schematic simulations with the kit's models. The detector's figures come
+from its extracted layout where the row says so, and the whole-loop decks simulate the detector's
+schematic (Detector layout). Figures marked model come from the real-number model fitted to those
+schematic benches at the same corner. Jitter and phase noise are estimates.
 
 | Figure | tt | slow | fast | Limit | Run and source |
 |---|---|---|---|---|---|
 | Lowest frequency, lowest band | 1.065 GHz | 1.050 GHz | 1.071 GHz | 1.17 GHz or less | dco_bands, schematic |
 | Highest frequency, highest band | 1.384 GHz | 1.400 GHz | 1.351 GHz | 1.23 GHz or more | dco_bands, schematic |
-| Least band overlap | 183% | 103% | 245% | 50% or more | dco_bands, schematic |
+| Least band overlap | 186% | 103% | 250% | 50% or more | dco_bands, schematic |
 | Start-up gain, highest-capacitance band | 4.22 | 3.36 | 5.55 | 3 or more (plan) | dco_bands, schematic |
-| Single-ended swing, worst device peak | 0.429 V, 1.28 V | 0.434 V, 1.19 V | 0.441 V, 1.35 V | 0.45 V, 1.5 V (plan) | dco_bands, schematic |
-| Fine LSB near 1.2 GHz | 56.7 kHz | 52.2 kHz | 61.7 kHz | 90 kHz or less (plan) | dco_bands, schematic |
+| Single-ended swing, worst device peak | 0.428 V, 1.27 V | 0.434 V, 1.20 V | 0.446 V, 1.36 V | 0.45 V, 1.5 V (plan) | dco_bands, schematic |
+| Fine LSB near 1.2 GHz | 55.8 kHz | 51.5 kHz | 61.5 kHz | 90 kHz or less (plan) | dco_bands, schematic |
 | TDC largest inner step, 10 mismatch samples | 9.4 to 12.4 ps | 12.9 to 16.3 ps | 6.6 to 8.3 ps | 20 ps at 3σ, met (18.3 ps at slow) | tdc configuration's step row, extracted layout |
 | TDC largest inner step, 10 mismatch samples | 10.9 to 12.6 ps | 15.2 to 17.2 ps | 8.6 to 10.2 ps | 20 ps at 3σ, met (18.0 ps at slow) | tdc_step row, schematic |
 | TDC mean step, 10 mismatch samples | 8.6 to 9.4 ps | 12.2 to 13.5 ps | 6.3 to 6.9 ps | 10 ps at tt (plan) | tdc configuration's step row, extracted layout |
 | TDC lock point (3/4 boundary), 10 mismatch samples | −11.8 to −1.5 ps | −14.6 to −2.4 ps | −7.2 to −0.6 ps | within a quarter step (plan, pending) | same |
 | TDC mean step, largest inner step, lock point | 10.1, 11.4, −5.2 ps | 14.1, 15.1, −8.1 ps | 7.8, 9.3, −3.5 ps | | model bench's detector characterisation, schematic, no mismatch |
-| Lock time from cold start, worst of 8 phases | 94.5 µs | 100.4 µs | 90.5 µs | 200 µs | model |
-| Bandwidth at the budget's noise | 509 kHz | 462 kHz | 535 kHz | 400 to 600 kHz | model |
-| Bandwidth at half the noise | 424 kHz | 538 kHz | 542 kHz | 400 to 600 kHz | model |
-| Bandwidth at twice the noise | 493 kHz | 515 kHz | none (pending) | 400 to 600 kHz | model |
+| Lock time from cold start, worst of 8 phases | 96.0 µs | 102.0 µs | 90.9 µs | 200 µs | model |
+| Bandwidth at the budget's noise | 489 kHz | 513 kHz | 513 kHz | 400 to 600 kHz | model |
+| Bandwidth at half the noise | 532 kHz | 527 kHz | 543 kHz | 400 to 600 kHz | model |
+| Bandwidth at twice the noise | 481 kHz | 510 kHz | 457 kHz | 400 to 600 kHz | model |
 | Integrated jitter at 600 MHz, 10 kHz to 20 MHz | 1.35 ps | 1.31 ps | 1.45 ps | 3.5 ps | model bench's budget, estimate |
-| Reference spur at 40 MHz | −60.8 dBc | −55.9 dBc | −57.1 dBc | −40 dBc | detector and fine-bank benches, schematic, with the oscillator's gain |
-| Deterministic jitter at 600 MHz | 3.40 ps | 2.88 ps | 2.77 ps | 6 ps | model 2.69, 1.85, 1.85 ps plus the supply bench's 0.71, 1.04, 0.92 ps, schematic |
-| Whole loop locked from −25 ps | yes, 48 cycles | yes, 52 cycles | yes, 47 cycles | locked | loop, schematic with the logic through d_cosim |
+| Reference spur at 40 MHz | −60.2 dBc | −55.9 dBc | −57.0 dBc | −40 dBc | detector and fine-bank benches, schematic, with the oscillator's gain |
+| Deterministic jitter at 600 MHz | 2.23 ps | 2.98 ps | 2.41 ps | 6 ps | model 1.55, 2.02, 1.42 ps plus the supply bench's 0.68, 0.96, 0.99 ps, schematic |
+| Whole loop locked from −25 ps | yes, 49 cycles | yes, 52 cycles | yes, 86 cycles | locked | loop, schematic with the logic through d_cosim |
 | Power in lock, both supplies | 4.99 mW | 4.73 mW | 5.90 mW | 16 mW at tt | loop, schematic |
-| Model against transistors, phase step | 263% | 159% | 73% | 20% (pending) | loop, schematic and model |
-| Model against transistors, 50 ppm step | 25% | 13.2% | 60% | 20% (pending at tt and fast) | step, schematic and model |
-| Settling from +25 ps, run length | locked, 61 cycles | locked, 61 cycles | locked, 90 cycles | locked | settle, behavioural oscillator and /2, /3, transistor /5 and TDC |
+| Model against transistors, phase step | 237% | 193% | 42% | 20% (pending) | loop, schematic and model |
+| Model against transistors, 50 ppm step | 100% | 22.7% | 13.5% | 20% (pending at tt and slow) | step, schematic and model |
+| Settling from +25 ps, run length | locked, 66 cycles | locked, 62 cycles | locked, 87 cycles | locked | settle, behavioural oscillator and /2, /3, transistor /5 and TDC |
 | Ten cycles from lock, code and sign | correct | correct | correct | correct | cycles, schematic |
-| Logic bench, cases and failures | 29, 0 | | | at least 6, none | logic, zero delay |
+| Logic bench, cases and failures | 40, 0 | | | at least 6, none | logic, zero delay |
 | Unknown outputs after reset | 0 | | | none | logic, Icarus |
-| Supply term of dj (clk600 displacement) | 0.71 ps | 1.04 ps | 0.92 ps | 0.9 ps (plan) | supply bench inside the model bench, schematic |
+| Supply term of dj (clk600 displacement) | 0.68 ps | 0.96 ps | 0.99 ps | 0.9 ps (plan) | supply bench inside the model bench, schematic |
 
 The loop deck holds 427 MOS. The deck's oscillator settles for about half a microsecond after its
 tank starts, and its bias filter's 24 µs would leave it drifting for the whole run, so the decks
 hold the filter's bypass on, as the IP's one-shot does in its first microseconds, and switch the
-preset at clk edge 21 and release the loop at 0.53 µs. The loop is then judged locked at every
-corner. The model under the same settings agrees on the integrator's response to the phase step
+preset at clk edge 21 and release the loop at 0.53 µs. A deck runs until the model under the
+same settings is judged locked and 15 cycles more, at most 100 cycles, because at fast the lag can
+rest inside code 4 for tens of cycles (signoff/pending, fast_code_dwell). The loop is then judged
+locked at every corner. The model under the same settings agrees on the integrator's response to the phase step
 within 25% at every corner, but not on the per-cycle frequency, whose peak in the deck swings by
 30 to 50 kHz from cycle to cycle with the fine word's dither. On the 50 ppm step the peaks agree
 within 19%, and the settling time of the implied feedback edge differs at tt and fast. These rows
@@ -176,21 +180,21 @@ layout, leaves little margin to the specification's 20 ps.
 
 ## Verification and CPU time
 
-CPU minutes on one thread, from the same run. The budgets are the plan's: about 27 minutes for the
+CPU minutes on one thread, from the same rehearsal on commit 95ccbd4, except the tdc bench's, which come from the run on commit ce31d23. The budgets are the plan's: about 27 minutes for the
 loop and step decks plus 10 for their block characterisation, 10 for cycles, and 10 for every other
 bench. The tdc bench's figure is the range over its 10 mismatch samples in the tdc configuration,
 on the extracted layout.
 
 | Bench | tt | slow | fast | Budget |
 |---|---|---|---|---|
-| dco_bands | 2.0 | 1.9 | 2.1 | 10 |
+| dco_bands | 2.7 | 2.6 | 2.8 | 10 |
 | tdc | 1.9 to 2.2 | 1.8 to 2.2 | 1.7 to 2.1 | 10 |
-| model | 11.7 | 11.2 | 11.4 | 10 |
-| loop | 31.7 | 29.7 | 39.6 | 37 |
-| step | 29.2 | 28.0 | 32.7 | 37 |
-| settle | 9.1 | 8.8 | 10.8 | 10 |
-| cycles | 13.1 | 12.8 | 19.0 | 10 |
-| logic | 0.4 | | | 10 |
+| model | 15.7 | 14.7 | 14.8 | 10 |
+| loop | 38.4 | 36.6 | 48.9 | 37 |
+| step | 33.8 | 32.3 | 37.6 | 37 |
+| settle | 10.5 | 9.8 | 11.7 | 10 |
+| cycles | 16.0 | 15.3 | 22.1 | 10 |
+| logic | 0.6 | | | 10 |
 
 The loop and step decks spend about 0.4 µs more in their passes and runs than the plan's, to let
 the oscillator settle before the loop starts, and the cycles bench runs its pass to 0.5 µs for the
@@ -202,16 +206,16 @@ runs have ended, so that benches do not stretch the long decks beside them under
 settle bench steps at 0.1 ns between conversions to keep the /5's edge to 0.2 ps. Every overrun
 stands in signoff/pending.
 
-The whole of `.ci/run` on commit ce31d23 took 67 minutes (4042 s) in a fresh clone with the
-machine to itself: 45 minutes for the stave configuration's benches at three corners, 10 for its
-three faults, 10 for the tdc configuration's drawn checks, its step row's 30 samples and its fault,
-and the rest for the set-up, the layout and `make test`. The run before on commit 08aa6ee stopped
-after the stave configuration, whose settle deck at tt failed (Design failures, Time step too
-small with the symmetric detector), and the run on commit bf0f73f did not finish within its 120
-minutes.
+The rehearsal of the whole `.ci/run` on commit 95ccbd4 took 77 minutes (4635 s) and 496 CPU
+minutes in a fresh clone, while a helper's runs used about two of the eight cores: 62 minutes for
+the stave configuration's benches at three corners, 4 for its three faults, 9 for the tdc
+configuration, 2 for `make test` and the rest for the set-up and the layout. It ended in SIGNOFF OPEN
+for the stave configuration, with every failure on signoff/pending, and SIGNOFF PASS for the tdc
+configuration. The whole run on commit ce31d23 had taken 67 minutes with the machine to itself.
 
-Four faults, each a deliberate test bug applied as a patch to a copy, must make their row or
-check fail, the two circuit faults at every corner. The fourth belongs to the tdc configuration.
+Four faults, each a deliberate test bug applied as a patch to a copy, must make their row, check
+or own test fail, the coarse bank's fault at every corner. The fourth belongs to the tdc
+configuration.
 
 | Fault | Patch | Row that must fail |
 |---|---|---|
@@ -223,7 +227,10 @@ check fail, the two circuit faults at every corner. The fourth belongs to the td
 In the run on commit ce31d23 each fault made its row or check fail. With the band search's test
 inverted the logic bench failed 28 of its cases. With the MSB capacitors too large the least
 overlap was −46 to −65% over the three corners. With the fine bank reversed no cold start of the
-model locked within its 500 µs at any corner, which stands as the lock time. With arbiter 5's via
+model locked within its 500 µs at any corner, which stood as the lock time. Since the weights fit
+refuses a bank that is not monotonic, that refusal stops the model bench at tt and fast before any
+row, so the fault now runs the oscillator bench at tt as its own test and expects the refusal
+(Design failures, Reversed fine bank caught as a crash). With arbiter 5's via
 left out, LVS of the detector failed.
 
 ## Plots
