@@ -73,8 +73,9 @@ HELD_CYCLES = 24
 # The feedback edge starts 25 ps early. The deck runs until the model under the same settings is
 # judged locked, and LOCK_MARGIN cycles more, at most LOCK_CYCLES_CAP cycles after the release, which
 # the CPU budget sets. At fast the early start can leave the loop at code 4 for about 30 cycles with
-# the flag up, while the integrator creeps, so the model there locks after about 80 cycles. The start 25 ps late is the settle bench's: the integrator's overshoot then
-# bleeds off at an error of one half step for about 80 cycles, 3.3 us and 51 CPU minutes a corner here.
+# the flag up, while the integrator creeps, so the model there locks after about 80 cycles. The
+# start 25 ps late is the settle bench's: the integrator's overshoot then bleeds off at an error of
+# one half step for about 80 cycles, 3.3 us and 51 CPU minutes a corner here.
 PHASE_ERROR = -25e-12
 MODEL_CYCLES = 200
 LOCK_MARGIN = 15
