@@ -81,6 +81,9 @@ MODEL_CYCLES = 200
 LOCK_MARGIN = 15
 LOCK_CYCLES_CAP = 100
 SHIFT_RANGE = (-10e-9, 15e-9)
+# the agreement: the table's first row that the loop acts on, and the phase step's response window
+ACTED_ROW = 2
+PHASE_CYCLES = 40
 
 
 def ctrl(enable=False, freeze=False, preset=False):
@@ -475,13 +478,17 @@ def power(run, start, stop):
     return measure.average_power(run.time, pairs, start, stop)
 
 
-def model_response(folder, parameters, band, codes, norm, lag, cycles, settle=0, ppm=0.0):
+def model_response(folder, parameters, band, codes, norm, lag, cycles, settle=0, ppm=0.0, offsets=None):
     """The model run under the deck's settings: the band and NORM preset with the loop frozen at the
     fine word where the model's own oscillator runs at 1.2 GHz, found as the deck finds its own, from
     the frequencies at the two probe codes; the reference moved to the given feedback lag at the
     edge that the release samples, so that the loop acts from the next; and with ppm a reference
-    frequency step settle cycles after that. Returns the model's per-cycle log from the cycle before
-    the moved edge on, so that index 0 matches the deck's table, and the model's preset."""
+    frequency step settle cycles after that. offsets, indexed as the deck's table, move the reference
+    edge of each row from row 1 on by that time on top of the phase and frequency steps, as the deck's
+    own edges move, and the lag is then met at row 2 with its offset. Returns the model's per-cycle
+    log from the cycle before the moved edge on, so that index 0 matches the deck's table, and the
+    model's preset."""
+    moves = edge_offsets(offsets, cycles)
     sys.path.insert(0, str(ROOT / "model"))
     import run as model
     program = model.build(folder / "model")
@@ -521,7 +528,10 @@ def model_response(folder, parameters, band, codes, norm, lag, cycles, settle=0,
             break
     else:
         raise MeasureError("the model's frozen run shows no feedback edge near the reference")
-    stimulus = {"cycles": release + cycles, "phase_step_s": unmoved - lag, "phase_step_cycle": moved}
+    stimulus = {"cycles": release + cycles, "phase_step_s": unmoved - lag - moves[2], "phase_step_cycle": moved}
+    # row i of the table is the model's source edge moved - 1 + i
+    if np.any(moves):
+        stimulus["edge_offset_s"] = {moved - 1 + row: offset for row, offset in enumerate(moves) if row and offset}
     if ppm:
         stimulus.update(frequency_step_ppm=ppm, frequency_step_cycle=moved + 1 + settle)
     log = model.simulate(folder / "model" / "run", parameters, sequence, stimulus, program=program)
@@ -533,6 +543,36 @@ def model_response(folder, parameters, band, codes, norm, lag, cycles, settle=0,
     table = {name: values[release - 2:] for name, values in log.items()}
     table["lag_s"] = table["feedback_s"] - table["reference_s"]
     return table, preset
+
+
+def edge_offsets(offsets, cycles):
+    """The reference offsets for the model's table rows, zeros where none are given. Row 0 keeps the
+    free-running phase, so its offset must be zero, and the rows must cover the run."""
+    if offsets is None:
+        return np.zeros(cycles + 2)
+    try:
+        moves = np.asarray(offsets, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError("the reference offsets are not numbers") from None
+    if moves.ndim != 1 or moves.size < 3 or not np.all(np.isfinite(moves)):
+        raise MeasureError("the reference offsets must be finite, one a row of the table")
+    if moves[0] != 0:
+        raise MeasureError("the reference offset of row 0, the free-running phase, must be zero")
+    if np.any(np.abs(moves) > PERIOD / 4):
+        raise MeasureError("a reference offset passes a quarter of the reference period")
+    return moves
+
+
+def table_offsets(rising, first, rows):
+    """The offsets of the source edges of a table's rows from a uniform grid at the reference period,
+    anchored at the first moved edge, row i being source edge first - 1 + i; row 0 is zero."""
+    rising = np.asarray(rising, float)
+    if first < 1 or first - 1 + rows > rising.size:
+        raise MeasureError(f"the source holds {rising.size} edges, too few for {rows} rows from edge {first - 1}")
+    edges = rising[first - 1:first - 1 + rows]
+    offsets = edges - rising[first] - (np.arange(rows) - 1) * PERIOD
+    offsets[0] = 0.0
+    return offsets
 
 
 def first_locked(table, step):
@@ -653,19 +693,20 @@ def judge(deck, found):
 
 
 def compare(deck, found, parameters):
-    """The model under the same settings against the run, on the phase step's response."""
+    """The model under the same settings against the run, on the phase step's response from the first
+    cycle that the loop acts on, with the run's own reference edges."""
     import agreement
-    table, tdc = found["table"], found["tdc"]
+    table = found["table"]
+    offsets = table_offsets(found["run"].rising, found["first"], table["lag_s"].size)
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     try:
         model, preset = model_response(deck.folder, parameters, found["band"], found["free"]["codes"], found["norm"],
-                                       table["lag_s"][2], table["lag_s"].size - 1)
+                                       table["lag_s"][2], table["lag_s"].size - 1, offsets=offsets)
     finally:
         deck.cpu += resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
-    compared = agreement.compare(table, model, tdc["mean_step_s"], 1, found["free"]["lsb"])
-    figures = {"model_preset_fine": preset, "phase_step_pct": compared["largest_pct"]}
-    figures.update({f"phase_step_{key}_pct": value for key, value in compared["differences_pct"].items()})
-    return figures
+    compared = agreement.compare(table, model, parameters["tdc_threshold_s"], ACTED_ROW, ACTED_ROW, PHASE_CYCLES,
+                                 "initial", offsets_s=offsets)
+    return {"model_preset_fine": preset, **agreement.figures("phase_step", compared)}
 
 
 TABLE_COLUMNS = ["reference_s", "lag_s", "clock_s", "count", "integrator_lsb", "word_lsb", "fine_code", "lock",

@@ -62,7 +62,7 @@ def idle_cores(samples=SAMPLES, gap=0.2):
         if index:
             time.sleep(gap)
         readings.append(runnable(Path("/proc/loadavg").read_text()))
-    return cores - sorted(readings)[len(readings) // 2]
+    return max(0, cores - sorted(readings)[len(readings) // 2])
 
 
 def wait_for_core(futures, idle=idle_cores, poll=POLL):

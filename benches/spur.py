@@ -18,6 +18,13 @@ STEP = 1 / (50 * noise.TARGET_HZ)
 FIRST = 22e-9
 EDGE = 50e-12
 HARMONICS = 5
+TREND = 3
+# The 40 MHz terms are read over four toggle patterns. Over one, the fit's trend terms took up part
+# of the 20 MHz triangle, so that 7.4% of its amplitude leaked into the 40 MHz term, and vddd's fast
+# ripple on the simulator's uneven time points read as 94 uV at 40 MHz, where four read under 1 uV.
+PATTERNS = 4
+# the fine code toggles once, then twice for each pattern read
+SWITCHES = FIRST + np.arange(2 * PATTERNS + 2) / REFERENCE_HZ
 
 
 def edge_phase(edges):
@@ -33,21 +40,23 @@ def edge_phase(edges):
 
 
 def tone_amplitudes(times, phase, base_hz, harmonics):
-    """Peak amplitudes (rad) of harmonics 1 to harmonics of base_hz in a sampled phase, a quadratic trend removed."""
+    """Peak amplitudes (rad) of harmonics 1 to harmonics of base_hz in a sampled phase, a cubic trend removed."""
     times, phase = np.asarray(times, float), np.asarray(phase, float)
     if times.shape != phase.shape or times.ndim != 1 or not (np.all(np.isfinite(times)) and np.all(np.isfinite(phase))):
         raise MeasureError("times and phases must be finite arrays of one length")
     if not base_hz > 0 or harmonics < 1:
         raise MeasureError("a tone needs a positive base frequency and at least one harmonic")
-    if times.size < 4 * harmonics + 4 or times[-1] - times[0] < 0.95 / base_hz:
+    if times.size < 4 * harmonics + 2 * TREND + 2 or times[-1] - times[0] < 0.95 / base_hz:
         raise MeasureError("the samples do not span a period of the base frequency")
     centred = (times - times.mean()) / (times[-1] - times[0])
-    columns = [np.ones_like(times), centred, centred ** 2]
+    # The trend is cubic, because a quadratic one left 15% of the tone's amplitude in error under a
+    # frequency drift that settles over 50 ns across the four patterns.
+    columns = [centred ** power for power in range(TREND + 1)]
     for order in range(1, harmonics + 1):
         angle = 2 * np.pi * order * base_hz * times
         columns += [np.cos(angle), np.sin(angle)]
     solution = np.linalg.lstsq(np.column_stack(columns), phase, rcond=None)[0]
-    return np.hypot(solution[3::2], solution[4::2])
+    return np.hypot(solution[TREND + 1::2], solution[TREND + 2::2])
 
 
 def sideband_dbc(amplitude):
@@ -61,6 +70,21 @@ def window_tone(edges, start, stop, base_hz, harmonics):
     """Amplitudes of a base frequency's harmonics in the phase of the edges between start and stop."""
     inside = edges[(edges >= start) & (edges <= stop)]
     return tone_amplitudes(inside, edge_phase(inside), base_hz, harmonics)
+
+
+def pattern_window(switches=SWITCHES):
+    """The toggle patterns read for the reference spur: from the second switch to the last."""
+    return float(switches[1]), float(switches[-1])
+
+
+def reference_tone(edges, switches=SWITCHES):
+    """Peak amplitude (rad) of the 40 MHz term in the phase of an edge train over the toggle patterns.
+    The edges must cover the whole window."""
+    edges = np.asarray(edges, float)
+    start, stop = pattern_window(switches)
+    if edges.size == 0 or edges[0] > start or edges[-1] < stop:
+        raise MeasureError(f"the edges do not cover the toggle patterns from {start * 1e9:.1f} to {stop * 1e9:.1f} ns")
+    return float(window_tone(edges, start, stop, REFERENCE_HZ / 2, HARMONICS)[1])
 
 
 def square_source(name, node, times, vdd, start_high, ground="0"):
@@ -87,11 +111,11 @@ def tank_edges(waves):
 def fine_update(folder, header, netlist, environment, coarse, vdd, ground="separate", cells=1, driver_supply="vdd_logic"):
     """The fine code toggling between 63 and 64 once a reference cycle; returns figures and CPU seconds.
 
-    The pattern repeats every two reference cycles, so the window is one pattern from the second
-    switch on and the reference spur is its second harmonic.
+    The pattern repeats every two reference cycles, so the window is PATTERNS patterns from the
+    second switch on and the reference spur is its second harmonic.
     """
-    switches = FIRST + np.arange(4) / REFERENCE_HZ
-    window = (switches[1], switches[3])
+    switches = SWITCHES
+    window = pattern_window(switches)
     driver_ground = "vss_logic" if driver_supply == "vdd_logic" else "vss"
     switched = {"s7": "segment_in", **{f"u{j}": "units_in" for j in range(7)}}
     lines = [*noise.includes(header, netlist, environment), f".param ground={supply.GROUNDS[ground]}",
@@ -105,7 +129,6 @@ def fine_update(folder, header, netlist, environment, coarse, vdd, ground="separ
     _, spent = noise.simulate(run, "spur_fine.sp", environment, lines)
     waves = measure.read_wrdata(run / "waves.txt")
     tank = tank_edges(waves)
-    tones = window_tone(tank, *window, REFERENCE_HZ / 2, HARMONICS)
     # the oscillator's step from code 63 to 64, from the cycles away from the switches; codes 64, 63
     # and 64 in turn cancel the oscillator's own slow drift
     rates = []
@@ -113,7 +136,8 @@ def fine_update(folder, header, netlist, environment, coarse, vdd, ground="separ
         edges = tank[(tank > start + 3e-9) & (tank < start + 1 / REFERENCE_HZ)]
         rates.append(measure.frequency(edges))
     ripple = supply_tone(waves["time"], waves["v(vddd)"] - waves["v(vss)"], window, REFERENCE_HZ / 2, 2)
-    return {"tank": float(tones[1]), "ripple": ripple, "step_hz": float((rates[0] + rates[2]) / 2 - rates[1])}, spent
+    step = float((rates[0] + rates[2]) / 2 - rates[1])
+    return {"tank": reference_tone(tank, switches), "ripple": ripple, "step_hz": step}, spent
 
 
 def characterise(folder, header, netlist, environment, coarse=None, fine=noise.FINE, logic=None):
@@ -121,15 +145,15 @@ def characterise(folder, header, netlist, environment, coarse=None, fine=noise.F
 
     Three reference-periodic sources are summed in phase. The fine bank's code update toggles the
     code between 63 and 64 each cycle, which switches eight lines through the logic's output
-    buffers (about 20 s at 50 steps a cycle). The logic's supply current and the IP's own activity
-    on vddd (the detector converting, the /3 and /5, the 200 MHz output buffer) come from
-    benches/supply.py's characterise at 200 steps a cycle, whose result may be passed as logic
-    (otherwise it runs here, about 5 CPU minutes). The fine run takes its ground returns and the
-    supply of its bank-line drivers from that result. Each source's 40 MHz phase modulation at the
-    DCO buffer's output is taken: for the fine bank from the tank's zero crossings with the
-    buffer's delay modulation added from the 40 MHz ripple of vddd and the buffer's delay per volt
-    measured in the supply bench, for the other two from the buffer's edges. Substrate coupling is
-    not modelled.
+    buffers, and is read over four toggle patterns at 50 steps a cycle. The logic's supply current
+    and the IP's own activity on vddd (the detector converting, the /3 and /5, the 200 MHz output
+    buffer) come from benches/supply.py's characterise at 200 steps a cycle, whose result may be
+    passed as logic (otherwise it runs here, about 5 CPU minutes). The fine run takes its ground
+    returns and the supply of its bank-line drivers from that result. Each source's 40 MHz phase
+    modulation at the DCO buffer's output is taken: for the fine bank from the tank's zero
+    crossings with the buffer's delay modulation added from the 40 MHz ripple of vddd and the
+    buffer's delay per volt measured in the supply bench, for the other two from the buffer's
+    edges. Substrate coupling is not modelled.
 
     Returns a dict: spur_dbc (all sources in phase, at the DCO buffer's output), fine_dbc,
     activity_dbc, logic_dbc (each source alone, buffer included), tank_dbc (all sources in phase at

@@ -13,7 +13,9 @@ from measure import MeasureError  # noqa: E402
 
 STEP_PPM = 50
 SETTLE_CYCLES = 8
-STEP_CYCLES = 40
+# the agreement's window after the step, which the run holds with a cycle to spare
+RESPONSE_CYCLES = 60
+STEP_CYCLES = RESPONSE_CYCLES + 2
 
 
 def stepped_edges(first, shift, settle, cycles, ppm):
@@ -63,23 +65,25 @@ def judge(found):
 
 
 def compare(deck, found, parameters):
-    """The model under the same settings against the run, on the frequency step's response."""
+    """The model under the same settings against the run, on the frequency step's response. The
+    model steps its own reference, so it takes only the edges' movements beyond the step, while the
+    comparison takes them all out of each run's gain."""
     import agreement
-    table, tdc = found["table"], found["tdc"]
-    step_index = SETTLE_CYCLES + 3
+    table = found["table"]
+    rows = table["lag_s"].size
+    offsets = loop.table_offsets(found["run"].rising, found["first"], rows)
+    stepped = stepped_edges(found["first"], 0.0, SETTLE_CYCLES, STEP_CYCLES, STEP_PPM)
+    beyond = offsets - loop.table_offsets(stepped, found["first"], rows)
     started = loop.resource.getrusage(loop.resource.RUSAGE_CHILDREN).ru_utime
     try:
         model, preset = loop.model_response(deck.folder, parameters, found["band"], found["free"]["codes"],
-                                            found["norm"], table["lag_s"][2], table["lag_s"].size - 1,
-                                            settle=SETTLE_CYCLES, ppm=STEP_PPM)
+                                            found["norm"], table["lag_s"][2], rows - 1, settle=SETTLE_CYCLES,
+                                            ppm=STEP_PPM, offsets=beyond)
     finally:
         deck.cpu += loop.resource.getrusage(loop.resource.RUSAGE_CHILDREN).ru_utime - started
-    compared = agreement.compare({name: table[name][2:] for name in ("integrator_lsb", "dco_hz")},
-                                 {name: model[name][2:] for name in ("integrator_lsb", "dco_hz")},
-                                 tdc["mean_step_s"], step_index - 2, found["free"]["lsb"])
-    figures = {"model_preset_fine": preset, "frequency_step_pct": compared["largest_pct"]}
-    figures.update({f"frequency_step_{key}_pct": value for key, value in compared["differences_pct"].items()})
-    return figures
+    compared = agreement.compare(table, model, parameters["tdc_threshold_s"], loop.ACTED_ROW, SETTLE_CYCLES + 3,
+                                 RESPONSE_CYCLES, "peak", offsets_s=offsets)
+    return {"model_preset_fine": preset, **agreement.figures("frequency_step", compared)}
 
 
 def main():

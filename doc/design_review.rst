@@ -447,7 +447,8 @@ written, and findings C1 and C2 below record what they showed.
      - KP and KI give a = 0.0590 and b = 0.00087 at a 10 ps step and a 70 kHz LSB, where one LSB for
        one cycle moves the feedback edge by 1.458 ps, so NORM scales them with the step and the LSB
        (about 1.8 at slow). LOCK_GAIN 20 is where the adaptation settles at 1 ps of noise on a
-       10 ps step, and it bounds the lock gain to 0.078 to 1.25. CTRL 0x21 is the plan's own value,
+       10 ps step, and it bounds the lock gain to an eighth and eight times itself, 0.039 to 2.5
+       (finding C2). CTRL 0x21 is the plan's own value,
        so the sequencer cold-starts at the first edge after reset, and a deck that presets must
        write CTRL within START's 80 cycles, which the time-zero loader does. The transistor decks
        run at a lock gain of 1.0, about three times the product's start, which the model repeats.
@@ -463,7 +464,9 @@ written, and findings C1 and C2 below record what they showed.
        carried in every dj and jitter figure of a run at the product's settings, as the plan asks.
      - The model bench's bandwidth_khz at three noise levels at every corner. With T = 16/64 it
        gives 510, 437 and 497 kHz at tt, 479, 545 and 513 kHz at slow, and 518 and 536 kHz at fast
-       at the budget's noise and half; at fast with twice the noise no lock holds (finding C2).
+       at the budget's noise and half; at fast with twice the noise no lock held (finding C2). With
+       the wider bounds the model bench on commit 9febc0b gives 490, 532 and 481 kHz at tt, 513, 527
+       and 510 kHz at slow, and 513, 543 and 453 kHz at fast.
    * - The loop bench's start 25 ps early. The deck runs until the model under the same settings is
        judged locked, plus 15 cycles, at most 100 cycles after the release. The 25 ps late case is
        left to the settle bench, which runs for up to 240 cycles.
@@ -626,7 +629,7 @@ signoff/pending as rows of their own.
        The bench's window of about 7,000 cycles reads one bandwidth to about ±10 to 25 kHz, so
        455 kHz stands two to five of those from the row's 400 kHz.
      - Fixed by the model bench at the three corners with T = 16/64 (Changes, adaptation constants),
-       except at fast with twice the noise (finding C2). A longer window, or two runs a modulation
+       at fast with twice the noise too since finding C2. A longer window, or two runs a modulation
        frequency, would make the figure depend less on the seed.
    * - B11
      - medium
@@ -687,8 +690,9 @@ signoff/pending as rows of their own.
        one-bit detector's gain, and the run's lock gain is not printed, so whether it sat at a
        bound (0.078 or 1.25) is not shown. The run also settles at whatever fine code it finds,
        not at a segment boundary, where eight lines switch.
-     - Partly fixed. The model bench prints the noiseless run's lock gain and fine codes. Open is dj
-       taken at a segment boundary.
+     - Fixed with finding 29. dj comes from runs with the lock gain held where the budget's noise
+       settles it, one of them across a segment boundary, and the bench prints each run's lock gain,
+       dither and fine codes.
    * - B18
      - low
      - No case checks the length of ACQUIRE's time-out. The case ``acquisition that cannot
@@ -741,8 +745,13 @@ Detector and Layout), and the sweep bench that finding B3 names by the tdc bench
      - At fast with twice the budget's detector noise, 2.9 ps against a 7.2 ps step, the lock flag
        drops and rises for the whole of a 1 ms model run, so the bandwidth at that noise cannot be
        measured. The lock gain needed there, about 1.1, lies near its upper bound of 1.25.
-     - A wider upper bound of the lock gain, or a lock flag that tolerates that noise, with the
-       model bench's twice-noise run at fast.
+     - Fixed. The bounds are an eighth and eight times LOCK_GAIN, 0.039 to 2.5 at the reset value
+       (logic bench case ``lock gain bounds``). On the model bench on commit 9febc0b at fast with
+       twice the noise the lock gain settles at 1.09 to 1.19 and wanders up to 1.39, where four times
+       the start had clipped it at 1.25 in five of eight runs. The bandwidth reads 453 kHz against
+       457 kHz before, within the fit's scatter. The lock flag holds from about 90 µs in five of the
+       eight runs, and in the other three a phase excursion to code 6 drops it once, after which it
+       rises again within 140 cycles, the last at 644 µs of the 1 ms run.
 
 What was read and what was not run
 ----------------------------------
@@ -759,8 +768,9 @@ Findings of the review of the loop at every corner
 The plan's review (third table) read the landed design's netlists, logic and model, ran short
 decks, the Icarus model and a pre-layout timing run, and reported findings 27 to 46. Each row below
 names the test or run that now covers the finding, or says that it stays open and where it stands.
-The model's agreement, its jitter budget and its deterministic-jitter run are reworked after the
-decks and the logic that they measure, so their findings stay open here.
+The model's agreement and its jitter budget are reworked after the decks and the logic that they
+measure, so their findings stay open here. The deterministic-jitter run has been reworked (finding
+29).
 
 .. list-table::
    :header-rows: 1
@@ -774,25 +784,37 @@ decks and the logic that they measure, so their findings stay open here.
      - high
      - The agreement figure mixed whole-cycle times and the per-cycle frequency, which the
        sigma-delta's state sets.
-     - Open. The comparison on lag trajectories, the phase gain K, the latency share and the
-       detector's step is not built yet, and agree_phase and agree_frequency stand in
-       signoff/pending.
+     - The loop and step benches compare the lag of the feedback edge cycle by cycle, on the rms
+       difference of the trajectories, the phase gain K, the latency share and the detector's step
+       (benches/agreement.py). Its tests on a synthetic loop pass the same response with three other
+       sigma-delta states and fail a 30% gain error, a 30% detector step error and half a cycle more
+       latency in both orders. The model against itself with only the sigma-delta's state moved
+       reads 1.5 to 6.1%, in model runs at the settings of the loop and step decks of the CI
+       rehearsal on commit 95ccbd4 at three corners. The rows stay in signoff/pending until a CI
+       run gives their figures.
    * - 28
      - high
      - The loop, step and cycles decks held the bias filter's bypass on with an ideal source inside
        the bias.
      - Open. The loop, step and cycles decks still hold the bypass on with a source on the one-shot's
-       node (signoff/pending, ideal_source_in_decks). A version that holds en high through 1 kΩ,
-       starts the one-shot's node at 0 V and the tail gate, the plates and the tank from initial
-       conditions that its own passes measure, with no element on a node inside the IP, ran at tt
-       only and was not judged locked: the free-running oscillator fell by about 0.6 LSB over a run
-       (Design failures, Loop bench).
+       node (signoff/pending, ideal_source_in_decks). Three versions with en high through 1 kΩ, the
+       one-shot's node at 0 V and the slow nodes from initial conditions that their own passes
+       measure have run. The third met the drift at every corner, about 0.8 kHz/µs, and locked at
+       slow, but held code 4 to the end of its run at tt and fast, because its preset lay 0.15 to
+       0.17 LSB under the word that holds the phase (Design failures, Settled start with a jittered
+       reference, and Preset below the word that holds the phase).
    * - 29
      - high
      - dj was taken from a noiseless run whose adapted lock gain sat at its floor.
-     - Open. CTRL bit 6 now holds the lock gain with the dither running (logic bench case
-       ``dither with the lock gain held``), but the model bench's dj run does not use it yet
-       (signoff/pending, dj_operating_point).
+     - Fixed. The model bench takes the mean lock gain of its eight cold starts at the budget's
+       noise, writes it to LOCK_GAIN with CTRL bit 6, and runs two noiseless cold starts with the
+       dither running, one at 40 MHz and one in the same band with the reference moved so that the
+       lock lies across the nearest segment boundary, where eight lines switch. dj is the worse of
+       the two plus the supply term (``test_dj_is_the_peak_to_peak_of_the_window``,
+       ``test_the_worse_dj_run_stands_in_either_order`` and the other dj tests of the model bench).
+       On commit 9febc0b the held gains are 0.375, 0.234 and 0.563 at tt, slow and fast, the dither
+       0.75 to 0.91 LSB, and dj 4.40, 4.48 and 5.17 ps against 6, of which the model gives 3.72,
+       3.51 and 4.18 ps across the boundary and 3.27, 2.98 and 4.02 ps at the operating code.
    * - 30
      - high
      - The whole filter lay in the half cycle from the code to the fine lines, −5.4 ns at the slow
@@ -848,11 +870,25 @@ decks and the logic that they measure, so their findings stay open here.
    * - 37
      - medium
      - The jitter budget used the plan's gains, and three factor-of-2 slips passed its tests.
-     - Open (signoff/pending, budget_gains).
+     - Fixed. The model bench's jitter_ps takes the loop gains fitted to the eight cold starts at
+       the budget's detector noise and prints each term beside it. In ``signoff sim
+       signoff/stave.toml model --corner tt`` with this fix the fitted gains were 0.0580 and 0.000852
+       and the estimate 1.37 ps, against 1.35 ps at the plan's gains, from the schematic oscillator's
+       simulated noise. The detector noise of those runs still comes from the plan's gains, since
+       the gains are fitted to the runs that it drives. The budget tests compare the oscillator,
+       quantisation and reference terms and the detector's error with closed forms of the loop of
+       damping 1 and with Parseval's theorem on the sampled loop. Each of seven slips of a factor
+       of 2 in those terms fails one of them, and so does the high pass in place of the low pass.
+       Detector and divider jitter stay estimates, named with their sources in the bench's log.
    * - 38
      - low
      - The spur bench read 40 MHz from one toggle pattern.
-     - Open (signoff/pending, spur_window).
+     - Fixed. The spur bench reads the tank's 40 MHz term and vddd's ripple over four toggle
+       patterns with a cubic trend removed. Its tests read a known tone beside the 20 MHz triangle,
+       a settling drift and a fast supply ripple in the bench's own window. In the same run the spur
+       read −61.3 dBc on the schematic, against −60.2 dBc over one pattern in the run before the
+       fix. One pattern had read 94 µV of vddd ripple at 40 MHz where four read under 1 µV, and the
+       tank's own term rose from 0.77 to 0.95 mrad.
    * - 39
      - medium
      - The Python packages installed only through a user-level Python, and numpy was not pinned.
@@ -882,18 +918,22 @@ decks and the logic that they measure, so their findings stay open here.
      - high
      - A drift of one LSB a run would shift the fitted K by 24 to 38%.
      - Open. The decks do not yet print their drift in LSB with the bypass off, and the one version
-       that did read −0.6 LSB a run at tt (finding 28). K with a term linear in time comes with the
-       agreement (finding 27).
+       that did read −0.6 LSB a run at tt (finding 28). The agreement fits K with a term linear in
+       time, and its test ``test_a_slow_frequency_drift_is_not_read_as_gain`` reads K within 1e-6 of
+       the true gain under a drift that moves the codes by more than half a code.
    * - 44
      - high
      - The agreement figure could not see latency or the detector's step.
-     - Open with finding 27.
+     - The figure takes the difference of the latency share and of the detector's step fitted from
+       the deck's pairs of code and lag (finding 27). The tests
+       ``test_half_a_cycle_more_latency_fails_in_both_orders`` and
+       ``test_a_thirty_percent_wider_detector_step_fails_in_both_orders`` read 50% and 30%.
    * - 45
      - high
      - No register setting held the lock gain with the dither running.
      - Fixed in the logic. CTRL bit 6 holds the lock gain at LOCK_GAIN with the dither running,
        which logic bench case ``dither with the lock gain held`` checks (gain constant, dither 0.505 LSB).
-       The model's dj run does not use it yet (finding 29).
+       The model bench's dj runs use it (finding 29).
    * - 46
      - medium
      - Arming loss of lock only after the lock flag left a preset out of reach at a saturated code

@@ -575,6 +575,43 @@ Loop at fast held code 4 past the run's end
    where its start leaves the integrator, which no bench yet controls (signoff/pending,
    fast_code_dwell).
 
+Settled start with a jittered reference
+   A third version of the loop, step and cycles decks held en high through 1 kΩ, started the
+   one-shot's node at 0 V and the tank, the coarse plates, vdda and vbn from initial conditions that
+   three frozen passes of each bench measure at its corner. A first pass gives the tank's sides, the
+   plates and vdda where the voltage across the tank falls through 70 mV, two passes side by side
+   with vbn 0.1 mV apart give by a secant step the vbn from which it stays, and the register loader
+   gives one more edge of its own clock after the writes of cycle 0, so that the preset reaches the
+   banks at about 0.1 ns. Because devices are silent in a transient, the reference's edges after the
+   release carried 1 ps rms of white time error with a fixed seed, and the start lay in the middle of
+   code 1, 2.5 mean steps before the lock point, as the plan asks. The free-running drift read −0.65,
+   −0.81 and −0.85 kHz/µs at tt, slow and fast, 0.03 LSB over a run, vbn less raw 123, 226 and −5 µV,
+   and the one-shot's node stayed under 0.11 mV. The cycles bench at tt was correct. The loop locked
+   at slow after 50 cycles, but at tt and fast the phase crossed into code 4 after 26 and 27 cycles
+   and held it with the flag up to the ends of runs of 63 and 77 cycles, 4 to 5 ps above the lock
+   point, while the models under the same settings locked after 48 and 62. Each loop run took 50 to
+   59 CPU minutes on a loaded machine (loop, step and cycles benches of that version at one corner
+   each). The decks keep the bypass source (signoff/pending, ideal_source_in_decks).
+
+Preset below the word that holds the phase
+   In those runs the locked deck held its phase still at a fine word 0.15 LSB above the preset at tt
+   (62.3 against 62.15), 0.17 above it at fast (48.9 against 48.73) and 0.11 above it at slow, so the
+   oscillator runs 5 to 10 kHz slower in lock than in the frozen pass that sets the preset. Two frozen
+   passes at fast, at code 49 from the same start, read 15.5 kHz over 40 MHz with the reference at 40
+   MHz, where the detector saturates, and 10.1 kHz with the reference placed to follow the feedback
+   edge at the lock point, where it converts at codes 3 and 4. The detector's activity thus pulls the
+   tank by about 5 kHz more at the codes of lock than at a saturated code. While the phase approaches
+   from code 1 the integrator falls by another 0.14 to 0.2 LSB, so the frequency that the integrator
+   lacks when the phase reaches the 3/4 boundary is 0.3 to 0.35 LSB. Where that exceeds the
+   proportional step of one half step, 0.265 LSB at tt and 0.18 at fast, the phase crosses into code 4
+   still moving later, and only the integrator's 0.004 LSB a cycle brings it back, which takes 80 to
+   150 cycles. At slow the proportional step is 0.4 LSB and the phase stopped at the boundary. The
+   reference's 1 ps of jitter does not reach the boundary from 4 ps inside the code. A preset from a
+   pass whose reference follows the feedback at the lock point removes the pull's share, but the
+   integrator's share alone comes within 0.05 to 0.1 LSB of the step at tt and fast, so the lock from
+   the plan's start stays marginal on transistors until the loop's proportional step at the lock
+   boundary clears the integrator's fall during the approach (signoff/pending, fast_code_dwell).
+
 Free-running pass read an edge's interpolation as drift
    In the CI rehearsal on commit c68443b the loop and step benches at fast stopped on a drift of 1.42
    fine codes within a free-running pass. The pass compared the last two whole reference cycles, and
@@ -583,6 +620,36 @@ Free-running pass read an edge's interpolation as drift
    within 10 kHz. The drift is now the frequency over the later half of the whole cycles after 300 ns
    less that over the earlier half, four cycles each, which reads that pass as 0.04 codes, and its
    tests include a ramp of known size and one displaced edge.
+
+Agreement read the sigma-delta's state
+   The model's agreement compared the peak, time to peak and settling of the integrator word and of
+   the per-cycle frequency, which the sigma-delta's state sets. The same model against itself with
+   only that state moved read 40 to 500%. The comparison now works on the lag of the feedback edge
+   behind the reference, cycle by cycle, as the plan's Verification section asks, and the same case
+   reads 1.5 to 6.1%.
+
+Feedback lag noise in the decks
+   The deck's fb40 edge lags the oscillator edge that launches it by a delay that moves 0.22, 0.32
+   and 0.43 ps rms from cycle to cycle at tt, slow and fast in the loop decks, and 0.23, 0.46 and
+   0.55 ps in the step decks. It does not follow the codes, and a cubic crossing interpolation does
+   not reduce it. Fitted on the lag, K then carries a standard error of 9 to 33% of K and δ one of
+   0.04 to 0.14 of a cycle. The fit runs over every cycle from the first that the loop acts on, and
+   the bench prints K's standard error beside K.
+
+Frequency step read as gain
+   The 50 ppm step moves the lag by 1.25 ps a cycle, which a fit with a constant and a time term
+   cannot absorb, and on the synthetic loop a 30% gain error read 46%. The comparison adds the
+   reference edges' known offsets from a uniform grid to the lag of both runs before the fit, so the
+   fit sees the oscillator's own phase, and the model's reference takes the same offsets.
+
+Offset table cleared at time zero
+   The reference model's offset table was first cleared in an initial block, which could run after
+   the stimulus reader had filled it at time zero, since the order of initial blocks is not defined.
+   The table now relies on a real's default value of zero.
+
+Step deck shorter than its response window
+   The step deck ran 40 cycles after the step, 39 rows after it, too few for the plan's 60-cycle
+   window. It now runs the window and two cycles more, about 8 CPU minutes a corner.
 
 Settle bench
 ------------
@@ -679,6 +746,70 @@ Coarse bank's fault stopped by the start-up gain
    dco_bands then exited at slow, which signoff counts as a crash, so the least overlap, which the
    fault had made fail at tt and fast, did not count as a catch. The start-up gain is now a row of
    the project's own, startup_gain, and the bench prints it and exits only when it was not measured.
+
+dj read at the lock gain's floor
+   The dj run was a noiseless cold start with the adaptation on. With no noise the one-bit
+   detector's gain is large, the adaptation drove the lock gain to its floor of 0.078 to 0.137, and
+   the dither, which scales with the lock gain, shrank two to five times. dj now comes from two
+   noiseless runs with the lock gain held by CTRL bit 6 at the mean where the cold starts at the
+   budget's noise settle, one of them with the reference moved so that the lock lies across a
+   segment boundary. The model's part rose from 1.55, 2.02 and 1.42 ps at tt, slow and fast in the
+   CI rehearsal on commit 95ccbd4 to 3.72, 3.51 and 4.18 ps in the model bench on commit 9febc0b,
+   and the boundary run is the worse at every corner.
+
+Lock gain clipped at fast with twice the noise
+   The bounds of a quarter and four times LOCK_GAIN held the lock gain to 0.078 to 1.25. At fast with
+   twice the budget's detector noise the gain settles near 1.13, and in the model bench at fast on
+   commit 96199b1 it reached the upper bound in five of the eight runs. The bounds are now an eighth
+   and eight times LOCK_GAIN, and in the model bench on commit 9febc0b the gain wanders up to 1.39
+   there. The bandwidth at that noise read 457 kHz before and 453 kHz after, within the fit's
+   scatter. The flag's drops in three of the eight runs come from single
+   excursions to code 6, not from the bound.
+
+Scaled steps that would wrap at the wider bound
+   At eight times a LOCK_GAIN of 255 the lock gain reaches 31.9, and KP and NORM of 255 then take the
+   scaled proportional product past 30 bits. With the bounds widened alone, the logic bench's new
+   case read a proportional step of 65,542,136 against 132,651,000. Both scaled products are now 31
+   bits wide.
+
+Lock time overwritten by the dj figures
+   The first model bench runs with the new dj runs stopped at their first printed figure at every
+   corner, because the name that held the worst lock time was reused for the worse dj run. The
+   cold starts and dj runs had finished and printed their figures. The dj run's result now has a
+   name of its own, and the bench's printing was run again over the same logs.
+
+Budget at the plan's gains
+   The jitter budget took the plan's loop gains at every corner. It now takes the gains fitted by
+   the cold starts at the budget's noise at the corner, and at tt the estimate moved from 1.350 to
+   1.368 ps (model bench at tt). Its oscillator, reference and detector terms have closed-form tests,
+   and each of them fails with its term doubled, where seven of eight such slips had passed.
+
+Quadratic trend under a settling drift
+   Over four toggle patterns a quadratic trend left 15% of a synthetic 40 MHz tone in error under a
+   drift of 100 kHz settling with 50 ns. The spur fit now removes a cubic trend, which reads within
+   0.7% up to 300 kHz of such drift.
+
+Supply ripple misread over one pattern
+   vddd carries about 0.5 mV of ripple at 600 MHz and 1.2 GHz on the simulator's uneven time points.
+   Over the spur bench's one-pattern window the fit read it as 94 µV at 40 MHz, against 0.6 µV over
+   four patterns, which added about 0.4 mrad to the fine bank's term through the buffer's delay per
+   volt. Four patterns remove it, and the spur at tt moved from −60.2 to −61.3 dBc (model bench at tt).
+
+Tests
+-----
+
+Comparisons in seconds that could not fail
+   pytest.approx keeps an absolute tolerance of 1e-12 when only a relative one is given, so tests
+   that compared times in seconds passed a factor of 2 or a zero. Every such comparison now carries
+   its own tolerance. Three expected values that the tolerance had hidden were wrong and were
+   corrected (the detector's margin from the median of six levels, a margin now inside the 1 mV
+   spread, and a period that carries its drift), and a doubled oscillator, reference or detector
+   term of the budget now fails its test. One test stays a listed miss, because the supply bench
+   writes the logic's current with six digits (signoff/pending, supply_current_digits).
+
+Idle cores read below zero
+   runs.idle_cores subtracted the machine's runnable processes from the cores of its own set, and
+   read −1 to −5 on a loaded or pinned machine, which failed its test. It now reads zero there.
 
 Set-up
 ------

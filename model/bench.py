@@ -36,9 +36,8 @@ PHASE_SPAN = 1 / REFERENCE_HZ
 # constants of the lock gain's adaptation after it, and a measuring window of at least 3,000 cycles.
 # The window runs from the settled point to the end of the run.
 CYCLES = 20000
-# At twice the budget's noise the lock flag at fast first held only after 410 to 490 us, so those runs
-# are twice as long. At fast it still drops and rises for the whole 1 ms, and that bandwidth stays
-# unmeasured.
+# At twice the budget's noise a phase excursion outside codes 2 to 5 drops the lock flag at fast in two
+# or three of the eight runs, and the flag last rose as late as 644 us, so those runs are twice as long.
 TWICE_CYCLES = 40000
 SETTLE = 9000
 SHORTEST_WINDOW = 3000
@@ -55,6 +54,13 @@ NOISE_SCALES = {"budget": 1.0, "half": 0.5, "twice": 2.0}
 MODULATION_SHARE = 0.5
 DJ_CYCLES = 2000
 CLK600_EDGES = 15
+DIVIDE = 30
+# The dj runs hold the lock gain, so their loop settles within a few hundred cycles of lock and not
+# after the adaptation's 9,000. A run of 10,000 cycles leaves a whole window after a lock at 150 us.
+DJ_RUN_CYCLES = 10000
+DJ_SETTLE = 2000
+ADDRESS_CTRL, ADDRESS_BAND, ADDRESS_LOCK_GAIN = 0, 6, 12
+ENABLE, MANUAL_BAND, ADAPT, HOLD_GAIN = 0x01, 0x04, 0x20, 0x40
 
 
 def cpu_seconds():
@@ -83,10 +89,35 @@ def blocks(folder, header, netlist, environment):
         dco_bands.add_weights(fitted / "oscillator", header, netlist, environment, oscillator)
         parameters = fit.characterise(fitted, header, netlist, environment, oscillator, detector.result())
         displacement, spurs = supply_and_spur.result()
-        estimate = budget.budget(phase_noise.result(), parameters["detector"]["mean_step_s"])
-    measured = {"sigma_s": estimate["sigma_s"], "jitter_s": estimate["jitter_ps"] * 1e-12, "spur_dbc": spurs["spur_dbc"],
-                "supply_pp_s": displacement["dj_ps"] * 1e-12, "budget": estimate}
+        # The runs' detector noise comes from the plan's gains, because the gains in lock are fitted to
+        # those runs. The lock gain's adaptation aims at the plan's gains.
+        estimate = budget.budget(phase_noise.result(), parameters["detector"]["mean_step_s"], budget.PROPORTIONAL,
+                                 budget.INTEGRAL)
+    measured = {"sigma_s": estimate["sigma_s"], "spur_dbc": spurs["spur_dbc"], "spur_cpu_minutes": spurs["cpu_minutes"],
+                "supply_pp_s": displacement["dj_ps"] * 1e-12, "budget": estimate, "phase_noise": phase_noise.result()}
     return parameters, measured
+
+
+def fitted_budget(measured, step_s, gains):
+    """The jitter budget at the loop gains fitted to the cold starts at the budget's noise, or None
+    when those runs gave no fit."""
+    if gains is None:
+        return None
+    return budget.budget(measured["phase_noise"], step_s, *gains)
+
+
+def print_budget(fitted, plan):
+    """The budget's total and terms at the fitted gains (nan when there are none), the detector's own
+    noise in sigma, and the total at the plan's gains."""
+    print(f"jitter_ps = {value_text(None if fitted is None else fitted['jitter_ps'], 1)}")
+    for name in ("dco", "tdc", "reference", "divider"):
+        print(f"jitter_{name}_ps = {value_text(None if fitted is None else fitted[f'{name}_ps'], 1)}")
+    print(f"sigma_detector_ps = {measure.fmt(plan['detector_ps'])}")
+    for name in ("proportional", "integral"):
+        print(f"budget_{name} = {value_text(None if fitted is None else fitted[name], 1)}")
+    print(f"jitter_plan_gains_ps = {measure.fmt(plan['jitter_ps'])}")
+    for name, source in budget.ESTIMATES.items():
+        print(f"the budget's {name} jitter is an estimate from {source}", file=sys.stderr)
 
 
 def supply_spur(folder, header, netlist, environment, band):
@@ -99,8 +130,8 @@ def value_text(value, scale):
     return "nan" if value is None else measure.fmt(value * scale)
 
 
-def locked_window(log, name):
-    """The lock time and the measuring window, from SETTLE cycles after a lock that holds to the end,
+def locked_window(log, name, settle=SETTLE, shortest=SHORTEST_WINDOW):
+    """The lock time and the measuring window, from settle cycles after a lock that holds to the end,
     or what went wrong."""
     held = figures.lock_time(log["cycle"], log["lock"], REFERENCE_HZ, HELD)
     if held is None:
@@ -112,8 +143,8 @@ def locked_window(log, name):
         raised = [text for bit, text in ((run.FLAG_NO_BAND, "NO_BAND"), (run.FLAG_CAL_FAIL, "CAL_FAIL"),
                                          (run.FLAG_ACQUIRE_FAIL, "ACQUIRE_FAIL")) if errors & bit]
         return None, None, f"{name} raised {' and '.join(raised)}"
-    start = int(held * REFERENCE_HZ + 0.5) + SETTLE
-    if log["cycle"].size - start < SHORTEST_WINDOW:
+    start = int(held * REFERENCE_HZ + 0.5) + settle
+    if log["cycle"].size - start < shortest:
         return held, None, f"{name} locked at {held * 1e6:.1f} us, too late to settle before the end of the run"
     window = slice(start, None)
     if np.any(np.isnan(log["feedback_s"][window])):
@@ -139,7 +170,7 @@ def cold_starts(logs, sigma):
     """The lock times of eight cold starts made by cold_start_runs at sigma of rms detector noise
     (None for a run that did not lock) and the -3 dB frequency of the PI loop whose response fits
     their eight measured transfers, which averages out the noise of each (None when undecided), with
-    what went wrong and the band each run chose."""
+    what went wrong, the band each run chose and the fitted gains (None when undecided)."""
     times, transfers, problems, bands = [], [], [], []
     for (name, log), frequency in zip(logs, FREQUENCIES):
         held, window, problem = locked_window(log, name)
@@ -153,21 +184,117 @@ def cold_starts(logs, sigma):
               f"{np.mean(log['lock_gain'][window]):.3f}, transfer {abs(transfers[-1]):.3f} at "
               f"{np.degrees(np.angle(transfers[-1])):.0f} degrees at {frequency / 1e3:g} kHz", file=sys.stderr)
     if problems:
-        return times, None, problems, bands
+        return times, None, problems, bands, None
     # a response that no PI loop fits is a design failure of the loop, not of the bench
     try:
         proportional, integral, misfit, dropped = figures.fit_loop(FREQUENCIES, transfers, REFERENCE_HZ)
         corner = figures.loop_bandwidth(proportional, integral, REFERENCE_HZ)
         crossing = figures.bandwidth(FREQUENCIES, transfers)
     except MeasureError as error:
-        return times, None, [str(error)], bands
+        return times, None, [str(error)], bands, None
     between = f"{crossing / 1e3:.0f} kHz" if crossing else f"above {FREQUENCIES[-1] / 1e3:g} kHz"
     if dropped is not None:
         print(f"noise {sigma * 1e12:.3g} ps: the transfer at {FREQUENCIES[dropped] / 1e3:g} kHz misses the loop "
               "fit by more than three times the others and is left out", file=sys.stderr)
     print(f"noise {sigma * 1e12:.3g} ps: fitted gains {proportional:.4f} and {integral:.6f} (misfit {misfit:.3f}), "
           f"-3 dB at {corner / 1e3:.0f} kHz, and {between} between the measured points", file=sys.stderr)
-    return times, corner, [], bands
+    return times, corner, [], bands, (proportional, integral)
+
+
+def operating_point(logs):
+    """The lock gain, band and mean fine code that the cold starts at the budget's noise settle at,
+    averaged over the measuring windows of the runs that locked, with LOCK_GAIN's nearest code
+    (6 fractional bits). The band is the one that most of those runs chose."""
+    gains, bands, codes = [], [], []
+    for name, log in logs:
+        window, problem = locked_window(log, name)[1:]
+        if problem is None:
+            gains.append(np.mean(log["lock_gain"][window]))
+            bands.append(int(log["coarse"][-1]))
+            codes.append(np.mean(log["fine_code"][window]))
+    if not gains:
+        raise MeasureError("no cold start at the budget's noise settled, so the operating lock gain is unknown")
+    gain = float(np.mean(gains))
+    setting = int(round(gain * 64))
+    if not 1 <= setting <= 255:
+        raise MeasureError(f"the operating lock gain {gain:.3f} lies outside LOCK_GAIN's range")
+    band = max(set(bands), key=bands.count)
+    fine = float(np.mean([code for code, chosen in zip(codes, bands) if chosen == band]))
+    return {"lock_gain": gain, "setting": setting, "band": band, "fine": fine}
+
+
+def boundary_reference(parameters, band, fine):
+    """The reference frequency that puts the oscillator midway between the two codes either side of
+    the segment boundary nearest the fine code, where one segment line and seven unit lines switch,
+    and the upper code of that boundary."""
+    boundary = int(np.clip(np.rint(fine / 8), 1, 15)) * 8
+    oscillator = (fit.tuning(parameters, band, boundary - 1) + fit.tuning(parameters, band, boundary)) / 2
+    return oscillator / DIVIDE, boundary
+
+
+def dj_writes(setting, band=None):
+    """Register writes for a dj run: LOCK_GAIN, then BAND when the band is given, then CTRL with the
+    product's enable and adaptation, the lock gain held with the dither running, and the manual band
+    when given."""
+    writes = [(3, ADDRESS_LOCK_GAIN, setting)]
+    control = ENABLE | ADAPT | HOLD_GAIN
+    if band is not None:
+        writes.append((4, ADDRESS_BAND, band))
+        control |= MANUAL_BAND
+    writes.append((writes[-1][0] + 1, ADDRESS_CTRL, control))
+    return writes
+
+
+def deterministic_jitter(log, name, reference_hz=REFERENCE_HZ, boundary=None):
+    """Peak-to-peak time-interval error of DJ_CYCLES of clk600 after DJ_SETTLE cycles of lock, with the
+    lock gain, the dither's amplitude in LSB and the fine codes of that window. A run that does not
+    lock, misses edges or, given a boundary, does not switch across it fails."""
+    window, problem = locked_window(log, name, DJ_SETTLE, DJ_CYCLES)[1:]
+    if problem:
+        raise MeasureError(problem)
+    window = slice(window.start, window.start + DJ_CYCLES)
+    codes = log["fine_code"][window]
+    if boundary is not None and not codes.min() < boundary <= codes.max():
+        raise MeasureError(f"{name} holds fine codes {codes.min():.0f} to {codes.max():.0f}, not across the "
+                           f"segment boundary below {boundary}")
+    first = (window.start + 0.5) / reference_hz
+    edges = log["edges600"][log["edges600"] > first][:DJ_CYCLES * CLK600_EDGES]
+    if edges.size < DJ_CYCLES * CLK600_EDGES:
+        raise MeasureError(f"{name} holds {edges.size} clk600 edges in its window, not {DJ_CYCLES * CLK600_EDGES}")
+    return {"dj_s": figures.peak_to_peak(edges), "lock_gain": float(np.mean(log["lock_gain"][window])),
+            "dither_lsb": float(np.max(np.abs(log["dither_lsb"][window]))), "codes": (codes.min(), codes.max())}
+
+
+def dj_runs(folder, program, parameters, point):
+    """The two dj runs side by side: a cold start at 40 MHz, and one in the operating band with the
+    reference moved so that the lock lies across a segment boundary. Both are noiseless with the lock
+    gain held at its operating setting and the dither running. Returns the worse of their figures with
+    both runs' figures, or raises MeasureError when either cannot be measured."""
+    reference_hz, boundary = boundary_reference(parameters, point["band"], point["fine"])
+    settings = {"operating": (REFERENCE_HZ, dj_writes(point["setting"]), None),
+                "boundary": (reference_hz, dj_writes(point["setting"], point["band"]), boundary)}
+
+    def dj_run(label):
+        frequency, writes, _ = settings[label]
+        stimulus = {"cycles": DJ_RUN_CYCLES, "reference_hz": frequency, "start_phase_s": 0.0, "noise_s": 0.0,
+                    "seed": 1, "edges_from": 0}
+        return run.simulate(folder / f"dj_{label}", parameters, writes, stimulus, edges=True, program=program)
+    logs = runs.side_by_side([lambda label=label: dj_run(label) for label in settings])
+    found = {}
+    for (label, (frequency, _, crossing)), log in zip(settings.items(), logs):
+        found[label] = deterministic_jitter(log, f"the {label} dj run", frequency, crossing)
+        low, high = found[label]["codes"]
+        print(f"dj: the {label} run at {frequency / 1e6:.6f} MHz holds a lock gain of {found[label]['lock_gain']:.3f}, "
+              f"a dither of {found[label]['dither_lsb']:.3f} LSB and fine codes {low:.0f} to {high:.0f}, "
+              f"{found[label]['dj_s'] * 1e12:.3f} ps", file=sys.stderr)
+    return worst_dj(found), found
+
+
+def worst_dj(found):
+    """The figures of the run with the largest dj."""
+    if not found:
+        raise MeasureError("no dj run to choose from")
+    return max(found.values(), key=lambda figure: figure["dj_s"])
 
 
 def main():
@@ -181,27 +308,23 @@ def main():
     parameters, measured = blocks(folder, header, netlist, environment)
     sigma = measured["sigma_s"]
 
-    # Cold starts at the budget's sigma, half and twice, and the noiseless run for dj, all side by side.
-    # The runs at the budget's sigma are also the lock-time runs, and their reference carries its
-    # modulation from the start. The noiseless run has the product's settings and gives clk600's
-    # edges after the lock gain has settled.
+    # Cold starts at the budget's sigma, half and twice, all side by side. The runs at the budget's
+    # sigma are also the lock-time runs, and their reference carries its modulation from the start.
     program = run.build(folder / "model")
     calls = []
     for scale in NOISE_SCALES.values():
         modulation = MODULATION_SHARE * sigma * max(scale, 1.0)
         calls += cold_start_runs(folder / "model", program, parameters, sigma * scale, modulation,
                                  TWICE_CYCLES if scale > 1 else CYCLES)
-    stimulus = {"cycles": CYCLES, "start_phase_s": 0.0, "noise_s": 0.0, "seed": 1, "edges_from": 0}
-    calls.append(lambda: ("noiseless", run.simulate(folder / "model/noiseless", parameters, [], stimulus, edges=True,
-                                                    program=program)))
     logs = runs.side_by_side(calls)
 
     bandwidths = {}
-    lock_times, bands = None, None
+    lock_times, bands, gains = None, None, None
     for number, (label, scale) in enumerate(NOISE_SCALES.items()):
-        times, corner, problems, run_bands = cold_starts(logs[number * PHASES:(number + 1) * PHASES], sigma * scale)
+        times, corner, problems, run_bands, fitted = cold_starts(logs[number * PHASES:(number + 1) * PHASES],
+                                                                 sigma * scale)
         if label == "budget":
-            lock_times, bands = times, run_bands
+            lock_times, bands, gains = times, run_bands, fitted
         for problem in problems:
             print(f"bandwidth at {scale:g} sigma: {problem}", file=sys.stderr)
         bandwidths[label] = corner
@@ -212,19 +335,17 @@ def main():
                   "its lock time", file=sys.stderr)
     worst = figures.worst_lock_time(lock_times, run_length)
 
-    # deterministic jitter
-    log = logs[-1][1]
-    held, window, problem = locked_window(log, "the noiseless run")
-    dj_model = None
-    if problem:
-        print(f"dj: {problem}", file=sys.stderr)
-    else:
-        first = (window.start + 0.5) / REFERENCE_HZ
-        edges = log["edges600"][log["edges600"] > first]
-        dj_model = figures.peak_to_peak(edges[:DJ_CYCLES * CLK600_EDGES])
-        print(f"dj: the noiseless run holds a lock gain of {np.mean(log['lock_gain'][window]):.3f} "
-              f"({np.min(log['lock_gain'][window]):.3f} to {np.max(log['lock_gain'][window]):.3f}) and fine codes "
-              f"{np.min(log['fine_code'][window]):.0f} to {np.max(log['fine_code'][window]):.0f}", file=sys.stderr)
+    # deterministic jitter at the lock gain where the budget's noise settles it
+    dj_model, found = None, {}
+    try:
+        point = operating_point(logs[:PHASES])
+        print(f"dj: the cold starts at the budget's noise settle at a lock gain of {point['lock_gain']:.3f} "
+              f"(LOCK_GAIN {point['setting']}) in band {point['band']} at a mean fine code of {point['fine']:.2f}",
+              file=sys.stderr)
+        chosen, found = dj_runs(folder / "model", program, parameters, point)
+        dj_model = chosen["dj_s"]
+    except MeasureError as error:
+        print(f"dj: {error}", file=sys.stderr)
 
     # A bandwidth or dj that a loop out of lock leaves undecided is printed as nan, which signoff reads
     # as no value, so its row fails as not measured while the rows that were measured stand.
@@ -235,9 +356,15 @@ def main():
         print(f"bandwidth_{label}_sigma_khz = {value_text(corner, 1e-3)}")
     print(f"dj_ps = {value_text(None if dj_model is None else dj_model + measured['supply_pp_s'], 1e12)}")
     print(f"dj_model_ps = {value_text(dj_model, 1e12)}")
+    for label in ("operating", "boundary"):
+        figure = found.get(label)
+        print(f"dj_{label}_model_ps = {value_text(figure and figure['dj_s'], 1e12)}")
+        print(f"dj_{label}_lock_gain = {value_text(figure and figure['lock_gain'], 1)}")
+        print(f"dj_{label}_dither_lsb = {value_text(figure and figure['dither_lsb'], 1)}")
     print(f"dj_supply_ps = {measure.fmt(measured['supply_pp_s'] * 1e12)}")
     print(f"spur_dbc = {measure.fmt(measured['spur_dbc'])}")
-    print(f"jitter_ps = {measure.fmt(measured['jitter_s'] * 1e12)}")
+    print(f"spur_cpu_minutes = {measure.fmt(measured['spur_cpu_minutes'])}")
+    print_budget(fitted_budget(measured, parameters["detector"]["mean_step_s"], gains), measured["budget"])
     print(f"sigma_ps = {measure.fmt(sigma * 1e12)}")
     chosen = [band for band in bands if band is not None]
     band = chosen[0] if chosen else fit.band_nearest(parameters)[0]
@@ -253,7 +380,8 @@ def main():
     print(f"cpu_minutes = {measure.fmt((cpu_seconds() - started) / 60)}")
     print(f"lock_time_us, bandwidth_khz and dj_model_ps come from the real-number model fitted to schematic benches "
           f"at {arguments.corner}. dj_supply_ps and spur_dbc come from schematic benches. jitter_ps and sigma_ps are "
-          "estimates of the jitter budget from simulated device noise and the TDC step.", file=sys.stderr)
+          "estimates of the jitter budget from simulated device noise and the TDC step, jitter_ps at the loop gains "
+          "fitted to the model's transfers at the budget's noise and sigma_ps at the plan's gains.", file=sys.stderr)
     return 0
 
 

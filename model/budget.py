@@ -10,6 +10,7 @@ import numpy as np
 REFERENCE_HZ = 40e6
 DIVISION = 30
 OUTPUT_HZ = 600e6
+# the plan's loop gains, which the lock gain's adaptation aims at
 PROPORTIONAL = 0.059
 INTEGRAL = 0.00087
 LOW_HZ = 10e3
@@ -17,10 +18,14 @@ HIGH_HZ = 20e6
 # a clean 40 MHz crystal oscillator, falling at 10 dB a decade from 10 kHz onto its floor
 REFERENCE_10KHZ_DBC = -145.0
 REFERENCE_FLOOR_DBC = -155.0
-# dividers and buffers: the plan's allocation, well above their thermal edge jitter of tens of fs
+# Dividers and buffers take the plan's allocation, an estimate that is not simulated. Their thermal
+# edge jitter is tens of fs, well under it.
 DIVIDER_S = 0.2e-12
-# the detector's own random noise: kT/C of about 5 fF on 16 delay stages at 40 GHz/V slew
+# The detector's own random noise is an estimate, not simulated: kT/C of about 5 fF (0.9 mV) at a
+# slew of 40 V/ns is 23 fs a stage, and 16 stages in RSS give about 0.1 ps.
 DETECTOR_S = 0.1e-12
+ESTIMATES = {"divider": "the plan's allocation for dividers and buffers",
+             "detector": "kT/C of about 5 fF on 16 delay stages at 40 V/ns"}
 SIGMA_LOW_HZ = 1e3
 POINTS = 2000
 
@@ -101,12 +106,13 @@ def integrated_jitter(offset_hz, level_dbc, carrier_hz, low=LOW_HZ, high=HIGH_HZ
     return float(np.sqrt(variance) / (2 * np.pi * carrier_hz))
 
 
-def budget(phase_noise, tdc_step_s, proportional=PROPORTIONAL, integral=INTEGRAL, divider_s=DIVIDER_S,
-           detector_s=DETECTOR_S):
+def budget(phase_noise, tdc_step_s, proportional, integral, divider_s=DIVIDER_S, detector_s=DETECTOR_S):
     """Jitter budget of the locked loop at one corner, an estimate.
 
     phase_noise is the dict of benches/noise.py's characterise (offset_hz, phase_noise_dbc and
-    frequency_hz of the free-running oscillator); tdc_step_s is the TDC's mean step at the corner.
+    frequency_hz of the free-running oscillator); tdc_step_s is the TDC's mean step at the corner;
+    proportional and integral are the loop's gains in lock at the corner, the phase correction per
+    cycle for one step of error, as figures.fit_loop fits them to the model's transfers.
     The oscillator's noise is high-passed by the loop; the TDC's quantisation (step^2 / 12 a
     conversion, white at the reference rate), the reference (a clean crystal oscillator times 30)
     and the dividers' stated term pass the low pass. Time jitter is the same at 1.2 GHz and 600 MHz.
@@ -114,12 +120,15 @@ def budget(phase_noise, tdc_step_s, proportional=PROPORTIONAL, integral=INTEGRAL
     Returns a dict: jitter_ps (rms at 600 MHz, 10 kHz to 20 MHz, all terms in RSS), dco_ps, tdc_ps,
     reference_ps, divider_ps, sigma_s (the rms time error at the detector from the oscillator, whose
     noise above 20 MHz aliases, the reference and the detector's own noise, without quantisation,
-    which the model's TDC applies itself), bandwidth_hz and peaking_db of the closed loop, and
+    which the model's TDC applies itself), detector_ps (that own noise), proportional and integral,
+    bandwidth_hz and peaking_db of the closed loop, and
     spectra: offset_hz and, for each source, its phase noise at 600 MHz (dBc/Hz) after the loop,
     with total, and dco_free for the free-running oscillator divided to 600 MHz.
     """
     if not (np.isfinite(tdc_step_s) and 0 < tdc_step_s < 1e-9):
         raise BudgetError(f"a TDC step of {tdc_step_s!r} s is not a step")
+    if not (np.isfinite(proportional) and np.isfinite(integral) and proportional > 0 and integral > 0):
+        raise BudgetError(f"loop gains of {proportional!r} and {integral!r} are not a loop's gains")
     for key in ("offset_hz", "phase_noise_dbc", "frequency_hz"):
         if key not in phase_noise:
             raise BudgetError(f"the phase-noise result has no {key}")
@@ -164,7 +173,8 @@ def budget(phase_noise, tdc_step_s, proportional=PROPORTIONAL, integral=INTEGRAL
     spectra["dco_free"] = 10 * np.log10(oscillator * (2 * np.pi * OUTPUT_HZ) ** 2 / 2)
     return {"jitter_ps": total * 1e12, "dco_ps": seconds["dco"] * 1e12, "tdc_ps": seconds["tdc"] * 1e12,
             "reference_ps": seconds["reference"] * 1e12, "divider_ps": seconds["divider"] * 1e12,
-            "sigma_s": sigma, "bandwidth_hz": corner_hz, "peaking_db": peaking, "spectra": spectra}
+            "sigma_s": sigma, "detector_ps": detector_s * 1e12, "proportional": float(proportional),
+            "integral": float(integral), "bandwidth_hz": corner_hz, "peaking_db": peaking, "spectra": spectra}
 
 
 def save(result, path):
@@ -185,21 +195,26 @@ def main():
     parser.add_argument("--folder", required=True)
     parser.add_argument("--tdc-step-ps", type=float, required=True, help="the TDC's mean step at the corner")
     parser.add_argument("--coarse", type=int)
+    parser.add_argument("--proportional", type=float, default=PROPORTIONAL, help="the loop's gains at the corner")
+    parser.add_argument("--integral", type=float, default=INTEGRAL)
     arguments = parser.parse_args()
     folder = Path(arguments.folder).resolve()
     try:
         header, netlist, environment = corners.cells(arguments.corner, folder, noise.LEAVES)
         phase_noise = noise.characterise(folder, header, netlist, environment, arguments.coarse)
-        result = budget(phase_noise, arguments.tdc_step_ps * 1e-12)
+        result = budget(phase_noise, arguments.tdc_step_ps * 1e-12, arguments.proportional, arguments.integral)
     except (MeasureError, BudgetError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     result["corner"] = arguments.corner
     result["l_1mhz_dbc"] = phase_noise["l_1mhz_dbc"]
     save(result, folder / "budget.json")
-    print("jitter budget, an estimate from simulated sensitivities and device noise (schematic)", file=sys.stderr)
-    for name in ("jitter_ps", "dco_ps", "tdc_ps", "reference_ps", "divider_ps", "sigma_s", "bandwidth_hz", "peaking_db",
-                 "l_1mhz_dbc"):
+    print(f"jitter budget at loop gains {arguments.proportional:g} and {arguments.integral:g}, an estimate from "
+          "simulated sensitivities and device noise (schematic)", file=sys.stderr)
+    for name, source in ESTIMATES.items():
+        print(f"{name} jitter is an estimate from {source}", file=sys.stderr)
+    for name in ("jitter_ps", "dco_ps", "tdc_ps", "reference_ps", "divider_ps", "detector_ps", "sigma_s", "bandwidth_hz",
+                 "peaking_db", "l_1mhz_dbc"):
         print(f"{name} = {fmt(float(result[name]))}")
     print(f"cpu_minutes = {fmt(phase_noise['cpu_minutes'])}")
     return 0

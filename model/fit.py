@@ -326,6 +326,16 @@ def band_nearest(parameters, target=TARGET_HZ):
     return band, float(middle[band])
 
 
+def tuning(parameters, band, code):
+    """The model oscillator's frequency (Hz) in a band at a fine code, with the lines that the logic
+    drives for that code: code // 8 segments and code % 8 single units."""
+    if not 0 <= code < 128:
+        raise FitError(f"fine code {code} lies outside 0 to 127")
+    share = sum(parameters["segment_weight"][:code // 8]) + sum(parameters["unit_weight"][:code % 8])
+    low, high = parameters["band_low_hz"][band], parameters["band_high_hz"][band]
+    return low + (high - low) * share
+
+
 def fine_lsb(parameters, band):
     """Mean fine LSB of a band (Hz), negative for a reversed bank."""
     return (parameters["band_high_hz"][band] - parameters["band_low_hz"][band]) / 127

@@ -17,12 +17,15 @@ from measure import MeasureError  # noqa: E402
 TOP = "stave_pll_model"
 PROGRAM = "stave_pll_model.vvp"
 LOG_COLUMNS = ["cycle", "reference_s", "feedback_s", "count", "integrator_lsb", "fine_code", "coarse", "state", "lock",
-               "lock_gain", "flags", "dco_hz"]
+               "lock_gain", "flags", "dither_lsb", "dco_hz"]
 # the flags column holds STATUS bits 7 to 4: acquire_fail, cal_fail, no_band and loss_of_lock
 FLAG_LOSS_OF_LOCK, FLAG_NO_BAND, FLAG_CAL_FAIL, FLAG_ACQUIRE_FAIL = 1, 2, 4, 8
 STIMULUS_NAMES = ["cycles", "reference_hz", "start_phase_s", "phase_step_s", "phase_step_cycle", "frequency_step_ppm",
-                  "frequency_step_cycle", "modulation_s", "modulation_hz", "noise_s", "seed", "edges_from"]
+                  "frequency_step_cycle", "modulation_s", "modulation_hz", "noise_s", "seed", "edges_from",
+                  "edge_offset_s"]
 INTEGER_STIMULUS = {"cycles", "phase_step_cycle", "frequency_step_cycle", "seed", "edges_from"}
+# the model's table of per-edge offsets
+OFFSET_EDGES = 8192
 
 
 class ModelError(MeasureError):
@@ -82,12 +85,16 @@ def preset_writes(band, fine, norm, lock_count=16, lock_gain=64, first=3):
 
 
 def write_stimulus(path, stimulus):
-    """The stimulus file of `name value` lines. The model takes 0 (40e6 for reference_hz) for names left out."""
+    """The stimulus file of `name value` lines. The model takes 0 (40e6 for reference_hz) for names left out.
+    edge_offset_s maps rising edge numbers of the reference source, counted from 1, to the time in
+    seconds by which each of those edges moves, and is written as one `edge_offset_s[n] value` line an edge."""
     lines = []
     for name, value in stimulus.items():
         if name not in STIMULUS_NAMES:
             raise ModelError(f"unknown stimulus {name}")
-        if name in INTEGER_STIMULUS:
+        if name == "edge_offset_s":
+            lines.extend(offset_lines(value))
+        elif name in INTEGER_STIMULUS:
             if float(value) != int(value) or int(value) < 0:
                 raise ModelError(f"stimulus {name} must be a whole number, not {value}")
             lines.append(f"{name} {int(value)}")
@@ -98,6 +105,25 @@ def write_stimulus(path, stimulus):
     if int(stimulus.get("cycles", 0)) < 1:
         raise ModelError("the stimulus must give a run length in cycles")
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def offset_lines(offsets):
+    try:
+        items = sorted(dict(offsets).items())
+    except (TypeError, ValueError):
+        raise ModelError("edge_offset_s must map edge numbers to times") from None
+    lines = []
+    for edge, offset in items:
+        if isinstance(edge, bool) or not isinstance(edge, (int, np.integer)) or not 1 <= edge <= OFFSET_EDGES:
+            raise ModelError(f"edge_offset_s names edge {edge!r}, not one from 1 to {OFFSET_EDGES}")
+        try:
+            offset = float(offset)
+        except (TypeError, ValueError):
+            raise ModelError(f"the offset of edge {edge} is not a number") from None
+        if not math.isfinite(offset):
+            raise ModelError(f"the offset of edge {edge} is not finite")
+        lines.append(f"edge_offset_s[{int(edge)}] {offset:.12g}")
+    return lines
 
 
 def read_log(path, cycles=None):
@@ -164,8 +190,8 @@ def simulate(folder, parameters, writes, stimulus, edges=False, program=None):
 
     Returns a dictionary of numpy arrays, one entry a reference cycle, named as the log's columns:
     cycle, reference_s and feedback_s (edge times at the TDC's inputs, s; feedback_s nan without a
-    feedback edge), count, integrator_lsb, fine_code, coarse, state, lock, lock_gain, flags and dco_hz (the
-    oscillator frequency averaged over the cycle). With edges there is also "edges600" (s)."""
+    feedback edge), count, integrator_lsb, fine_code, coarse, state, lock, lock_gain, flags, dither_lsb (the
+    dither that the logic adds to the fine word) and dco_hz (the oscillator frequency averaged over the cycle). With edges there is also "edges600" (s)."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     program = Path(program).resolve() if program else build(folder)

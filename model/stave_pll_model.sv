@@ -27,6 +27,9 @@ module stave_pll_model;
   int log_file = 0;
   int edges_file = 0;
 
+  // the reference model's table of per-edge offsets holds as many
+  localparam int OFFSET_EDGES = 8192;
+
   localparam int STIMULI = 12;
   string stimulus_names [0:STIMULI-1] = '{"cycles", "reference_hz", "start_phase_s", "phase_step_s",
       "phase_step_cycle", "frequency_step_ppm", "frequency_step_cycle", "modulation_s", "modulation_hz",
@@ -37,9 +40,13 @@ module stave_pll_model;
     string line, name;
     real   value;
     bit    given [0:STIMULI-1];
+    bit    offset_given [1:OFFSET_EDGES];
     real   noise_s;
     longint seed;
+    if (loop.reference_source.OFFSETS_MAX != OFFSET_EDGES)
+      $fatal(1, "the reference model's offset table is not %0d long", OFFSET_EDGES);
     foreach (given[i]) given[i] = 1'b0;
+    foreach (offset_given[n]) offset_given[n] = 1'b0;
     seed = 0;
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "cannot open the stimulus file %s", path);
@@ -47,8 +54,17 @@ module stave_pll_model;
     while ($fgets(line, fd)) begin
       number++;
       reader.parse(line, status, name, index, value);
-      if (status < 0 || status == 1 && index >= 0) reader.refuse(path, number, line, "not a name and a number");
+      if (status < 0) reader.refuse(path, number, line, "not a name and a number");
       if (status == 0) continue;
+      if (name == "edge_offset_s") begin
+        if (index < 1 || index > OFFSET_EDGES)
+          reader.refuse(path, number, line, "not the number of a rising edge within the table");
+        if (offset_given[index]) reader.refuse(path, number, line, "given twice");
+        offset_given[index] = 1'b1;
+        loop.reference_source.edge_offset_s[index] = value;
+        continue;
+      end
+      if (index >= 0) reader.refuse(path, number, line, "not a name and a number");
       which = -1;
       for (int i = 0; i < STIMULI; i++) if (name == stimulus_names[i]) which = i;
       if (which < 0) reader.refuse(path, number, line, "unknown name");
@@ -117,7 +133,7 @@ module stave_pll_model;
     log_file = $fopen(path, "w");
     if (log_file == 0) $fatal(1, "cannot write the log %s", path);
     $fwrite(log_file, "cycle reference_s feedback_s count integrator_lsb fine_code coarse state lock lock_gain");
-    $fwrite(log_file, " flags dco_hz\n");
+    $fwrite(log_file, " flags dither_lsb dco_hz\n");
     if ($value$plusargs("edges600=%s", path)) begin
       edges_file = $fopen(path, "w");
       if (edges_file == 0) $fatal(1, "cannot write the edges %s", path);
@@ -165,12 +181,13 @@ module stave_pll_model;
     #0.000001;
     if (loop.detector.feedback_seen) feedback_text = $sformatf("%.15e", loop.detector.feedback_s);
     else feedback_text = "nan";
-    line = $sformatf("%0d %.15e %s %0d %.9f %0d %0d %0d %0d %.9f %0d", edge_count, loop.detector.reference_s, feedback_text,
+    line = $sformatf("%0d %.15e %s %0d %.9f %0d %0d %0d %0d %.9f %0d %.9f", edge_count, loop.detector.reference_s, feedback_text,
                      loop.logic_core.count, real'(loop.logic_core.integrator) / real'(1 << loop.logic_core.FRACTION),
                      loop.logic_core.fine_code, loop.logic_core.coarse, loop.logic_core.state, loop.logic_core.lock,
                      real'(loop.logic_core.lock_gain) / real'(1 << loop.logic_core.GAIN_FRACTION),
                      {loop.logic_core.acquire_fail, loop.logic_core.cal_fail, loop.logic_core.no_band,
-                      loop.logic_core.loss_of_lock});
+                      loop.logic_core.loss_of_lock},
+                     real'(loop.logic_core.dither) / real'(1 << loop.logic_core.FRACTION));
   end
 
   always @(posedge loop.clk600) begin

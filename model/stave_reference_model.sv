@@ -17,6 +17,12 @@ module stave_reference_model (
   real    delay_s = 0.0;
   bit     started = 1'b0;
 
+  // Per-edge offsets of the rising edges, counted from 1 as the edges are.
+  // The table is not cleared in an initial block, because the stimulus
+  // reader fills it at time zero too. A real starts at 0.0.
+  localparam int OFFSETS_MAX = 8192;
+  real    edge_offset_s [1:OFFSETS_MAX];
+
   // the last rising edge of the source
   longint edge_number = 0;
 
@@ -39,6 +45,7 @@ module stave_reference_model (
     if (frequency_step_ppm != 0.0 && n >= first)
       time_s = start_phase_s + (first - 1) * period_s + (n - first) * stepped_s;
     if (n >= phase_step_cycle) time_s += phase_step_s;
+    if (n >= 1 && n <= OFFSETS_MAX) time_s += edge_offset_s[n];
     if (modulation_s != 0.0) time_s += modulation_s * $sin(2.0 * PI * modulation_hz * nominal_s);
     return time_s;
   endfunction

@@ -38,7 +38,10 @@ module stave_ctrl (
   // In lock the detector acts as a one-bit detector whose gain is about
   // 0.4 x step / sigma of the linear one. LOCK_GAIN starts the lock gain at
   // 0.31, where the adaptation settles with the budget's 1 ps at a 10 ps step
-  // and a 70 kHz LSB, and bounds it to a quarter and four times that start.
+  // and a 70 kHz LSB, and bounds it to an eighth and eight times that start.
+  // On the model bench it settles at 0.11 to 0.15 at slow with half the
+  // budget's noise and at 1.09 to 1.19 at fast with twice the noise, where it
+  // wanders up to 1.39. Four times the start clipped it there at 1.25.
   localparam logic [7:0] LOCK_GAIN_NOMINAL = 8'd20;
 
   // Normalisation: NORM = 64 N / 41.14, where 1/N is the mean of the eight
@@ -708,9 +711,10 @@ module stave_ctrl (
     end
   end
 
-  // gains
+  // Gains. The scaled products carry a 31st bit because eight times a
+  // LOCK_GAIN of 255 reaches a lock gain of 31.9.
   logic [15:0] kp_gain, ki_gain;
-  logic [29:0] kp_scaled, ki_scaled;
+  logic [30:0] kp_scaled, ki_scaled;
   logic [14:0] gain_q10;
   assign gain_q10 = lock_gain[GAIN_BITS-1:GAIN_FRACTION-10];
 
@@ -718,13 +722,13 @@ module stave_ctrl (
     if (!rst_n) begin
       kp_gain   <= 16'(KP_NOMINAL) * 16'd64;
       ki_gain   <= 16'(KI_NOMINAL) * 16'd64;
-      kp_scaled <= 30'd0;
-      ki_scaled <= 30'd0;
+      kp_scaled <= 31'd0;
+      ki_scaled <= 31'd0;
     end else begin
       kp_gain   <= 16'(kp) * 16'(norm);
       ki_gain   <= 16'(ki) * 16'(norm);
-      kp_scaled <= 30'(kp_gain) * 30'(gain_q10);
-      ki_scaled <= 30'(ki_gain) * 30'(gain_q10);
+      kp_scaled <= 31'(kp_gain) * 31'(gain_q10);
+      ki_scaled <= 31'(ki_gain) * 31'(gain_q10);
     end
   end
 
@@ -761,8 +765,8 @@ module stave_ctrl (
   logic signed [31:0] proportional_saturated, integral_saturated, proportional_window, integral_window;
   logic signed [31:0] proportional_middle, integral_middle;
   logic               locked_gains;
-  assign proportional_locked   = $signed({6'd0, kp_scaled[29:4]});
-  assign integral_locked       = $signed({12'd0, ki_scaled[29:10]});
+  assign proportional_locked   = $signed({5'd0, kp_scaled[30:4]});
+  assign integral_locked       = $signed({11'd0, ki_scaled[30:10]});
   assign proportional_unscaled = $signed({10'd0, kp_gain, 6'd0});
   assign integral_unscaled     = $signed({16'd0, ki_gain});
   assign locked_gains          = tracking && lock;
@@ -950,8 +954,8 @@ module stave_ctrl (
   logic [GAIN_BITS+6:0] gain_down, gain_up;
   logic agree;
   assign gain_start = GAIN_BITS'(lock_gain_start) << (GAIN_FRACTION - 6);
-  assign gain_low   = gain_start >> 2;
-  assign gain_high  = gain_start << 2;
+  assign gain_low   = gain_start >> 3;
+  assign gain_high  = gain_start << 3;
   assign agree      = (count == 4'd4) == dither_positive;
   assign gain_down  = ((GAIN_BITS+7)'(lock_gain) * (GAIN_BITS+7)'(64 - ADAPT_TARGET)) >> (ADAPT_SHIFT + 6);
   assign gain_up    = ((GAIN_BITS+7)'(lock_gain) * (GAIN_BITS+7)'(64 + ADAPT_TARGET)) >> (ADAPT_SHIFT + 6);

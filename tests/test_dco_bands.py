@@ -237,7 +237,7 @@ def test_line_weights_cancel_a_linear_drift():
     assert drifting[2] == pytest.approx(plain[2], rel=1e-9)
 
 
-@pytest.mark.parametrize("segment", [0, 9, 14])
+@pytest.mark.parametrize("segment", range(15))
 def test_line_weights_refuse_a_bank_that_falls_at_a_segment_boundary(segment):
     values = steps()
     values[dco_bands.UNITS + segment] = 7.4 * 60e3

@@ -120,12 +120,12 @@ def test_model_writes_one_line_a_cycle(model):
     assert done.returncode == 0, done.stdout
     lines = (model[0] / "model.log").read_text().splitlines()
     assert lines[0].split() == ["cycle", "reference_s", "feedback_s", "count", "integrator_lsb", "fine_code", "coarse",
-                                "state", "lock", "lock_gain", "flags", "dco_hz"]
+                                "state", "lock", "lock_gain", "flags", "dither_lsb", "dco_hz"]
     rows = [line.split() for line in lines[1:]]
     assert [int(row[0]) for row in rows] == list(range(1, 121))
     # the fine bank sits at mid-scale in START, band 64 runs near 1.199 GHz
-    assert all(abs(float(row[11]) - 1.1991e9) < 1e6 for row in rows[5:])
-    assert all(row[10] == "0" for row in rows)
+    assert all(abs(float(row[12]) - 1.1991e9) < 1e6 for row in rows[5:])
+    assert all(row[10] == "0" and float(row[11]) == 0 for row in rows)
     assert [row[7] for row in rows[2:80]] == ["1"] * 78
 
 

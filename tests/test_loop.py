@@ -70,11 +70,11 @@ def test_fraction_rounding_carries_into_the_integer():
 
 def test_reference_shift_moves_only_later_edges():
     rising = loop.reference_edges(6, 3, 2e-9)
-    assert np.allclose(np.diff(rising), [25e-9, 25e-9, 27e-9, 25e-9, 25e-9])
+    assert np.allclose(np.diff(rising), [25e-9, 25e-9, 27e-9, 25e-9, 25e-9], rtol=0, atol=1e-18)
     text = loop.reference_source(rising, 1.2)
     times = [float(word) for word in re.findall(r"(\S+) \S+", text.split("pwl(")[1].rstrip(")"))]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
-    assert loop.clk_edge_time(2, rising) == pytest.approx(rising[0] + 12.5e-9)
+    assert loop.clk_edge_time(2, rising) == pytest.approx(rising[0] + 12.5e-9, rel=0, abs=1e-18)
 
 
 def test_band_choice_takes_the_band_with_the_target_nearest_mid_range():
@@ -248,10 +248,10 @@ def launching_pass(period=1 / 1.2e9, delay=330e-12, skip=None):
 
 def test_launches_find_the_oscillator_edge_before_each_feedback_edge():
     free, feedback = launching_pass()
-    assert np.allclose(free.launches(feedback), free.oscillator[[10, 40, 70, 100]])
+    assert np.allclose(free.launches(feedback), free.oscillator[[10, 40, 70, 100]], rtol=0, atol=1e-15)
     # a delay over one oscillator period still finds an edge 30 cycles from the last, as the dividers do
     free, feedback = launching_pass(delay=900e-12)
-    assert np.allclose(free.launches(feedback), free.oscillator[[11, 41, 71, 101]])
+    assert np.allclose(free.launches(feedback), free.oscillator[[11, 41, 71, 101]], rtol=0, atol=1e-15)
 
 
 def test_launches_fail_on_a_miscounting_divider():
@@ -261,3 +261,23 @@ def test_launches_fail_on_a_miscounting_divider():
     free, feedback = launching_pass()
     with pytest.raises(MeasureError):
         free.launches(feedback - 20e-9)
+
+
+def test_table_offsets_read_each_rows_edge_against_the_grid():
+    first = 20
+    rising = loop.reference_edges(first + 40, first, 3e-9)
+    jitter = np.zeros(rising.size)
+    jitter[first + 1:] = np.linspace(-2e-12, 3e-12, rising.size - first - 1)
+    offsets = loop.table_offsets(rising + jitter, first, 30)
+    # row i is source edge first - 1 + i; row 0 keeps the free-running phase and row 1 anchors the grid
+    assert offsets[0] == 0 and offsets[1] == 0
+    assert offsets[2:] * 1e12 == pytest.approx(jitter[first + 1:first + 29] * 1e12, abs=1e-6)
+    with pytest.raises(MeasureError):
+        loop.table_offsets(rising, first, 42)
+
+
+def test_edge_offsets_refuse_a_moved_free_running_row_and_garbled_values():
+    assert np.all(loop.edge_offsets(None, 10) == 0) and loop.edge_offsets(None, 10).size == 12
+    for bad in ([1e-12, 0, 0, 0], [0, np.nan, 0], [0, 0], "late", [0, 0, 7e-9], [[0, 0, 0]]):
+        with pytest.raises(MeasureError):
+            loop.edge_offsets(bad, 10)

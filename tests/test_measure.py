@@ -21,7 +21,7 @@ def test_rising_edges_of_a_sine():
     value = 0.6 + 0.5 * np.sin(2 * np.pi * 1.2e9 * time)
     edges = measure.crossings(time, value, 0.6, rising=True)
     assert edges[0] == pytest.approx(1 / 1.2e9, abs=1e-14)
-    assert np.allclose(np.diff(edges), 1 / 1.2e9, atol=1e-14)
+    assert np.allclose(np.diff(edges), 1 / 1.2e9, rtol=0, atol=1e-14)
 
 
 def test_falling_edges_are_not_rising_edges():
@@ -68,8 +68,8 @@ def test_frequency_needs_edges_in_order():
 
 def test_pairing_keeps_the_sign_of_a_late_feedback():
     reference = np.arange(5) * 25e-9
-    assert measure.pair_edges(reference, reference + 30e-12, 25e-9) == pytest.approx([30e-12] * 5)
-    assert measure.pair_edges(reference + 30e-12, reference, 25e-9) == pytest.approx([-30e-12] * 5)
+    assert measure.pair_edges(reference, reference + 30e-12, 25e-9) == pytest.approx([30e-12] * 5, abs=1e-18)
+    assert measure.pair_edges(reference + 30e-12, reference, 25e-9) == pytest.approx([-30e-12] * 5, abs=1e-18)
 
 
 # lock judgement
@@ -88,7 +88,7 @@ def test_lock_in_a_limit_cycle():
     counts, offsets = limit_cycle()
     result = measure.lock_judgement(True, counts, offsets, STEP)
     assert result["locked"] == 1
-    assert result["spread"] == pytest.approx(1e-12)
+    assert result["spread"] == pytest.approx(1e-12, abs=1e-18)
     assert result["drift"] == pytest.approx(0.0, abs=1e-18)
 
 
@@ -104,7 +104,7 @@ def test_the_first_loops_drifting_run_is_not_locked():
     result = measure.lock_judgement(True, counts, offsets, STEP)
     assert result["locked"] == 0
     assert result["codes_held"] == 1 and result["both_codes"] == 0
-    assert result["drift"] == pytest.approx(12 * 8e-12 / 44)
+    assert result["drift"] == pytest.approx(12 * 8e-12 / 44, abs=1e-18)
 
 
 def test_no_lock_with_one_code_alone():
@@ -128,7 +128,7 @@ def test_drift_between_the_halves_in_both_directions():
         assert measure.lock_judgement(True, counts, offsets + sign * np.repeat([0, 1e-12], 12), STEP)["locked"] == 1
         result = measure.lock_judgement(True, counts, offsets + sign * np.repeat([0, 2e-12], 12), STEP)
         assert result["locked"] == 0
-        assert result["drift"] == pytest.approx(sign * 2e-12)
+        assert result["drift"] == pytest.approx(sign * 2e-12, abs=1e-18)
 
 
 def test_only_the_window_counts_for_drift():
@@ -146,13 +146,13 @@ def test_spread_is_taken_from_the_mean_not_peak_to_peak():
     # 0.6 step either side of the mean is 1.2 steps peak to peak, and holds
     wide = measure.lock_judgement(True, counts, np.where(counts == 4, 0.6, -0.6) * STEP, STEP)
     assert wide["locked"] == 1
-    assert wide["spread"] == pytest.approx(0.6 * STEP)
+    assert wide["spread"] == pytest.approx(0.6 * STEP, abs=1e-18)
     offsets = np.zeros(24)
     for sign in (1, -1):
         offsets[9] = sign * 1.2 * STEP
         result = measure.lock_judgement(True, counts, offsets, STEP)
         assert result["locked"] == 0
-        assert result["spread"] == pytest.approx(1.2 * STEP * 23 / 24)
+        assert result["spread"] == pytest.approx(1.2 * STEP * 23 / 24, abs=1e-18)
 
 
 def test_one_turn_of_a_slow_drift_is_not_a_limit_cycle():
@@ -200,7 +200,7 @@ def test_read_table(tmp_path):
     path.write_text("cycle time_s count\n1 2.5e-08 3\n2 5e-08 4\n")
     table = measure.read_table(path, ["time_s", "count"])
     assert table["count"].tolist() == [3, 4]
-    assert table["time_s"][1] == pytest.approx(5e-8)
+    assert table["time_s"][1] == pytest.approx(5e-8, abs=1e-18)
 
 
 def test_missing_or_garbled_table_fails(tmp_path):

@@ -233,14 +233,14 @@ def edges600(displacement, count=6000, drift=0.0):
 def test_peak_to_peak_of_a_known_displacement():
     # a 40 MHz pattern of 15 clk600 edges, sampled at its peaks
     wave = lambda number: 1.5e-12 * np.sin(2 * np.pi * (number + 3.75) / 15)  # noqa: E731
-    assert figures.peak_to_peak(edges600(wave)) == pytest.approx(3.0e-12, rel=0.02)
+    assert figures.peak_to_peak(edges600(wave)) == pytest.approx(3.0e-12, rel=0.02, abs=0)
 
 
 def test_peak_to_peak_catches_a_factor_of_two():
     step = lambda number: np.where(number % 15 < 5, 1.0e-12, 0.0)  # noqa: E731
-    assert figures.peak_to_peak(edges600(step)) == pytest.approx(1.0e-12, rel=0.01)
+    assert figures.peak_to_peak(edges600(step)) == pytest.approx(1.0e-12, rel=0.01, abs=0)
     double = lambda number: np.where(number % 15 < 5, 2.0e-12, 0.0)  # noqa: E731
-    assert figures.peak_to_peak(edges600(double)) == pytest.approx(2.0e-12, rel=0.01)
+    assert figures.peak_to_peak(edges600(double)) == pytest.approx(2.0e-12, rel=0.01, abs=0)
 
 
 def test_mean_period_is_removed():
@@ -249,9 +249,9 @@ def test_mean_period_is_removed():
 
 def test_one_late_edge_counts_once():
     late = lambda number: np.where(number == 3000, 2.0e-12, 0.0)  # noqa: E731
-    assert figures.peak_to_peak(edges600(late)) == pytest.approx(2.0e-12, rel=0.01)
+    assert figures.peak_to_peak(edges600(late)) == pytest.approx(2.0e-12, rel=0.01, abs=0)
     early = lambda number: np.where(number == 3000, -2.0e-12, 0.0)  # noqa: E731
-    assert figures.peak_to_peak(edges600(early)) == pytest.approx(2.0e-12, rel=0.01)
+    assert figures.peak_to_peak(edges600(early)) == pytest.approx(2.0e-12, rel=0.01, abs=0)
 
 
 def test_peak_to_peak_rejects_bad_edges():

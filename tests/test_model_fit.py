@@ -142,7 +142,7 @@ def test_parameter_file_round_trip(tmp_path):
     assert "band_low_hz[127] " in text and "tdc_threshold_s[8] " in text and "tdc_threshold_s[0]" not in text
     back = fit.read_parameters(path)
     assert back["band_high_hz"][5] == pytest.approx(1.40e9 - 5 * 2.8e6 + 9e6)
-    assert back["tdc_threshold_s"][0] == pytest.approx(-30e-12)
+    assert back["tdc_threshold_s"][0] == pytest.approx(-30e-12, abs=1e-18)
     assert back["divider_release_cycles"] == 6
 
 

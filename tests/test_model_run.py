@@ -8,14 +8,14 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 import run  # noqa: E402
 from run import ModelError  # noqa: E402
 
-HEADER = "cycle reference_s feedback_s count integrator_lsb fine_code coarse state lock lock_gain flags dco_hz"
+HEADER = "cycle reference_s feedback_s count integrator_lsb fine_code coarse state lock lock_gain flags dither_lsb dco_hz"
 
 
 def log_text(rows=4, feedback="2.5e-08"):
     lines = [HEADER]
     for cycle in range(rows):
         lines.append(f"{cycle} {cycle * 25e-9 + 5e-9:.15e} {feedback if cycle == 1 else cycle * 25e-9 + 5.01e-9} "
-                     f"4 64.25 64 61 5 {int(cycle > 2)} 0.75 0 1.2000001e9")
+                     f"4 64.25 64 61 5 {int(cycle > 2)} 0.75 0 0.5 1.2000001e9")
     return "\n".join(lines) + "\n"
 
 
@@ -37,7 +37,7 @@ def test_columns_are_found_by_name(tmp_path):
     path.write_text(swapped + "\n")
     log = run.read_log(path)
     assert list(log["cycle"]) == [0, 1, 2, 3]
-    assert log["reference_s"][1] == pytest.approx(30e-9)
+    assert log["reference_s"][1] == pytest.approx(30e-9, abs=1e-18)
 
 
 def test_garbled_logs_fail(tmp_path):
@@ -78,7 +78,7 @@ def test_register_writes(tmp_path):
 def test_edge_file(tmp_path):
     path = tmp_path / "edges600.txt"
     path.write_text("".join(f"{index / 600e6:.15e}\n" for index in range(10)))
-    assert run.read_edges(path)[3] == pytest.approx(3 / 600e6)
+    assert run.read_edges(path)[3] == pytest.approx(3 / 600e6, abs=1e-18)
     path.write_text("1e-9\n0.5e-9\n2e-9\n")
     with pytest.raises(ModelError):
         run.read_edges(path)
@@ -95,3 +95,12 @@ def test_preset_writes_follow_the_register_map():
                 {"band": 59, "fine": -0.5, "norm": 64}, {"band": 59, "fine": 64, "norm": 0}):
         with pytest.raises(ModelError):
             run.preset_writes(**bad)
+
+
+def test_edge_offsets_in_the_stimulus_file(tmp_path):
+    path = tmp_path / "stimulus.txt"
+    run.write_stimulus(path, {"cycles": 10, "edge_offset_s": {12: 1e-12, 11: -2.5e-12}})
+    assert path.read_text().split("\n")[:3] == ["cycles 10", "edge_offset_s[11] -2.5e-12", "edge_offset_s[12] 1e-12"]
+    for bad in ({0: 1e-12}, {run.OFFSET_EDGES + 1: 1e-12}, {3: float("nan")}, {3: "late"}, {2.0: 1e-12}, [1e-12]):
+        with pytest.raises(ModelError):
+            run.write_stimulus(path, {"cycles": 10, "edge_offset_s": bad})

@@ -71,8 +71,10 @@ def train():
 def test_kicks_give_the_sensitivity_and_the_phase(train):
     rising, falling, times, phases, charges = train
     found, sensitivity, tau, period, residual = noise.isf_from_kicks(rising, falling, times, charges, QUIET_FROM)
-    # the quiet window's period still carries the drift
-    assert period == pytest.approx(PERIOD, rel=1e-4)
+    # the quiet window's period still carries the drift, whose slope at the window's middle of 9.9 ns
+    # lengthens it by about 1.04e-4
+    drifting = PERIOD * (1 + 0.04 / (2 * np.pi) * PERIOD / 40e-9 * np.exp(-9.9e-9 / 40e-9))
+    assert period == pytest.approx(drifting, rel=1e-6, abs=0)
     assert tau == pytest.approx(TAU, rel=0.1)
     assert np.allclose(found, phases, atol=1e-3)
     assert np.allclose(sensitivity, prompt(phases) + settling(phases), atol=0.005e12)
@@ -145,7 +147,7 @@ def test_white_source_on_one_side_with_a_flat_sensitivity():
     white = np.tile([density, 0.0, density], (16, 1))
     spectrum, drive, _ = noise.phase_noise(flat(0.25e12), phases, white, {}, [1e3, 1e6], [1e6])
     assert drive == pytest.approx(0.25e12 ** 2 * density)
-    assert spectrum[0] == pytest.approx(0.25e12 ** 2 * density / (2 * (2 * np.pi * 1e6) ** 2))
+    assert spectrum[0] == pytest.approx(0.25e12 ** 2 * density / (2 * (2 * np.pi * 1e6) ** 2), abs=0)
 
 
 def test_white_source_sees_the_mean_square_sensitivity():
@@ -200,9 +202,9 @@ def test_raw_file_with_spaces_in_names(tmp_path):
                     "Values:\n 0\t1e3\n\t2e-9\n\t1e-9\n\t1e-9\n 1\t1e4\n\t1e-9\n\t0\n\t5e-10\n")
     table = noise.noise_table(path)
     assert np.allclose(table["frequency"], [1e3, 1e4])
-    assert np.allclose(table["total"], [4e-18, 1e-18])
+    assert np.allclose(table["total"], [4e-18, 1e-18], rtol=1e-9, atol=0)
     # the two sources of one name add
-    assert np.allclose(table["sources"]["r.x1.r1_body 1/f noise"], [2e-18, 0.25e-18])
+    assert np.allclose(table["sources"]["r.x1.r1_body 1/f noise"], [2e-18, 0.25e-18], rtol=1e-9, atol=0)
     path.write_text(path.read_text().replace("No. Points: 2", "No. Points: 3"))
     with pytest.raises(MeasureError):
         noise.noise_table(path)

@@ -90,7 +90,8 @@ def test_reference_edges_and_windows():
     assert points == [(0.0, 0.0), (10e-9, 0.0), (10e-9 + 50e-12, 1.2), (22.5e-9, 1.2), (22.5e-9 + 50e-12, 0.0)]
     window = settle.window_points([40e-9])
     high = [at for at, level in window if level == 1.0]
-    assert high == [0.0, settle.POWER_UP, pytest.approx(40e-9 + settle.WINDOW[0]), pytest.approx(40e-9 + settle.WINDOW[1])]
+    assert high == [0.0, settle.POWER_UP, pytest.approx(40e-9 + settle.WINDOW[0], abs=1e-18),
+                    pytest.approx(40e-9 + settle.WINDOW[1], abs=1e-18)]
     times = [at for at, _ in window]
     assert times == sorted(times)
 
@@ -129,7 +130,7 @@ def test_the_longest_step_inside_a_window_either_order():
                                [37e-9]])
         inside = np.nonzero((time > slow + 0.3e-9) & (time < slow + 0.4e-9))[0]
         time = np.delete(time, inside[1])
-        assert settle.largest_window_step(time, starts) == pytest.approx(20e-12)
+        assert settle.largest_window_step(time, starts) == pytest.approx(20e-12, abs=1e-18)
 
 
 # edges at the detector's inputs
@@ -179,7 +180,7 @@ def test_a_missing_reference_or_feedback_edge():
 
 def test_model_feedback_reads_edges_and_refuses_garbled_files(tmp_path):
     (tmp_path / "feedback.txt").write_text("1.0e-9\n26.0e-9\n51.0e-9\n")
-    assert settle.model_feedback(tmp_path) == pytest.approx([1e-9, 26e-9, 51e-9])
+    assert settle.model_feedback(tmp_path) == pytest.approx([1e-9, 26e-9, 51e-9], abs=1e-18)
     for text in ("1.0e-9\nlate\n", "26.0e-9\n1.0e-9\n", "1.0e-9\n", ""):
         (tmp_path / "feedback.txt").write_text(text)
         with pytest.raises(MeasureError):

@@ -40,15 +40,51 @@ def test_frequency_offset_and_drift_are_not_a_spur():
     assert spur.window_tone(edges, 50e-9, 150e-9, REFERENCE, 1)[0] == pytest.approx(0.001, rel=0.01)
 
 
+def toggled(triangle, tone, drift_hz=0.0):
+    """The phase of a code toggled at the spur bench's switches: a 20 MHz triangle of the given peak,
+    a 40 MHz tone and a frequency drift that settles with a 50 ns time constant."""
+    def phase(t):
+        cycle = ((t - spur.SWITCHES[0]) * REFERENCE / 2) % 1
+        settling = 2 * np.pi * drift_hz * 50e-9 * (1 - np.exp(-t / 50e-9))
+        return triangle * (1 - 4 * np.abs(cycle - 0.5)) + tone * np.sin(2 * np.pi * REFERENCE * t + 0.3) + settling
+    return phase
+
+
+def test_the_window_holds_four_patterns():
+    start, stop = spur.pattern_window()
+    assert start == pytest.approx(spur.SWITCHES[1], rel=0, abs=1e-18)
+    assert stop - start == pytest.approx(4 * 2 / REFERENCE, rel=1e-12, abs=0)
+
+
 def test_the_reference_harmonic_is_separated_from_the_half_rate():
     # a code that toggles each cycle makes a 20 MHz triangle; only the 40 MHz part is the reference spur
-    def phase(t):
-        cycle = (t * REFERENCE / 2) % 1
-        return 0.003 * (1 - 4 * np.abs(cycle - 0.5)) + 0.0005 * np.sin(2 * np.pi * REFERENCE * t)
-    edges = modulated_edges(phase, stop=260e-9)
-    tones = spur.window_tone(edges, 50e-9, 250e-9, REFERENCE / 2, 3)
-    assert tones[1] == pytest.approx(0.0005, rel=0.02)
-    assert tones[0] == pytest.approx(8 / np.pi ** 2 * 0.003, rel=0.02)
+    edges = modulated_edges(toggled(0.003, 0.0005), stop=spur.SWITCHES[-1] + 5e-9)
+    assert spur.reference_tone(edges) == pytest.approx(0.0005, rel=0.01)
+    assert spur.reference_tone(modulated_edges(toggled(0.003, 0.0), stop=spur.SWITCHES[-1] + 5e-9)) < 0.005 * 0.003
+    start, stop = spur.pattern_window()
+    assert spur.window_tone(edges, start, stop, REFERENCE / 2, 1)[0] == pytest.approx(8 / np.pi ** 2 * 0.003, rel=0.02)
+
+
+def test_one_pattern_leaks_the_triangle():
+    # the reason for four: over one pattern 7.4% of the triangle reads as 40 MHz
+    edges = modulated_edges(toggled(0.003, 0.0), stop=spur.SWITCHES[-1] + 5e-9)
+    leak = spur.window_tone(edges, spur.SWITCHES[1], spur.SWITCHES[3], REFERENCE / 2, spur.HARMONICS)[1]
+    assert leak == pytest.approx(0.074 * 0.003, rel=0.05)
+
+
+def test_a_settling_drift_is_not_a_spur():
+    edges = modulated_edges(toggled(0.003, 0.0005, drift_hz=100e3), stop=spur.SWITCHES[-1] + 5e-9, carrier=1.23e9)
+    assert spur.reference_tone(edges) == pytest.approx(0.0005, rel=0.01)
+
+
+def test_edges_short_of_the_window_fail():
+    edges = modulated_edges(toggled(0.003, 0.0005), stop=spur.SWITCHES[-1] + 5e-9)
+    with pytest.raises(MeasureError):
+        spur.reference_tone(edges[edges < spur.SWITCHES[-1] - 10e-9])
+    with pytest.raises(MeasureError):
+        spur.reference_tone(edges[edges > spur.SWITCHES[1] + 10e-9])
+    with pytest.raises(MeasureError):
+        spur.reference_tone([])
 
 
 def test_edge_phase_sign_follows_a_late_edge():
@@ -79,6 +115,16 @@ def test_a_supply_tone_is_read_from_its_harmonic():
     assert spur.supply_tone(time, level, (20e-9, 70e-9), REFERENCE, 1) == pytest.approx(2e-3, rel=0.01)
     assert spur.supply_tone(time, level, (20e-9, 70e-9), REFERENCE, 2) == pytest.approx(1e-3, rel=0.01)
     assert spur.supply_tone(time, level, (20e-9, 70e-9), REFERENCE / 2, 2) == pytest.approx(2e-3, rel=0.01)
+
+
+def test_a_small_supply_tone_under_a_fast_ripple_over_the_bench_window():
+    # The simulator's uneven time points and 0.5 mV of ripple at 600 MHz and 1.2 GHz read 94 uV at 40 MHz
+    # over one pattern of the bench's vddd, and under 2 uV over four.
+    time = np.cumsum(np.random.default_rng(3).uniform(2e-12, 16.7e-12, 20000))
+    time = time[time < spur.SWITCHES[-1] + 2e-9]
+    level = (1.198 + 0.3e-3 * np.sin(2 * np.pi * 1.2e9 * time) + 0.2e-3 * np.sin(2 * np.pi * 600e6 * time + 1)
+             + 10e-6 * np.sin(2 * np.pi * REFERENCE * time + 0.5))
+    assert spur.supply_tone(time, level, spur.pattern_window(), REFERENCE / 2, 2) == pytest.approx(10e-6, rel=0.25)
 
 
 def test_the_square_source_toggles_at_its_times():

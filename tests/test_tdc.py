@@ -78,20 +78,20 @@ def test_each_round_halves_every_bracket_at_once():
     assert np.all(np.isinf(brackets[:4, 0])) and np.all(brackets[:4, 1] == 5e-12)
     assert np.all(brackets[4:, 0] == 5e-12) and np.all(np.isinf(brackets[4:, 1]))
     low, high = (tdc.SPAN[0] + 5e-12) / 2, (5e-12 + tdc.SPAN[1]) / 2
-    assert tdc.halving(brackets, tdc.WIDTH, descending=False) == pytest.approx([low, high])
-    assert tdc.halving(brackets, tdc.WIDTH, descending=True) == pytest.approx([high, low])
-    assert tdc.halving(tdc.bounds([], []), tdc.WIDTH, False) == pytest.approx([sum(tdc.SPAN) / 2])
+    assert tdc.halving(brackets, tdc.WIDTH, descending=False) == pytest.approx([low, high], abs=1e-18)
+    assert tdc.halving(brackets, tdc.WIDTH, descending=True) == pytest.approx([high, low], abs=1e-18)
+    assert tdc.halving(tdc.bounds([], []), tdc.WIDTH, False) == pytest.approx([sum(tdc.SPAN) / 2], abs=1e-18)
 
 
 def test_a_narrow_bracket_that_its_conversions_keep_missing_closes():
     brackets = np.array([[-1e-12, 1e-12]] + [[k * 10e-12, k * 10e-12 + 0.5e-12] for k in range(1, tdc.STAGES)])
-    assert tdc.halving(brackets, tdc.WIDTH, False) == pytest.approx([0.0])
-    assert tdc.halving(brackets, tdc.WIDTH, False, aims=[0.1e-12, -0.2e-12]) == pytest.approx([0.0])
+    assert tdc.halving(brackets, tdc.WIDTH, False) == pytest.approx([0.0], abs=1e-18)
+    assert tdc.halving(brackets, tdc.WIDTH, False, aims=[0.1e-12, -0.2e-12]) == pytest.approx([0.0], abs=1e-18)
     assert tdc.halving(brackets, tdc.WIDTH, False, aims=[0.1e-12, -0.2e-12, 0.0, 30e-12]) == []
     # a bracket wider than MISSED_WIDTH is probed however often it was missed
     wide = brackets.copy()
     wide[0] = [-tdc.MISSED_WIDTH / 2 - 0.1e-12, tdc.MISSED_WIDTH / 2 + 0.1e-12]
-    assert tdc.halving(wide, tdc.WIDTH, False, aims=[0.0] * 5) == pytest.approx([0.0])
+    assert tdc.halving(wide, tdc.WIDTH, False, aims=[0.0] * 5) == pytest.approx([0.0], abs=1e-18)
 
 
 def test_the_order_of_the_conversions_does_not_matter():
@@ -118,22 +118,24 @@ def test_a_threshold_beyond_the_reach_fails():
 
 
 def test_a_margin_keeps_an_early_conversion_from_narrowing_a_bracket():
-    # conversions 1 ps above the 3/4 boundary read while the branch still settled, 2 mV and 13.5 mV off
+    # conversions 1 ps above the 3/4 boundary read while the branch still settled, 1.95 mV and 13.45 mV below
+    # the median of the six levels, 1.18345 V
     lags = np.array([1e-12, 1e-12, -3e-12, 3e-12, -20e-12, 20e-12]) + THRESHOLDS[3]
     counts = ideal_counts(lags)
     margins = tdc.margins_of(np.array([1.1815, 1.170, 1.1836, 1.1835, 1.1835, 1.1834]))
-    assert margins[0] == pytest.approx((2e-3 - tdc.LEVEL_SPREAD) * tdc.SUPPLY_SENSITIVITY)
+    assert margins[0] == pytest.approx((1.95e-3 - tdc.LEVEL_SPREAD) * tdc.SUPPLY_SENSITIVITY, abs=1e-18)
     assert margins[1] == np.inf and np.all(margins[2:] == 0.0)
-    assert tdc.bounds(lags, counts, margins)[3, 1] == pytest.approx(THRESHOLDS[3] + 1e-12 + margins[0])
-    assert tdc.bounds(lags[1:], counts[1:], margins[1:])[3, 1] == pytest.approx(THRESHOLDS[3] + 3e-12)
-    assert tdc.bounds(lags, counts)[3, 1] == pytest.approx(THRESHOLDS[3] + 1e-12)
+    assert tdc.bounds(lags, counts, margins)[3, 1] == pytest.approx(THRESHOLDS[3] + 1e-12 + margins[0], abs=1e-18)
+    assert tdc.bounds(lags[1:], counts[1:], margins[1:])[3, 1] == pytest.approx(THRESHOLDS[3] + 3e-12, abs=1e-18)
+    assert tdc.bounds(lags, counts)[3, 1] == pytest.approx(THRESHOLDS[3] + 1e-12, abs=1e-18)
 
 
 def test_one_conversion_that_draws_the_branch_down_moves_no_margin():
     levels = np.array([1.1835, 1.1834, 1.1836, 1.1835, 1.1835, 1.1834, 1.1836, 1.1826])
     assert tdc.settled(levels) == pytest.approx(1.1835)
     margins = tdc.margins_of(levels)
-    assert np.all(margins[:-1] == 0.0) and margins[-1] == pytest.approx(0.4e-3 * tdc.SUPPLY_SENSITIVITY)
+    # the last lies 0.9 mV below the settled level, within the 1 mV spread
+    assert np.all(margins == 0.0)
 
 
 # steps and lock point from known thresholds
@@ -145,12 +147,13 @@ def tight(thresholds, half=0.05e-12):
 def test_steps_mean_largest_and_lock_point():
     result = tdc.summary(tight(THRESHOLDS))
     assert result["thresholds_s"] == pytest.approx(THRESHOLDS.tolist(), abs=1e-18)
-    assert result["steps_s"] == pytest.approx([10.5e-12, 10.5e-12, 11.5e-12, 9.5e-12, 12.5e-12, 8e-12, 10.5e-12])
-    assert result["mean_step_s"] == pytest.approx(73e-12 / 7)
-    assert result["largest_step_s"] == pytest.approx(12.5e-12)
+    steps = [10.5e-12, 10.5e-12, 11.5e-12, 9.5e-12, 12.5e-12, 8e-12, 10.5e-12]
+    assert result["steps_s"] == pytest.approx(steps, abs=1e-18)
+    assert result["mean_step_s"] == pytest.approx(73e-12 / 7, abs=1e-18)
+    assert result["largest_step_s"] == pytest.approx(12.5e-12, abs=1e-18)
     # the 3/4 boundary, not the 4/5 or 2/3 one
-    assert result["lock_point_s"] == pytest.approx(1.5e-12)
-    assert result["resolution_s"] == pytest.approx(0.05e-12)
+    assert result["lock_point_s"] == pytest.approx(1.5e-12, abs=1e-18)
+    assert result["resolution_s"] == pytest.approx(0.05e-12, abs=1e-18)
 
 
 @pytest.mark.parametrize("place", [0, 3, 6])
@@ -160,13 +163,13 @@ def test_the_largest_step_is_found_wherever_it_lies(place):
     steps[(place + 1) % 7] = 7e-12
     thresholds = -35e-12 + np.concatenate([[0], np.cumsum(steps)])
     result = tdc.summary(tight(thresholds))
-    assert result["largest_step_s"] == pytest.approx(14e-12)
-    assert result["steps_s"][place] == pytest.approx(14e-12)
+    assert result["largest_step_s"] == pytest.approx(14e-12, abs=1e-18)
+    assert result["steps_s"][place] == pytest.approx(14e-12, abs=1e-18)
 
 
 def test_brackets_given_high_end_first_keep_their_sign():
     result = tdc.summary(tight(THRESHOLDS)[:, ::-1])
-    assert result["lock_point_s"] == pytest.approx(1.5e-12)
+    assert result["lock_point_s"] == pytest.approx(1.5e-12, abs=1e-18)
     assert result["steps_s"][0] > 0
 
 
@@ -192,7 +195,7 @@ def test_a_fall_within_the_tolerance_is_reported_as_hysteresis():
     lags = np.concatenate([lags, [THRESHOLDS[3] + 0.3e-12, THRESHOLDS[3] + 0.1e-12]])
     counts = np.concatenate([ideal_counts(lags[:-2]), [3, 4]])
     result = tdc.characterisation(lags, counts, np.r_[0, counts[:-1]], np.zeros(lags.size))
-    assert result["hysteresis_s"] == pytest.approx(0.2e-12)
+    assert result["hysteresis_s"] == pytest.approx(0.2e-12, abs=1e-18)
     assert result["memoryless"] is True
     assert result["thresholds_s"][3] == pytest.approx(THRESHOLDS[3] + 0.2e-12, abs=1e-15)
 
@@ -237,12 +240,13 @@ def test_a_missing_history_gets_its_own_conversion_and_a_start_from_the_span_end
     previous = np.zeros(lags.size, int)
     needs = tdc.unmet(lags, counts, previous, np.zeros(lags.size), 2.5e-12)
     assert [need[:2] for need in needs] == [(k, True) for k in range(1, tdc.STAGES + 1)]
-    assert [need[2] for need in needs] == pytest.approx(THRESHOLDS - 0.3e-12 - 1.25e-12)
+    assert [need[2] for need in needs] == pytest.approx(THRESHOLDS - 0.3e-12 - 1.25e-12, abs=1e-18)
     order = tdc.ordered(needs, tdc.bounds(lags, counts), last_count=0)
     # a falling probe needs a count at or above its boundary before it: the span's top comes first,
     # and from there each probe reads the count that the next one needs
-    assert order == pytest.approx([tdc.SPAN[1]] + sorted(THRESHOLDS - 1.55e-12, reverse=True))
-    assert tdc.ordered(needs, tdc.bounds(lags, counts), last_count=8)[0] == pytest.approx(THRESHOLDS[-1] - 1.55e-12)
+    assert order == pytest.approx([tdc.SPAN[1]] + sorted(THRESHOLDS - 1.55e-12, reverse=True), abs=1e-18)
+    first = tdc.ordered(needs, tdc.bounds(lags, counts), last_count=8)[0]
+    assert first == pytest.approx(THRESHOLDS[-1] - 1.55e-12, abs=1e-18)
     # two boundaries that want one lag and history share its conversion
     assert tdc.ordered([(4, True, 0.0), (5, True, 0.0)], tdc.bounds(lags, counts), last_count=8) == [0.0]
 
@@ -477,7 +481,8 @@ def test_a_decision_writes_the_next_rounds_commands(tmp_path):
     text = (tmp_path / "next.cmd").read_text()
     assert text.startswith("*ng_script\n") and "alter @vreference[pwl] = [ 0 0 " in text
     assert f"let pause = {plan['pause']:.9g}" in text and "let finished = 0" in text
-    assert plan["error"] is None and len(plan["sources"]) == 2 and plan["lags"][1] == pytest.approx(sum(tdc.SPAN) / 2)
+    assert plan["error"] is None and len(plan["sources"]) == 2
+    assert plan["lags"][1] == pytest.approx(sum(tdc.SPAN) / 2, abs=1e-18)
 
 
 def test_a_changed_supply_sends_only_its_last_two_corners():
@@ -513,7 +518,7 @@ def test_pulses_run_from_the_last_corner_to_the_next_sync_corner():
     text = tdc.pulses([20e-9], 1.2, 24e-9, after=15e-9)
     values = [float(word) for word in text.split()]
     times = values[0::2]
-    assert times[:3] == pytest.approx([0, 15e-9, 20e-9]) and times[-1] == pytest.approx(24e-9)
+    assert times[:3] == pytest.approx([0, 15e-9, 20e-9], abs=1e-18) and times[-1] == pytest.approx(24e-9, abs=1e-18)
     assert values[1::2] == [0, 0, 0, 1.2, 1.2, 0, 0]
     with pytest.raises(measure.MeasureError):
         tdc.pulses([20e-9], 1.2, 22e-9, after=15e-9)
@@ -523,18 +528,18 @@ def test_pulses_run_from_the_last_corner_to_the_next_sync_corner():
 
 def test_reference_edges_are_placed_ahead_of_the_feedback_by_the_lag_and_offset():
     edges = tdc.placed(12.65e-9, [5e-12, -5e-12], [-86e-12, -86e-12], after=14e-9)
-    assert edges == pytest.approx([17.65e-9 - 91e-12, 22.65e-9 - 81e-12])
+    assert edges == pytest.approx([17.65e-9 - 91e-12, 22.65e-9 - 81e-12], abs=1e-18)
     late = tdc.placed(12.65e-9, [5e-12], [-86e-12], after=17.6e-9)
-    assert late == pytest.approx([22.65e-9 - 91e-12])
+    assert late == pytest.approx([22.65e-9 - 91e-12], abs=1e-18)
 
 
 def test_the_offset_comes_from_the_nearest_lags():
     lags, offsets = np.array([-20e-12, 0.0, 1e-12, 30e-12]), np.array([-86.4e-12, -86.1e-12, -85.9e-12, -85.5e-12])
-    assert tdc.offset_near(lags, offsets, np.zeros(4), 0.4e-12) == pytest.approx(-86.0e-12)
-    assert tdc.offset_near(lags, offsets, np.zeros(4), 40e-12) == pytest.approx((-85.5e-12 - 85.9e-12) / 2)
+    assert tdc.offset_near(lags, offsets, np.zeros(4), 0.4e-12) == pytest.approx(-86.0e-12, abs=1e-18)
+    assert tdc.offset_near(lags, offsets, np.zeros(4), 40e-12) == pytest.approx((-85.5e-12 - 85.9e-12) / 2, abs=1e-18)
     # a conversion made while the branch settled stands further off
     margins = np.array([0, 0, 30e-12, 0])
-    assert tdc.offset_near(lags, offsets, margins, 1e-12) == pytest.approx((-86.1e-12 - 86.4e-12) / 2)
+    assert tdc.offset_near(lags, offsets, margins, 1e-12) == pytest.approx((-86.1e-12 - 86.4e-12) / 2, abs=1e-18)
 
 
 def cells(tmp_path, text):

@@ -364,6 +364,37 @@ module stave_ctrl_tb;
     check(dut.lock_gain == 32'd32 << 16, "leaving TRACK restores the lock gain to LOCK_GAIN");
   endtask
 
+  // Codes that always disagree with the dither raise the lock gain to eight
+  // times LOCK_GAIN and codes that always agree lower it to an eighth. At
+  // KP, NORM and LOCK_GAIN 255 the top bound's proportional and integral steps
+  // must not wrap.
+  task automatic case_lock_gain_bounds();
+    longint proportional_expected, integral_expected;
+    $display("case 11: lock gain bounds");
+    cases++;
+    preset(7'd64, 7'd64, 8'd0, 8'd64, 0);
+    write(4'd4, 8'd10);
+    write(4'd12, 8'd20);
+    write(4'd0, 8'h31);
+    for (int i = 0; i < 12; i++) cycle(i % 2 ? 3 : 4);
+    for (int i = 0; i < 1500; i++) cycle(dut.dither_positive ? 3 : 4);
+    check(lock && dut.lock_gain == 20 << 19,
+          $sformatf("disagreements raise the lock gain to eight times LOCK_GAIN 20 (%.4f)", dut.lock_gain / 4194304.0));
+    for (int i = 0; i < 4000; i++) cycle(dut.dither_positive ? 4 : 3);
+    check(lock && dut.lock_gain == 20 << 13,
+          $sformatf("agreements lower it to an eighth (%.4f)", dut.lock_gain / 4194304.0));
+    write(4'd2, 8'd255);
+    write(4'd9, 8'd255);
+    write(4'd12, 8'd255);
+    for (int i = 0; i < 2500; i++) cycle(dut.dither_positive ? 3 : 4);
+    proportional_expected = (longint'(255 * 255) * longint'(dut.gain_q10)) >>> 4;
+    integral_expected = (longint'(dut.ki * 255) * longint'(dut.gain_q10)) >>> 10;
+    check(lock && dut.lock_gain == 255 << 19 && dut.proportional_locked == proportional_expected
+          && dut.integral_locked == integral_expected,
+          $sformatf("at eight times LOCK_GAIN 255 the scaled steps do not wrap (%0d of %0d)",
+                    dut.proportional_locked, proportional_expected));
+  endtask
+
   // The integrator moves every cycle at count 8. A read of FINE_HI and then
   // FINE_LO must give the word of one instant, and a FINE_LO read taken a
   // cycle later than its FINE_HI must not mix in the later fraction.
@@ -407,6 +438,7 @@ module stave_ctrl_tb;
     case_freeze();
     case_lock_gain();
     case_fine_read();
+    case_lock_gain_bounds();
     $display("cases = %0d", cases);
     $display("failures = %0d", failures);
     $finish;

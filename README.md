@@ -102,6 +102,7 @@ from the plan, the reason is in doc/design_review.rst.
 | KP, KI reset | nominal | 207, 195 (a and b at a 10 ps step and 70 kHz LSB) |
 | LOCK_GAIN reset | from the budget | 20 (0.31) |
 | Lock-gain adaptation | sign-sign correlation with a dither | dither of 8 times the scaled proportional step, target T = 16/64 |
+| Lock-gain bounds | set by LOCK_GAIN | an eighth and eight times LOCK_GAIN, 0.039 to 2.5 at the reset value |
 | NO_BAND margin | 5 counts | 5/2048 of the target count, 3 counts (2.8 MHz) at WINDOW 8, under the fine bank's least half span of 3.3 MHz |
 | Loss of lock | judged in TRACK | armed once the lock flag has been up in the visit to TRACK, or after 1,600 cycles there |
 | FINE_HI, FINE_LO reads | | read FINE_HI first; it keeps a copy of the fractional byte, which FINE_LO then returns |
@@ -115,10 +116,10 @@ the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) libraries with a 5% dera
 
 | Figure | Value | Run |
 |---|---|---|
-| Setup slack, worst of slow and fast | +1.341 ns | `make flow-timing`, before layout, ideal clocks |
-| Slack from the code to the registers, slow | +1.353 ns (−9.209 ns for the logic before the change) | the same |
+| Setup slack, worst of slow and fast | +1.331 ns | `make flow-timing` on commit 9febc0b, before layout, ideal clocks |
+| Slack from the code to the registers, slow | +2.908 ns (+1.353 ns before the lock gain's bounds widened, −9.209 ns for the logic before the half-cycle change) | the same |
 | Hold slack, worst of slow and fast | +0.041 ns | the same |
-| Cells, area | 11,054, 133,652 µm² | the same, Yosys at the slow library |
+| Cells, area | 11,261, 136,397 µm² | the same, Yosys at the slow library |
 
 ## Results
 
@@ -145,21 +146,24 @@ schematic benches at the same corner. Jitter and phase noise are estimates.
 | TDC lock point (3/4 boundary), 10 mismatch samples | −11.8 to −1.5 ps | −14.6 to −2.4 ps | −7.2 to −0.6 ps | within a quarter step (plan, pending) | same |
 | TDC mean step, largest inner step, lock point | 10.1, 11.4, −5.2 ps | 14.1, 15.1, −8.1 ps | 7.8, 9.3, −3.5 ps | | model bench's detector characterisation, schematic, no mismatch |
 | Lock time from cold start, worst of 8 phases | 96.0 µs | 102.0 µs | 90.9 µs | 200 µs | model |
-| Bandwidth at the budget's noise | 489 kHz | 513 kHz | 513 kHz | 400 to 600 kHz | model |
-| Bandwidth at half the noise | 532 kHz | 527 kHz | 543 kHz | 400 to 600 kHz | model |
-| Bandwidth at twice the noise | 481 kHz | 510 kHz | 457 kHz | 400 to 600 kHz | model |
+| Bandwidth at the budget's noise | 490 kHz | 513 kHz | 513 kHz | 400 to 600 kHz | model bench on commit 9febc0b, model |
+| Bandwidth at half the noise | 532 kHz | 527 kHz | 543 kHz | 400 to 600 kHz | the same |
+| Bandwidth at twice the noise | 481 kHz | 510 kHz | 453 kHz | 400 to 600 kHz | the same |
+| Adapted lock gain at half, the budget's and twice the noise | 0.21, 0.37, 0.74 | 0.14, 0.24, 0.47 | 0.32, 0.56, 1.13 | 0.039 to 2.5 (bounds) | the same, mean of the eight runs' windows |
 | Integrated jitter at 600 MHz, 10 kHz to 20 MHz | 1.35 ps | 1.31 ps | 1.45 ps | 3.5 ps | model bench's budget, estimate |
 | Reference spur at 40 MHz | −60.2 dBc | −55.9 dBc | −57.0 dBc | −40 dBc | detector and fine-bank benches, schematic, with the oscillator's gain |
-| Deterministic jitter at 600 MHz | 2.23 ps | 2.98 ps | 2.41 ps | 6 ps | model 1.55, 2.02, 1.42 ps plus the supply bench's 0.68, 0.96, 0.99 ps, schematic |
+| Deterministic jitter at 600 MHz | 4.40 ps | 4.48 ps | 5.17 ps | 6 ps | model bench on commit 9febc0b: the worse model run, 3.72, 3.51, 4.18 ps, plus the supply bench's 0.68, 0.97, 0.99 ps, schematic |
+| dj's model part at the operating code, across a segment boundary | 3.27, 3.72 ps | 2.98, 3.51 ps | 4.02, 4.18 ps | | the same, model, noiseless, lock gain held where the budget's noise settles it |
+| Held lock gain, dither at the operating code and at the boundary | 0.375, 0.75 and 0.81 LSB | 0.234, 0.73 and 0.75 LSB | 0.563, 0.75 and 0.91 LSB | | the same |
 | Whole loop locked from −25 ps | yes, 49 cycles | yes, 52 cycles | yes, 86 cycles | locked | loop, schematic with the logic through d_cosim |
 | Power in lock, both supplies | 4.99 mW | 4.73 mW | 5.90 mW | 16 mW at tt | loop, schematic |
 | Model against transistors, phase step | 237% | 193% | 42% | 20% (pending) | loop, schematic and model |
 | Model against transistors, 50 ppm step | 100% | 22.7% | 13.5% | 20% (pending at tt and slow) | step, schematic and model |
 | Settling from +25 ps, run length | locked, 66 cycles | locked, 62 cycles | locked, 87 cycles | locked | settle, behavioural oscillator and /2, /3, transistor /5 and TDC |
 | Ten cycles from lock, code and sign | correct | correct | correct | correct | cycles, schematic |
-| Logic bench, cases and failures | 40, 0 | | | at least 6, none | logic, zero delay |
+| Logic bench, cases and failures | 41, 0 | | | at least 6, none | logic, zero delay, on commit 9febc0b with the lock gain bounds case |
 | Unknown outputs after reset | 0 | | | none | logic, Icarus |
-| Supply term of dj (clk600 displacement) | 0.68 ps | 0.96 ps | 0.99 ps | 0.9 ps (plan) | supply bench inside the model bench, schematic |
+| Supply term of dj (clk600 displacement) | 0.68 ps | 0.97 ps | 0.99 ps | 0.9 ps (plan) | supply bench inside the model bench on commit 9febc0b, schematic |
 
 The loop deck holds 427 MOS. The deck's oscillator settles for about half a microsecond after its
 tank starts, and its bias filter's 24 µs would leave it drifting for the whole run, so the decks
@@ -200,7 +204,7 @@ The loop and step decks spend about 0.4 µs more in their passes and runs than t
 the oscillator settle before the loop starts, and the cycles bench runs its pass to 0.5 µs for the
 same reason. Each of those benches and the model bench characterises the detector on the tdc
 bench, a bisection in one transient of about 1.3 to 2 CPU minutes. The model bench spends the rest
-on the oscillator's bands, the supply bench, the phase-noise and spur benches and 25 model runs. A
+on the oscillator's bands, the supply bench, the phase-noise and spur benches, 24 cold starts and two dj runs. A
 bench starts a further run of its own only on a core that no process is using, or once its own
 runs have ended, so that benches do not stretch the long decks beside them under signoff. The
 settle bench steps at 0.1 ns between conversions to keep the /5's edge to 0.2 ps. Every overrun
