@@ -80,5 +80,11 @@ layout-picture: layout
 flow-timing:
 	flow/timing.sh rtl/stave_ctrl.sv $(BUILD)/flow
 
+.PHONY: flow-route
+
+# the logic through the kit's stock OpenROAD flow to routing, timed at the slow and fast libraries
+flow-route:
+	flow/route.sh rtl/stave_ctrl.sv $(BUILD)/flow_route
+
 clean:
 	rm -rf $(BUILD)

@@ -917,8 +917,9 @@ measure, so their findings stay open here. The deterministic-jitter run has been
    * - 43
      - high
      - A drift of one LSB a run would shift the fitted K by 24 to 38%.
-     - Open. The decks do not yet print their drift in LSB with the bypass off, and the one version
-       that did read −0.6 LSB a run at tt (finding 28). The agreement fits K with a term linear in
+     - Open. The decks in CI hold the bypass on. The third version with the bypass off printed a
+       free-running drift of −0.65, −0.81 and −0.85 kHz/µs at tt, slow and fast, about 0.03 LSB over a
+       run, but did not lock at tt and fast (finding 28). The agreement fits K with a term linear in
        time, and its test ``test_a_slow_frequency_drift_is_not_read_as_gain`` reads K within 1e-6 of
        the true gain under a drift that moves the codes by more than half a code.
    * - 44

@@ -430,6 +430,30 @@ Loss-of-lock filter that wrapped
    preset out of reach stayed in TRACK for ever. The compare is now 9 bits wide, and the logic bench's
    out-of-reach preset case covers it.
 
+Logic flow
+----------
+
+Buffers from the flow's default synthesis
+   The stock flow's synthesis maps with abc's speed script, which buffers as it maps. It gave 19,102
+   cells with 2,166 sg13g2_buf_1 and 208,776 µm², against 11,054 cells from ``make flow-timing``.
+   The flow now sets ABC_AREA = 1, which gave 14,877 cells and 160,000 µm² after synthesis. The
+   flow's repair after the clock trees found no setup violation at either library.
+
+Slow detailed routing at 45% utilisation
+   At a core utilisation of 45% and a placement density of 0.60, the detailed router's first pass
+   left 5,081 violations, mostly Metal2 shorts and spacing beside the pins, and took 5.8 minutes on
+   two threads, and its second pass was no faster. That run was stopped. The flow now uses 40% and
+   0.55 with one site of padding beside every cell. The first pass then left 4,486 violations in
+   4.0 minutes, the fifth pass none, and detailed routing took 13 minutes in all with the antenna
+   repair's second pass.
+
+Parasitics that named a missing cell
+   The flow's final netlist leaves out physical-only cells, and among them the antenna diode that
+   its antenna repair had placed. The extracted parasitics still named the diode's pin, so OpenSTA
+   warned on reading them and left one net partly unannotated. The script now writes the netlist
+   from the final database with every cell, and fails on any net without parasitics other than the
+   outputs of the clock tree's dummy loads, which drive nothing.
+
 Loop bench
 ----------
 

@@ -1,10 +1,16 @@
-# pre-layout timing of the synthesised logic at one library corner, with a 5% derate
+# timing of the logic at one library corner with a 5% derate, before layout or routed
 read_liberty $::env(LIBERTY)
 read_verilog $::env(NETLIST)
 link_design stave_ctrl
 read_sdc $::env(SDC)
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05
+if {[info exists ::env(SPEF)]} {
+  # the routed design, with its extracted wires and its built clock trees
+  read_spef $::env(SPEF)
+  set_propagated_clock [all_clocks]
+  report_parasitic_annotation -report_unannotated
+}
 
 report_checks -path_delay max -group_path_count 3 -format full_clock_expanded -digits 3
 report_checks -from [get_ports {code[*]}] -path_delay max -group_path_count 3 -digits 3

@@ -121,6 +121,26 @@ the slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) libraries with a 5% dera
 | Hold slack, worst of slow and fast | +0.041 ns | the same |
 | Cells, area | 11,261, 136,397 µm² | the same, Yosys at the slow library |
 
+`make flow-route` takes the logic through the kit's stock OpenROAD-flow-scripts flow on
+ihp-sg13g2, with synthesis, floorplan, placement, clock trees for clk and clk200, global and
+detailed routing and the flow's final report. The flow repairs setup and hold at the slow and fast
+libraries together, with the same SDC and a 5% derate, and places a sg13g2_buf_4 behind every port.
+OpenSTA then times the routed netlist one library at a time, with the flow's extracted parasitics
+and propagated clocks. The flow's own `make lvs` fails as installed, so the script leaves it out.
+The figures below come from one run of the script as a command bench under signoff in a working
+copy, on the logic of commit 36223e5, before the lock gain's bounds widened. The script is not yet
+a bench of the stave configuration, because no CI rehearsal has run it, so the rows logic_setup,
+logic_hold and logic_route stay on signoff/pending.
+
+| Figure | Value | Run |
+|---|---|---|
+| Setup slack, worst of slow and fast | +0.442 ns, at slow, from fb_rst's register to its port | `flow/route.sh` under signoff on commit 36223e5's logic, routed |
+| Slack from the code to the registers, slow | +3.212 ns | the same |
+| Hold slack, worst of slow and fast | +0.092 ns, at fast | the same |
+| Routing and antenna violations after detailed routing | 0 | the same |
+| Cells, cell area, core area | 15,076, 167,155 µm², 399,057 µm² | the same, fill cells aside |
+| Wall time, CPU time | 18.5 minutes, 32.7 minutes | the same, on two cores, CPU time summed from the flow's step logs |
+
 ## Results
 
 Every figure below comes from a rehearsal of the whole `.ci/run` on commit 95ccbd4 in a fresh
@@ -171,11 +191,20 @@ hold the filter's bypass on, as the IP's one-shot does in its first microseconds
 preset at clk edge 21 and release the loop at 0.53 µs. A deck runs until the model under the
 same settings is judged locked and 15 cycles more, at most 100 cycles, because at fast the lag can
 rest inside code 4 for tens of cycles (signoff/pending, fast_code_dwell). The loop is then judged
-locked at every corner. The model under the same settings agrees on the integrator's response to the phase step
-within 25% at every corner, but not on the per-cycle frequency, whose peak in the deck swings by
-30 to 50 kHz from cycle to cycle with the fine word's dither. On the 50 ppm step the peaks agree
-within 19%, and the settling time of the implied feedback edge differs at tt and fast. These rows
-stand in signoff/pending with their figures.
+locked at every corner. Decks with no source inside the IP, which start from initial conditions
+that their own passes measure, met the drift at every corner but locked at slow only, because their
+preset lay 0.15 to 0.17 LSB under the word that holds the phase in lock (Design failures, Preset
+below the word that holds the phase, and signoff/pending, ideal_source_in_decks).
+
+The model is compared with the deck on the lag of the feedback edge behind the reference, cycle by
+cycle, from the same settings and start, as the plan's Verification section asks. The figure is
+the largest of four differences: the rms difference of the two lag trajectories over 40 cycles
+after the phase step or 60 after the 50 ppm step, the phase gain per fine code and cycle K, the
+latency share δ, both from each run's own regression with a constant and a term linear in time,
+and the detector's step fitted from the deck's own pairs of code and lag. The model's reference
+takes the deck's own edge offsets, so a moved or stepped reference is the same in both runs. The
+deck's feedback lag moves by 0.2 to 0.5 ps rms from cycle to cycle, which leaves the deck's K with
+a standard error of 9 to 33%, printed beside it.
 
 The detector's lock point lies below zero at every corner, although its two paths are built alike,
 and its steps are not yet within the plan's ±10%. Both stand in signoff/pending (tdc_linearity).
