@@ -143,9 +143,9 @@ logic_hold and logic_route stay on signoff/pending.
 
 ## Results
 
-Every figure below comes from a rehearsal of the whole `.ci/run` on commit 95ccbd4 in a fresh
-clone on this machine, one ngspice thread a run, while a helper's runs shared the cores, so its CPU
-minutes run higher than on an idle machine. The rows of the detector with mismatch, in the tdc
+Every figure below comes from a rehearsal of the whole `.ci/run` on commit 2e06131 in a fresh
+clone on this machine, one ngspice thread a run, while a helper's flow run shared two of the cores,
+so its CPU minutes run higher than on an idle machine. The rows of the detector with mismatch, in the tdc
 configuration, come from the whole CI run on commit ce31d23, and the detector has not changed since.
 Circuit figures come from schematic simulations with the kit's models. The detector's figures come
 from its extracted layout where the row says so, and the whole-loop decks simulate the detector's
@@ -166,24 +166,28 @@ schematic benches at the same corner. Jitter and phase noise are estimates.
 | TDC lock point (3/4 boundary), 10 mismatch samples | −11.8 to −1.5 ps | −14.6 to −2.4 ps | −7.2 to −0.6 ps | within a quarter step (plan, pending) | same |
 | TDC mean step, largest inner step, lock point | 10.1, 11.4, −5.2 ps | 14.1, 15.1, −8.1 ps | 7.8, 9.3, −3.5 ps | | model bench's detector characterisation, schematic, no mismatch |
 | Lock time from cold start, worst of 8 phases | 96.0 µs | 102.0 µs | 90.9 µs | 200 µs | model |
-| Bandwidth at the budget's noise | 490 kHz | 513 kHz | 513 kHz | 400 to 600 kHz | model bench on commit 9febc0b, model |
-| Bandwidth at half the noise | 532 kHz | 527 kHz | 543 kHz | 400 to 600 kHz | the same |
-| Bandwidth at twice the noise | 481 kHz | 510 kHz | 453 kHz | 400 to 600 kHz | the same |
-| Adapted lock gain at half, the budget's and twice the noise | 0.21, 0.37, 0.74 | 0.14, 0.24, 0.47 | 0.32, 0.56, 1.13 | 0.039 to 2.5 (bounds) | the same, mean of the eight runs' windows |
-| Integrated jitter at 600 MHz, 10 kHz to 20 MHz | 1.35 ps | 1.31 ps | 1.45 ps | 3.5 ps | model bench's budget, estimate |
-| Reference spur at 40 MHz | −60.2 dBc | −55.9 dBc | −57.0 dBc | −40 dBc | detector and fine-bank benches, schematic, with the oscillator's gain |
-| Deterministic jitter at 600 MHz | 4.40 ps | 4.48 ps | 5.17 ps | 6 ps | model bench on commit 9febc0b: the worse model run, 3.72, 3.51, 4.18 ps, plus the supply bench's 0.68, 0.97, 0.99 ps, schematic |
-| dj's model part at the operating code, across a segment boundary | 3.27, 3.72 ps | 2.98, 3.51 ps | 4.02, 4.18 ps | | the same, model, noiseless, lock gain held where the budget's noise settles it |
-| Held lock gain, dither at the operating code and at the boundary | 0.375, 0.75 and 0.81 LSB | 0.234, 0.73 and 0.75 LSB | 0.563, 0.75 and 0.91 LSB | | the same |
+| Bandwidth at the budget's noise | 489 kHz | 513 kHz | 513 kHz | 400 to 600 kHz | model |
+| Bandwidth at half the noise | 532 kHz | 527 kHz | 543 kHz | 400 to 600 kHz | model |
+| Bandwidth at twice the noise | 481 kHz | 510 kHz | 453 kHz | 400 to 600 kHz | model |
+| Adapted lock gain at half, the budget's and twice the noise | 0.21, 0.37, 0.74 | 0.14, 0.24, 0.47 | 0.32, 0.56, 1.13 | 0.039 to 2.5 (bounds) | model bench on commit 9febc0b, mean of the eight runs' windows, model |
+| Integrated jitter at 600 MHz, 10 kHz to 20 MHz | 1.37 ps | 1.29 ps | 1.55 ps | 3.5 ps | model bench's budget at the fitted loop gains, estimate |
+| Reference spur at 40 MHz | −61.2 dBc | −56.6 dBc | −59.0 dBc | −40 dBc | detector and fine-bank benches over four toggle patterns, schematic, with the oscillator's gain |
+| Deterministic jitter at 600 MHz | 4.40 ps | 4.48 ps | 5.17 ps | 6 ps | the worse model run, 3.72, 3.51, 4.18 ps, plus the supply bench's 0.68, 0.97, 0.99 ps, schematic |
+| dj's model part at the operating code, across a segment boundary | 3.27, 3.72 ps | 3.03, 3.51 ps | 4.02, 4.18 ps | | model, noiseless, lock gain held where the budget's noise settles it |
+| Held lock gain, dither at the operating code and at the boundary | 0.375, 0.75 and 0.81 LSB | 0.234, 0.73 and 0.75 LSB | 0.563, 0.75 and 0.91 LSB | | model |
 | Whole loop locked from −25 ps | yes, 49 cycles | yes, 52 cycles | yes, 86 cycles | locked | loop, schematic with the logic through d_cosim |
 | Power in lock, both supplies | 4.99 mW | 4.73 mW | 5.90 mW | 16 mW at tt | loop, schematic |
-| Model against transistors, phase step | 237% | 193% | 42% | 20% (pending) | loop, schematic and model |
-| Model against transistors, 50 ppm step | 100% | 22.7% | 13.5% | 20% (pending at tt and slow) | step, schematic and model |
+| Model against transistors, phase step | 15.2% | 14.4% | 19.2% | 20% | loop, schematic and model |
+| K of transistors (with its standard error) and model, phase step | 1.32 ± 0.12, 1.23 ps | 0.94 ± 0.13, 1.08 ps | 1.18 ± 0.21, 1.40 ps | | the same |
+| δ of transistors and model, phase step | 0.41, 0.56 | 0.65, 0.58 | 0.64, 0.55 | | the same |
+| Model against transistors, 50 ppm step | 24.7% | 16.1% | 14.3% | 20% (pending at tt) | step, schematic and model |
+| K of transistors (with its standard error) and model, 50 ppm step | 0.95 ± 0.18, 1.18 ps | 1.29 ± 0.17, 1.10 ps | 1.29 ± 0.30, 1.37 ps | | the same |
+| δ of transistors and model, 50 ppm step | 0.79, 0.56 | 0.41, 0.57 | 0.70, 0.55 | | the same |
 | Settling from +25 ps, run length | locked, 66 cycles | locked, 62 cycles | locked, 87 cycles | locked | settle, behavioural oscillator and /2, /3, transistor /5 and TDC |
 | Ten cycles from lock, code and sign | correct | correct | correct | correct | cycles, schematic |
 | Logic bench, cases and failures | 41, 0 | | | at least 6, none | logic, zero delay, on commit 9febc0b with the lock gain bounds case |
 | Unknown outputs after reset | 0 | | | none | logic, Icarus |
-| Supply term of dj (clk600 displacement) | 0.68 ps | 0.97 ps | 0.99 ps | 0.9 ps (plan) | supply bench inside the model bench on commit 9febc0b, schematic |
+| Supply term of dj (clk600 displacement) | 0.68 ps | 0.97 ps | 0.99 ps | 0.9 ps (plan) | supply bench inside the model bench, schematic |
 
 The loop deck holds 427 MOS. The deck's oscillator settles for about half a microsecond after its
 tank starts, and its bias filter's 24 µs would leave it drifting for the whole run, so the decks
@@ -213,24 +217,25 @@ layout, leaves little margin to the specification's 20 ps.
 
 ## Verification and CPU time
 
-CPU minutes on one thread, from the same rehearsal on commit 95ccbd4, except the tdc bench's, which come from the run on commit ce31d23. The budgets are the plan's: about 27 minutes for the
+CPU minutes on one thread, from the same rehearsal on commit 2e06131, except the tdc bench's, which come from the run on commit ce31d23. The budgets are the plan's: about 27 minutes for the
 loop and step decks plus 10 for their block characterisation, 10 for cycles, and 10 for every other
 bench. The tdc bench's figure is the range over its 10 mismatch samples in the tdc configuration,
 on the extracted layout.
 
 | Bench | tt | slow | fast | Budget |
 |---|---|---|---|---|
-| dco_bands | 2.7 | 2.6 | 2.8 | 10 |
+| dco_bands | 2.8 | 2.6 | 2.7 | 10 |
 | tdc | 1.9 to 2.2 | 1.8 to 2.2 | 1.7 to 2.1 | 10 |
-| model | 15.7 | 14.7 | 14.8 | 10 |
-| loop | 38.4 | 36.6 | 48.9 | 37 |
-| step | 33.8 | 32.3 | 37.6 | 37 |
-| settle | 10.5 | 9.8 | 11.7 | 10 |
-| cycles | 16.0 | 15.3 | 22.1 | 10 |
-| logic | 0.6 | | | 10 |
+| model | 15.1 | 15.5 | 15.7 | 10 |
+| loop | 36.0 | 34.9 | 47.5 | 37 |
+| step | 37.1 | 35.8 | 41.1 | 37 |
+| settle | 11.0 | 10.3 | 12.4 | 10 |
+| cycles | 14.0 | 13.4 | 21.4 | 10 |
+| logic | 0.8 | | | 10 |
 
 The loop and step decks spend about 0.4 µs more in their passes and runs than the plan's, to let
-the oscillator settle before the loop starts, and the cycles bench runs its pass to 0.5 µs for the
+the oscillator settle before the loop starts, the step deck runs the 60 cycles of the comparison's
+window after its step, and the cycles bench runs its pass to 0.5 µs for the
 same reason. Each of those benches and the model bench characterises the detector on the tdc
 bench, a bisection in one transient of about 1.3 to 2 CPU minutes. The model bench spends the rest
 on the oscillator's bands, the supply bench, the phase-noise and spur benches, 24 cold starts and two dj runs. A
@@ -239,12 +244,13 @@ runs have ended, so that benches do not stretch the long decks beside them under
 settle bench steps at 0.1 ns between conversions to keep the /5's edge to 0.2 ps. Every overrun
 stands in signoff/pending.
 
-The rehearsal of the whole `.ci/run` on commit 95ccbd4 took 77 minutes (4635 s) and 496 CPU
-minutes in a fresh clone, while a helper's runs used about two of the eight cores: 62 minutes for
-the stave configuration's benches at three corners, 4 for its three faults, 9 for the tdc
-configuration, 2 for `make test` and the rest for the set-up and the layout. It ended in SIGNOFF OPEN
-for the stave configuration, with every failure on signoff/pending, and SIGNOFF PASS for the tdc
-configuration. The whole run on commit ce31d23 had taken 67 minutes with the machine to itself.
+The rehearsal of the whole `.ci/run` on commit 2e06131 in a fresh clone ran the set-up, the
+layout and the stave configuration in 68 minutes and 440 CPU minutes, while a helper's flow run
+used two of the eight cores: 63 minutes for the stave configuration's benches at three corners and
+5 for its three faults. Its only failure outside signoff/pending was the agree_phase row's pending
+entry, under which nothing failed any more, and .ci/run stopped there. The entry was then removed,
+and the tdc configuration and `make test` were run on their own on the commit that followed (CI
+figures below). The whole run on commit ce31d23 had taken 67 minutes with the machine to itself.
 
 Four faults, each a deliberate test bug applied as a patch to a copy, must make their row, check
 or own test fail, the coarse bank's fault at every corner. The fourth belongs to the tdc
