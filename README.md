@@ -249,8 +249,11 @@ layout and the stave configuration in 68 minutes and 440 CPU minutes, while a he
 used two of the eight cores: 63 minutes for the stave configuration's benches at three corners and
 5 for its three faults. Its only failure outside signoff/pending was the agree_phase row's pending
 entry, under which nothing failed any more, and .ci/run stopped there. The entry was then removed,
-and the tdc configuration and `make test` were run on their own on the commit that followed (CI
-figures below). The whole run on commit ce31d23 had taken 67 minutes with the machine to itself.
+and the tdc configuration and `make test` were run on their own on the commit that followed, in
+8.4 and 2.3 minutes and 64 CPU minutes. The tdc configuration ended in SIGNOFF PASS and `make test`
+passed 449 tests with one listed expected failure. The whole run comes to about 79 minutes and 504
+CPU minutes against the 80 minutes and 450 CPU minutes aimed at (signoff/pending, ci_time). The
+whole run on commit ce31d23 had taken 67 minutes with the machine to itself.
 
 Four faults, each a deliberate test bug applied as a patch to a copy, must make their row, check
 or own test fail, the coarse bank's fault at every corner. The fourth belongs to the tdc
