@@ -11,16 +11,9 @@ fail() {
   exit 1
 }
 
-for tool in yosys openroad sta make; do
-  command -v "$tool" > /dev/null || fail "$tool is not installed"
-done
-[ -n "${FLOW_HOME:-}" ] || fail "FLOW_HOME is not set"
-platform=$FLOW_HOME/platforms/ihp-sg13g2
-slow=$platform/lib/sg13g2_stdcell_slow_1p08V_125C.lib
-fast=$platform/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
-for file in "$rtl" "$slow" "$fast" "$FLOW_HOME/Makefile" "$flow/stave_ctrl.sdc"; do
-  [ -f "$file" ] || fail "$file is missing"
-done
+source "$flow/platform.sh"
+require yosys openroad sta make
+present "$rtl" "$slow" "$fast" "$FLOW_HOME/Makefile" "$flow/stave_ctrl.sdc"
 
 mkdir -p "$folder"
 folder=$(realpath "$folder")

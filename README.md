@@ -127,19 +127,18 @@ detailed routing and the flow's final report. The flow repairs setup and hold at
 libraries together, with the same SDC and a 5% derate, and places a sg13g2_buf_4 behind every port.
 OpenSTA then times the routed netlist one library at a time, with the flow's extracted parasitics
 and propagated clocks. The flow's own `make lvs` fails as installed, so the script leaves it out.
-The figures below come from one run of the script as a command bench under signoff in a working
-copy, on the logic of commit 36223e5, before the lock gain's bounds widened. The script is not yet
-a bench of the stave configuration, because no CI rehearsal has run it, so the rows logic_setup,
-logic_hold and logic_route stay on signoff/pending.
+The figures below come from one run of `make flow-route` on commit c2334f6's logic, with the
+machine to itself. The script is not yet a bench of the stave configuration, because no CI
+rehearsal has run it, so the rows logic_setup, logic_hold and logic_route stay on signoff/pending.
 
 | Figure | Value | Run |
 |---|---|---|
-| Setup slack, worst of slow and fast | +0.442 ns, at slow, from fb_rst's register to its port | `flow/route.sh` under signoff on commit 36223e5's logic, routed |
-| Slack from the code to the registers, slow | +3.212 ns | the same |
-| Hold slack, worst of slow and fast | +0.092 ns, at fast | the same |
+| Setup slack, worst of slow and fast | +0.514 ns, at slow | `make flow-route`, routed, extracted parasitics |
+| Slack from the code to the registers, slow | +3.124 ns | the same |
+| Hold slack, worst of slow and fast | +0.091 ns, at fast | the same |
 | Routing and antenna violations after detailed routing | 0 | the same |
-| Cells, cell area, core area | 15,076, 167,155 µm², 399,057 µm² | the same, fill cells aside |
-| Wall time, CPU time | 18.5 minutes, 32.7 minutes | the same, on two cores, CPU time summed from the flow's step logs |
+| Cells, cell area, core area | 15,251, 168,981 µm², 399,360 µm² | the same, fill cells aside |
+| Wall time, CPU time | 15.8 minutes, 28.3 minutes | the same, on two cores |
 
 ## Results
 
@@ -305,7 +304,8 @@ The tests of the logic, the measurement code and the benches' helpers run with:
 
 Both first install the Python packages of requirements.txt (numpy 2 or later) into a virtual
 environment under build/venv, made from the system's Python, which refuses pip itself. `make
-flow-timing` runs the logic's synthesis and timing before layout, and `make crossings` runs the
+flow-timing` runs the logic's synthesis and timing before layout, `make flow-route` takes it
+through the stock flow to routing, and `make crossings` runs the
 oscillator's bench at the two crossings of doc/crossings.rst, both outside CI. `signoff sim signoff/stave.toml BENCH
 --corner tt` runs one bench at one corner as CI does, and `signoff run signoff/stave.toml` runs every
 bench at the three corners and the three faults. `make layout` builds the detector's GDS, and
