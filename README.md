@@ -143,7 +143,7 @@ rehearsal has run it, so the rows logic_setup, logic_hold and logic_route stay o
 ## Results
 
 Every figure below comes from a rehearsal of the whole `.ci/run` on commit 2e06131 in a fresh
-clone on this machine, one ngspice thread a run, while a helper's flow run shared two of the cores,
+clone on this machine, one ngspice thread a run, while a flow run of the logic shared two of the cores,
 so its CPU minutes run higher than on an idle machine. The rows of the detector with mismatch, in the tdc
 configuration, come from the whole CI run on commit ce31d23, and the detector has not changed since.
 Circuit figures come from schematic simulations with the kit's models. The detector's figures come
@@ -244,7 +244,7 @@ settle bench steps at 0.1 ns between conversions to keep the /5's edge to 0.2 ps
 stands in signoff/pending.
 
 The rehearsal of the whole `.ci/run` on commit 2e06131 in a fresh clone ran the set-up, the
-layout and the stave configuration in 68 minutes and 440 CPU minutes, while a helper's flow run
+layout and the stave configuration in 68 minutes and 440 CPU minutes, while a flow run of the logic
 used two of the eight cores: 63 minutes for the stave configuration's benches at three corners and
 5 for its three faults. Its only failure outside signoff/pending was the agree_phase row's pending
 entry, under which nothing failed any more, and .ci/run stopped there. The entry was then removed,
