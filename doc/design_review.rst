@@ -823,8 +823,10 @@ measure, so their findings stay open here. The deterministic-jitter run has been
        synthesis and OpenSTA at the slow and fast libraries with a 5% derate, the code constrained at
        half a period less 1.5 ns) gives a setup slack of +1.341 ns and a hold slack of +0.041 ns
        before layout, and +1.353 ns from the code to the registers, against −9.209 ns for the old
-       logic under the same constraints. ``test_flow_times_the_logic`` runs it. Routed timing comes
-       with the flow (logic_setup, logic_hold).
+       logic under the same constraints. ``test_flow_times_the_logic`` runs it. Routed through the
+       stock flow, ``make flow-route`` gives +3.124 ns from the code to the registers at slow and a
+       worst setup slack of +0.514 ns on commit c2334f6's logic. The flow is not yet a bench in CI
+       (logic_setup, logic_hold).
    * - 31
      - high
      - Arbiters against a fixed 0.75 × supply gave 25 to 30 ps at 3σ.
