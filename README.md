@@ -251,8 +251,9 @@ entry, under which nothing failed any more, and .ci/run stopped there. The entry
 and the tdc configuration and `make test` were run on their own on the commit that followed, in
 8.4 and 2.3 minutes and 64 CPU minutes. The tdc configuration ended in SIGNOFF PASS and `make test`
 passed 449 tests with one listed expected failure. The whole run comes to about 79 minutes and 504
-CPU minutes against the 80 minutes and 450 CPU minutes aimed at (signoff/pending, ci_time). The
-whole run on commit ce31d23 had taken 67 minutes with the machine to itself.
+CPU minutes against the 80 minutes and 450 CPU minutes aimed at (signoff/pending, ci_time). A whole
+rehearsal on commit c3152f2, with the machine to itself, then took 64.5 minutes and 466 CPU
+minutes and ended in SIGNOFF OPEN for stave, SIGNOFF PASS for tdc and 449 tests passed.
 
 Four faults, each a deliberate test bug applied as a patch to a copy, must make their row, check
 or own test fail, the coarse bank's fault at every corner. The fourth belongs to the tdc
