@@ -944,3 +944,8 @@ measure, so their findings stay open here. The deterministic-jitter run has been
      - Fixed. Loss of lock is also armed after 1,600 cycles in TRACK. Logic bench case ``preset four
        bands off with auto relock`` raises it at cycle 1,602 and returns to BAND. The case also showed
        that the loss-of-lock filter's compare wrapped at 255 (Design failures, Logic and d_cosim).
+   * - 47
+     - medium
+     - The README left out en's shortest pause, what PRESET does, drift after the band search, the
+       register map and the reference behind the jitter rows.
+     - Stated in Supplies and integration, Logic and Results, and in band_drift's pending row.

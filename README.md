@@ -81,7 +81,23 @@ Without it the tail current settles with the filter's 24 µs time constant. The 
 bypass conducting for 1.7, 1.2 and 1.9 µs at tt, slow and fast after en rises, with vbn within 1 mV
 of raw 0.21, 0.49 and 0.10 µs after en, and within 0.1 mV at tt after 1.67 µs. At slow and fast the
 tail's gate leakage through the filter leaves vbn 0.10 and 0.19 mV under raw once the bypass has
-released. rst_n may be asserted at any time, but it must be
+released.
+
+Once en has fallen, it must stay low for at least 40 µs before it rises again, or the bypass does
+not fire. When en falls, XC2 (6 pF) pulls the one-shot's node release 1.1 to 1.25 V below ground,
+and the node recovers through XR4 (1 MΩ) with a decay of 6.6, 7.6 and 5.2 µs at tt, slow and fast
+and 10.5 µs at ss, −40 °C, 1.14 V with wcs passives. An edge of en that comes before the node has
+recovered does not lift it far enough for XM11 to short the filter, and the tail's gate settles
+through the filter's 24 µs alone. A pause of 5 µs failed at tt, slow and fast and at ss, −40 °C,
+1.14 V. Thirty microseconds after en rose again, vbn was still 23.5, 25.4 and 11.1 mV under raw at
+tt, slow and fast and 25.3 mV under it at ss, −40 °C, 1.14 V. The oscillator moves about 1 MHz per
+mV of tail gate, so a band search in that time calibrates on a frequency that later moves out of the
+fine bank's reach. A pause of 20 µs brought vbn within 0.3 mV of raw at tt, slow and fast, but
+failed at ss, −40 °C, 1.14 V with 19.7 mV, and 40 µs left it 0.20 mV under raw there. These figures
+come from runs of the bias bench's deck outside CI on commit 2c16ebe's netlists, with en high for 30
+µs, low for the pause and then high again.
+
+rst_n may be asserted at any time, but it must be
 released by a flop clocked on clk (the inverted reference), so that the release meets the logic's
 recovery and removal times. The clk200 domain needs no synchroniser of its own. The logic's outputs to
 the banks and fb_rst need drivers at least as strong as a sg13g2_buf_4 (about 460 Ω), which the
@@ -90,9 +106,10 @@ supply and spur benches still drive the lines from sg13g2_buf_2 cells.
 
 ## Logic
 
-The sequencer runs RESET, START, BAND, ACQUIRE, NORMALISE and TRACK as the plan gives them, with
-PRESET entering TRACK with written codes. The register map is the plan's. Where the logic differs
-from the plan, the reason is in doc/design_review.rst.
+The sequencer runs RESET, START, BAND, ACQUIRE, NORMALISE and TRACK as the plan gives them. CTRL's
+reset value enables it, so the band search starts about 80 reference cycles after rst_n is
+released, and this is the way to start the IP. Where the logic differs from the plan, the reason is
+in doc/design_review.rst.
 
 | Item | Plan | Built |
 |---|---|---|
@@ -106,6 +123,97 @@ from the plan, the reason is in doc/design_review.rst.
 | NO_BAND margin | 5 counts | 5/2048 of the target count, 3 counts (2.8 MHz) at WINDOW 8, under the fine bank's least half span of 3.3 MHz |
 | Loss of lock | judged in TRACK | armed once the lock flag has been up in the visit to TRACK, or after 1,600 cycles there |
 | FINE_HI, FINE_LO reads | | read FINE_HI first; it keeps a copy of the fractional byte, which FINE_LO then returns |
+
+### Registers
+
+The host reaches the registers through addr, wdata, we and rdata, all in the clk domain. A write
+takes effect at the clk edge that samples we high. rdata is registered and holds the register that
+addr selected at the last clk edge. The sequencer's own results in BAND and NORM win over a write in
+the same cycle.
+
+| Address | Name | Reset | Meaning |
+|---|---|---|---|
+| 0 | CTRL | 0x21 | control bits, in the table below |
+| 1 | WINDOW | 8 | the band search counts clk200 edges over 2^WINDOW reference cycles, at most 2^12, against a target of 5 × 2^WINDOW |
+| 2 | KP | 207 | proportional gain, 2^−10 fine LSB per half step of error, scaled by NORM and in lock by the lock gain |
+| 3 | KI | 195 | integral gain, 2^−16 fine LSB per half step of error, scaled as KP |
+| 4 | LOCK_COUNT | 64 | cycles in a row at codes 3 and 4 that raise the lock flag in TRACK |
+| 5 | LOL_COUNT | 8 | cycles in a row at a saturated code (0 or 8) in TRACK that raise LOSS_OF_LOCK once it is armed |
+| 6 | BAND | 64 | coarse band, which the band search writes and MANUAL_BAND and PRESET take as written |
+| 7 | FINE_HI | 64 | the integrator's integer part of 7 bits, whose read also keeps a copy of the fractional byte |
+| 8 | FINE_LO | 0 | the integrator's fractional byte, whose read returns the copy kept when FINE_HI was read |
+| 9 | NORM | 64 | gain normalisation, 64 = 1.0, which NORMALISE writes |
+| 10 | STATUS | | read only, in the table below |
+| 11 | CODE | | read only, the last detector code as a count of ones, 0 to 8 |
+| 12 | LOCK_GAIN | 20 | the lock gain's start on entering TRACK, 64 = 1.0, and the gain adapts between an eighth and eight times it. A read returns the written value |
+| 13 to 15 | | | read 0 |
+
+FINE_HI and FINE_LO are written only in RESET, START and HALT, or while FREEZE is set, and a write
+at any other time is ignored.
+
+| CTRL bit | Name | Reset | Meaning when set |
+|---|---|---|---|
+| 0 | ENABLE | 1 | runs the sequencer. Clearing it returns to RESET with fb_rst high and the coarse code at 64, and setting it again starts the band search |
+| 1 | AUTO_RELOCK | 0 | a loss of lock in TRACK runs the band search again. When it is clear, the IP stays in TRACK |
+| 2 | MANUAL_BAND | 0 | BAND skips the search and acquires in the written BAND |
+| 3 | FREEZE | 0 | the filter and the adaptation stop and hold the fine word, and FINE_HI and FINE_LO can be written |
+| 4 | PRESET | 0 | with ENABLE, enters TRACK at once from RESET or START with the written BAND and FINE (PRESET below) |
+| 5 | ADAPT | 1 | the lock gain adapts in lock with the dither running. When it is clear, the gain stays at LOCK_GAIN without dither |
+| 6 | HOLD_GAIN | 0 | the lock gain stays at LOCK_GAIN with the dither running |
+| 7 | | | reads 0 |
+
+| STATUS bits | Name | Meaning |
+|---|---|---|
+| 2 to 0 | STATE | 0 RESET, 1 START, 2 BAND, 3 ACQUIRE, 4 NORMALISE, 5 TRACK, 6 HALT |
+| 3 | LOCK | the lock flag, as on the lock output |
+| 4 | LOSS_OF_LOCK | lock was lost in TRACK, held until ENABLE restarts the sequencer or PRESET enters TRACK |
+| 5 | NO_BAND | the band search's best band is an end band that misses the target by more than the margin, and the sequencer halts |
+| 6 | CAL_FAIL | the normalisation failed or timed out and left NORM at 64 |
+| 7 | ACQUIRE_FAIL | acquisition failed on its first try and on both retries, each after a new band search, and the sequencer halts |
+
+From HALT the host restarts the sequencer by clearing ENABLE and setting it again.
+
+### Drift after the band search
+
+The band search chooses the band once, and TRACK holds it. Only the fine bank follows a later
+change of temperature or supply. At slow the least band overlap of 103% leaves about 0.4 coarse
+step for drift after the band search's error (Design review, finding B13). In the model bench's
+cold starts the loop holds 1.2 GHz at mean fine codes of 69.1, 52.0 and 59.0 of 0 to 127 at tt, slow
+and fast. The fine bank then reaches only 3.36 MHz higher at tt, 2.70 MHz lower at slow and 3.75 MHz
+lower at fast, against half spans of 3.67, 3.31 and 4.05 MHz. A drift within the temperature range
+after start-up can therefore lose lock. In model runs outside CI on commit 2c16ebe that ramped the
+reference after lock by 0.95 of the half span over 62.5 µs, LOSS_OF_LOCK rose at tt going up and
+at slow going down when the drift reached the end of the fine bank. It also rose within 5 µs of the
+ramp's start at fast in both directions and at tt going down, where the lock flag rose again later.
+The drift that the lock tolerates, in size and in rate, is not measured (signoff/pending,
+band_drift).
+
+AUTO_RELOCK is clear at reset, so after a loss of lock the IP stays unlocked in TRACK until the host
+acts. The host should set AUTO_RELOCK, with which the logic runs the band search again after a loss
+of lock, or restart the band search itself by clearing ENABLE and setting it again. Either way
+clk600 and clk200 are off frequency until the loop has locked again, which takes about as long as a
+lock from cold start.
+
+### PRESET
+
+PRESET enters TRACK at once with the written BAND and FINE. It skips ACQUIRE's alignment and
+ACQUIRE's gain of a × 16 while the code is saturated, and applies TRACK's gains from whatever phase
+the /5's release leaves. That release comes a fixed number of q200 edges after fb_rst falls on a
+clk edge, so the first feedback edge falls at one phase of the reference, whatever the timing of
+the reference or of the host's write. PRESET therefore locks only from a phase error inside the
+detector's range, which only a testbench that places the reference can arrange, and it does not
+lock from the phase of its own release. The whole-loop benches lock from PRESET only because they
+place the reference so that the first conversion starts within a few steps of lock.
+
+In the model with the shipped logic, with BAND and FINE written at the codes where the cold starts
+hold 1.2 GHz and CTRL written to 0x31 during START, PRESET failed to lock in most runs. Of eight
+runs at each corner, at the budget's noise and at eight phases of the reference, the detector read a
+saturated code for the first 980 to 1,230 cycles of every run. By 300 µs one run had locked at tt
+(from 292 µs) and one at slow (from 81 µs), and five at fast, from 262 to 296 µs, against 96, 102 and
+91 µs for the worst of the cold starts through the band search. Every run raised LOSS_OF_LOCK, and
+without AUTO_RELOCK the IP stays unlocked. These runs were made outside CI on commit 2c16ebe.
+
+### Timing
 
 The code is valid about 1.5 ns after the reference's rising edge and must reach the fine lines
 before clk rises half a cycle later. The nine proportional-plus-integral results, one for each
@@ -187,6 +295,20 @@ schematic benches at the same corner. Jitter and phase noise are estimates.
 | Logic bench, cases and failures | 41, 0 | | | at least 6, none | logic, zero delay, on commit 9febc0b with the lock gain bounds case |
 | Unknown outputs after reset | 0 | | | none | logic, Icarus |
 | Supply term of dj (clk600 displacement) | 0.68 ps | 0.97 ps | 0.99 ps | 0.9 ps (plan) | supply bench inside the model bench, schematic |
+
+The integrated jitter, bandwidth and deterministic jitter rows assume the jitter budget's sources, a
+clean 40 MHz crystal reference of −145 dBc/Hz at 10 kHz falling at 10 dB a decade onto a floor of
+−155 dBc/Hz, and 0.1 ps rms of the detector's own noise. With the oscillator's noise they give an
+rms time error at the detector of 1.33, 1.15 and 1.47 ps at tt, slow and fast, an estimate printed as
+sigma_ps by the model bench at each corner on commit 2c16ebe, whose other figures equal those above.
+The lock gain's adaptation settles where the detector's gain at that error times the lock gain
+equals the linear gain, so the adapted lock gain grows with the error at the detector, and the
+dither and dj grow with it. With twice the budget's noise the adapted lock gain came to 0.74, 0.47
+and 1.13, and dj's model part at that gain held came to 6.21, 5.84 and 7.83 ps at tt, slow and fast,
+or 6.89, 6.81 and 8.82 ps with the supply term, so dj failed the specification's 6 ps at every
+corner. These come from the model bench's two dj runs outside CI on commit 2c16ebe, with the lock
+gain held where the cold starts at twice the noise settled. The dj row therefore holds only for a
+reference and input buffer as clean as the budget's.
 
 The loop deck holds 427 MOS. The deck's oscillator settles for about half a microsecond after its
 tank starts, and its bias filter's 24 µs would leave it drifting for the whole run, so the decks
