@@ -94,7 +94,7 @@ tt, slow and fast and 25.3 mV under it at ss, −40 °C, 1.14 V. The oscillator 
 mV of tail gate, so a band search in that time calibrates on a frequency that later moves out of the
 fine bank's reach. A pause of 20 µs brought vbn within 0.3 mV of raw at tt, slow and fast, but
 failed at ss, −40 °C, 1.14 V with 19.7 mV, and 40 µs left it 0.20 mV under raw there. These figures
-come from runs of the bias bench's deck outside CI on commit 2c16ebe's netlists, with en high for 30
+come from schematic runs of the bias bench's deck outside CI on commit 2c16ebe's netlists, with en high for 30
 µs, low for the pause and then high again.
 
 rst_n may be asserted at any time, but it must be
@@ -178,7 +178,7 @@ From HALT the host restarts the sequencer by clearing ENABLE and setting it agai
 The band search chooses the band once, and TRACK holds it. Only the fine bank follows a later
 change of temperature or supply. At slow the least band overlap of 103% leaves about 0.4 coarse
 step for drift after the band search's error (Design review, finding B13). In the model bench's
-cold starts the loop holds 1.2 GHz at mean fine codes of 69.1, 52.0 and 59.0 of 0 to 127 at tt, slow
+cold starts on commit 2c16ebe the loop holds 1.2 GHz at mean fine codes of 69.1, 52.0 and 59.0 of 0 to 127 at tt, slow
 and fast. The fine bank then reaches only 3.36 MHz higher at tt, 2.70 MHz lower at slow and 3.75 MHz
 lower at fast, against half spans of 3.67, 3.31 and 4.05 MHz. A drift within the temperature range
 after start-up can therefore lose lock. In model runs outside CI on commit 2c16ebe that ramped the
